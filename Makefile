@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------------------
+# Makefile  build and bench targets
+# ------------------------------------------------------------------------------
+
+BUILD := build
+RTL   := rtl/sar_ctrl.sv
+COSIM := rtl/sar_ctrl_cosim.v
+
+# Port order that the d_cosim node lists rely on
+COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
+
+.PHONY: all venv cosim logic lint test-logic test convert clean
+
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+all: cosim logic
+
+# ------------------------------------------------------------------------------
+# Python for the measurements and their tests
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/ready
+
+# system site packages keep the image's numpy; pip adds what is missing
+$(VENV)/ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Whole-circuit conversion at the typical corner
+# ------------------------------------------------------------------------------
+
+convert: venv cosim
+	signoff sim signoff/sar_adc.toml adc --corner tt_1p20v_27c --at shift=32
+
+# ------------------------------------------------------------------------------
+# Full check
+# ------------------------------------------------------------------------------
+
+test: venv cosim
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sar_adc.toml | tee $(BUILD)/signoff.log
+	@echo "Open items in signoff/pending:"
+	@cat signoff/pending
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# ------------------------------------------------------------------------------
+# Controller library for d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(BUILD)/sar_ctrl_cosim.so
+
+# vlnggen exits 0 when Verilator fails, so the library and the port order are
+# checked before the copy.
+$(BUILD)/sar_ctrl_cosim.so: $(COSIM) $(RTL)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- -j 2 --top-module sar_ctrl_cosim \
+	    ../../$(COSIM) ../../$(RTL) > vlnggen.log 2>&1
+	@test -f $(BUILD)/cosim/sar_ctrl_cosim.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	@cat $(BUILD)/cosim/sar_ctrl_cosim_obj_dir/inputs.h $(BUILD)/cosim/sar_ctrl_cosim_obj_dir/outputs.h \
+	    | grep VL_DATA | tr -d '\n' | grep -qxF '$(COSIM_PORTS)' \
+	    || { echo "d_cosim port order differs from $(COSIM)"; exit 1; }
+	cp $(BUILD)/cosim/sar_ctrl_cosim.so $@.new
+	mv $@.new $@
+
+# ------------------------------------------------------------------------------
+# Controller benches
+# ------------------------------------------------------------------------------
+
+logic:
+	@sh scripts/logic_bench.sh
+
+lint:
+	verilator --lint-only $(RTL)
+	verilator --lint-only --top-module sar_ctrl_cosim $(COSIM) $(RTL)
+	yosys -q -p 'read_slang $(RTL); hierarchy -check -top sar_ctrl'
+
+test-logic: cosim
+	python3 -m pytest -q tests/test_logic_cosim.py
+
+clean:
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/sar_ctrl_cosim.so

@@ -1,0 +1,85 @@
+* ------------------------------------------------------------------------------
+* sar_bootstrap.spice  bootstrapped NMOS sampling switch
+* ------------------------------------------------------------------------------
+
+.subckt sar_bootstrap vin vout sample vdd vss
+
+* ------------------------------------------------------------------------------
+* Clock phases
+* ------------------------------------------------------------------------------
+
+Xinv_p        hold         sample    vdd        vdd      sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xinv_n        hold         sample    vss        vss      sg13_lv_nmos w=0.3u  l=0.13u ng=1
+
+* The boost capacitor's bottom is released about 0.5 ns after sample rises,
+* once the gate has taken its charge. Released at once, it is pulled below
+* ground by the charge sharing. It is grounded again as soon as sample falls.
+* The second stage drives a capacitor: with its gate alone as load, the edge
+* of sample_1 couples 0.4 V past the rails onto sample_d.
+Xdly1_p       sample_1     sample    vdd        vdd      sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xdly1_n       sample_1     sample    vss        vss      sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xdly2_p       sample_d     sample_1  vdd        vdd      sg13_lv_pmos w=0.3u  l=0.5u  ng=1
+Xdly2_n       sample_d     sample_1  vss        vss      sg13_lv_nmos w=0.15u l=0.5u  ng=1
+Xdly_cap      sample_d     vss       cap_cmim w=2.6u l=2.6u
+Xrst_pa       reset_bottom sample    vdd        vdd      sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xrst_pb       reset_bottom sample_d  vdd        vdd      sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xrst_na       reset_bottom sample    reset_mid  vss      sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xrst_nb       reset_mid    sample_d  vss        vss      sg13_lv_nmos w=0.6u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Boost capacitor and its charge path
+* ------------------------------------------------------------------------------
+
+* about 200 fF, eight times the gate node, so the boost is near 0.88 vdd
+Xboost        boost_t      boost_b   cap_cmim w=11.5u l=11.5u
+
+* gate on the boosted gate, so it is off while tracking; well tied to boost_t;
+* recharges the boost capacitor within a nanosecond of sample falling
+Xcharge       boost_t      gate      vdd        boost_t  sg13_lv_pmos w=1.0u  l=0.13u ng=1
+Xbottom_rst   boost_b      reset_bottom vss     vss      sg13_lv_nmos w=0.6u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Boosted gate drive
+* ------------------------------------------------------------------------------
+
+* passes the boost to the gate in about 0.3 ns
+Xgate_sw      gate         pgate     boost_t    boost_t  sg13_lv_pmos w=1.0u  l=0.13u ng=1
+Xpgate_up     pgate        sample    vdd        vdd      sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xpgate_start  pgate        sample    boost_b    vss      sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xpgate_hold   pgate        gate      boost_b    vss      sg13_lv_nmos w=0.3u  l=0.13u ng=1
+
+* Long and narrow on purpose: boost_b must rise slower than the top plate
+* follows the input, else a full-scale rising step puts the boost on the old
+* top plate voltage. With a minimum-length device here the switch gate-drain
+* oxide sees 1.73 V at ff, 1.32 V, 85 C.
+Xbottom_in    boost_b      gate      vin        vss      sg13_lv_nmos w=0.15u l=8u    ng=1
+
+* ------------------------------------------------------------------------------
+* Gate discharge
+* ------------------------------------------------------------------------------
+
+* The cascode source is held at vdd while tracking, so its channel sees only
+* the boost above vdd; left floating it sits near vdd - Vth, and at ss,
+* -40 C that gives 1.53 V across the channel. The pull-down is weaker than
+* the cascode and the boost bottom reset, so the gate falls with the boost
+* bottom before the cascode source is pulled down.
+Xdis_cas      gate         vdd       dis_mid    vss      sg13_lv_nmos w=1.0u  l=0.13u ng=1
+Xdis_ref      dis_mid      hold      vdd        vdd      sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xdis_pull     dis_mid      hold      vss        vss      sg13_lv_nmos w=0.15u l=0.39u ng=1
+
+* ------------------------------------------------------------------------------
+* Sampling switch
+* ------------------------------------------------------------------------------
+
+* R_on Ct near 4 ns at ss, -40 C against 20 ns; kept small for its charge
+Xswitch       vout         gate      vin        vss      sg13_lv_nmos w=1.0u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+Xw_gate       gate         vss       cparasitic c=3f
+Xw_boost_t    boost_t      vss       cparasitic c=2f
+Xw_boost_b    boost_b      vss       cparasitic c=2f
+
+.ends sar_bootstrap

@@ -1,0 +1,324 @@
+// ------------------------------------------------------------------------------
+// sar_ctrl.sv  sequencer, SAR register, output and LMS
+// ------------------------------------------------------------------------------
+
+module sar_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        shift_sel,
+    input  logic        cal_en,
+    input  logic        comp,
+    output logic        sample,
+    output logic        atten,
+    output logic        comp_clk,
+    output logic [11:0] dac_p,
+    output logic [11:0] dac_n,
+    output logic [1:0]  inj_p,
+    output logic [1:0]  inj_n,
+    output logic [11:0] dout,
+    output logic        dout_valid,
+    output logic        over_range,
+    input  logic [3:0]  w_addr,
+    input  logic [19:0] w_wdata,
+    input  logic        w_we,
+    output logic [19:0] w_rdata
+);
+
+  // ----------------------------------------------------------------------------
+  // Step data
+  // ----------------------------------------------------------------------------
+
+  // Step vectors follow the bus: bit 11 - k holds step k
+  localparam logic [11:0] SAMPLING_PATTERN = 12'b1001_0110_1010;
+  localparam logic [11:0] FIRST_TRIAL      = 12'b1000_1000_1000;
+
+  localparam int FRACTION_BITS       = 10;
+  localparam int SHIFT_16_CORRECTION = 16;  // half codes
+  localparam int RECONSTRUCTION      = 1;   // half codes
+  localparam int MU_SHIFT            = 6;   // mu = 2^-6
+  localparam int UPDATE_MOVEMENT     = 128; // half codes
+
+  function automatic logic [19:0] design_weight(input logic [3:0] step);
+    case (step)
+      4'd0:    return 20'd503 << FRACTION_BITS;
+      4'd1:    return 20'd274 << FRACTION_BITS;
+      4'd2:    return 20'd149 << FRACTION_BITS;
+      4'd3:    return 20'd81  << FRACTION_BITS;
+      4'd4:    return 20'd44  << FRACTION_BITS;
+      4'd5:    return 20'd24  << FRACTION_BITS;
+      4'd6:    return 20'd13  << FRACTION_BITS;
+      4'd7:    return 20'd7   << FRACTION_BITS;
+      4'd8:    return 20'd4   << FRACTION_BITS;
+      4'd9:    return 20'd2   << FRACTION_BITS;
+      4'd10:   return 20'd1   << FRACTION_BITS;
+      4'd11:   return 20'd1   << FRACTION_BITS;
+      default: return 20'd0;
+    endcase
+  endfunction
+
+  // Lower bits set to +1 with each trial
+  function automatic logic [11:0] centring_set(input logic [3:0] step);
+    case (step)
+      4'd0:    return 12'b0000_1000_1000;  // 44, 4
+      4'd1:    return 12'b0000_0100_0100;  // 24, 2
+      4'd2:    return 12'b0000_0010_0010;  // 13, first 1
+      4'd3:    return 12'b0000_0001_0000;  // 7
+      4'd4:    return 12'b0000_0000_1000;  // 4
+      4'd5:    return 12'b0000_0000_0100;  // 2
+      4'd6:    return 12'b0000_0000_0010;  // first 1
+      default: return 12'b0000_0000_0000;
+    endcase
+  endfunction
+
+  // Keep the decided bits, store the decision, set the next trial
+  function automatic logic [11:0] next_trial(input logic [11:0] trial, input logic [3:0] step,
+                                             input logic decision);
+    logic [11:0] kept;
+    kept = 12'hfff << (4'd12 - step);
+    return (trial & kept) | (12'(decision) << (4'd11 - step)) | (12'h400 >> step)
+           | centring_set(step + 4'd1);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Cycle counter and sampling
+  // ----------------------------------------------------------------------------
+
+  logic [4:0] cycle;
+  logic       primed;
+  logic       current_shift;
+  logic       current_cal;
+  logic       current_valid;
+
+  // Reset parks the counter on cycle 31, so the first edge after reset opens a
+  // sample. sample stays low in reset to let the boost capacitor charge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle         <= 5'd31;
+      sample        <= 1'b0;
+      primed        <= 1'b0;
+      current_shift <= 1'b0;
+      current_cal   <= 1'b0;
+      current_valid <= 1'b0;
+    end else begin
+      cycle  <= cycle + 5'd1;
+      sample <= (cycle == 5'd31) || (cycle < 5'd5);
+
+      // Sample boundary: mode pins and valid bit join the new sample
+      if (cycle == 5'd31) begin
+        current_shift <= shift_sel;
+        current_cal   <= cal_en;
+        current_valid <= primed;
+        primed        <= 1'b1;
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Comparator clock gate
+  // ----------------------------------------------------------------------------
+
+  logic strobe_next;
+  logic strobe_enable;
+
+  assign strobe_next = (cycle >= 5'd6 && cycle <= 5'd17) || (cycle >= 5'd19 && cycle <= 5'd30);
+
+  // Enable latch, transparent while clk is low
+  always_latch begin
+    if (!rst_n)
+      strobe_enable = 1'b0;
+    else if (!clk)
+      strobe_enable = strobe_next;
+  end
+
+  assign comp_clk = clk & strobe_enable;
+
+  // ----------------------------------------------------------------------------
+  // SAR register, injection and attenuation
+  // ----------------------------------------------------------------------------
+
+  logic [11:0] trial;
+  logic [11:0] first_bits;
+  logic        x_plus;
+  logic        y_plus;
+
+  logic        first_decision;
+  logic        second_decision;
+  logic [3:0]  step;
+  logic [11:0] final_bits;
+
+  logic [11:0] plus_bits;
+  logic [11:0] minus_bits;
+  logic        finished_shift;
+  logic        finished_cal;
+  logic        finished_valid;
+  logic        finished_over;
+
+  assign first_decision  = cycle >= 5'd7  && cycle <= 5'd18;
+  assign second_decision = cycle >= 5'd20;
+  assign step            = first_decision ? 4'(cycle - 5'd7) : 4'(cycle - 5'd20);
+  assign final_bits      = {trial[11:1], comp};
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trial          <= SAMPLING_PATTERN;
+      atten          <= 1'b1;
+      x_plus         <= 1'b1;
+      y_plus         <= 1'b0;
+      first_bits     <= '0;
+      plus_bits      <= '0;
+      minus_bits     <= '0;
+      finished_shift <= 1'b0;
+      finished_cal   <= 1'b0;
+      finished_valid <= 1'b0;
+      finished_over  <= 1'b0;
+    end else if (cycle == 5'd6) begin
+      // Hold: first trial and injection of conversion 1
+      atten  <= 1'b0;
+      trial  <= FIRST_TRIAL;
+      x_plus <= 1'b0;
+      y_plus <= 1'b0;
+    end else if ((first_decision || second_decision) && step != 4'd11) begin
+      trial <= next_trial(trial, step, comp);
+    end else if (first_decision) begin
+      // End of conversion 1: Y stays low for a 16-code shift
+      first_bits <= final_bits;
+      trial      <= FIRST_TRIAL;
+      x_plus     <= 1'b1;
+      y_plus     <= current_shift;
+    end else if (second_decision) begin
+      // End of conversion 2: hand the sample on, return to sampling
+      plus_bits      <= final_bits;
+      minus_bits     <= first_bits;
+      finished_shift <= current_shift;
+      finished_cal   <= current_cal;
+      finished_valid <= current_valid;
+      finished_over  <= (&first_bits) || !(|first_bits) || (&final_bits) || !(|final_bits);
+      trial          <= SAMPLING_PATTERN;
+      atten          <= 1'b1;
+      x_plus         <= 1'b1;
+      y_plus         <= 1'b0;
+    end
+  end
+
+  assign dac_p = trial;
+  assign dac_n = ~trial;
+
+  // Injection state +1 drives the P bottom plate from vrefh, so its input is low
+  assign inj_p = {~x_plus, ~y_plus};
+  assign inj_n = {x_plus, y_plus};
+
+  // ----------------------------------------------------------------------------
+  // Output and LMS, serial during the next sample
+  // ----------------------------------------------------------------------------
+
+  // Cycles 0 to 11 take one weight each into both sums, cycle 12 loads the
+  // output and the update step, and cycles 13 to 23 update W0 to W10. W11 is
+  // held at its design value.
+  logic [19:0]        weight [12];
+  logic [3:0]         serial_step;
+  logic [19:0]        serial_weight;
+  logic               plus_bit;
+  logic               minus_bit;
+  logic               update_cycle;
+  logic signed [25:0] sum_term;
+  logic signed [25:0] difference_term;
+  logic signed [25:0] sum;
+  logic signed [25:0] difference;
+  logic signed [25:0] total;
+  logic signed [25:0] eps;
+  logic [5:0]         offset;
+  logic [5:0]         shift_codes;
+  logic signed [19:0] update;
+  logic               update_enable;
+  logic [11:0]        output_code;
+  logic [11:0]        update_code;
+  logic signed [12:0] movement;
+  logic               update_allowed;
+  logic signed [21:0] adjusted;
+  logic [19:0]        updated;
+
+  assign serial_step   = (cycle >= 5'd13) ? 4'(cycle - 5'd13) : cycle[3:0];
+  assign serial_weight = weight[serial_step];
+  assign plus_bit      = plus_bits[4'd11 - serial_step];
+  assign minus_bit     = minus_bits[4'd11 - serial_step];
+  assign update_cycle  = cycle >= 5'd13 && cycle <= 5'd23;
+
+  // sum = d+ + d- - sum(W), difference = d+ - d-
+  always_comb begin
+    sum_term        = '0;
+    difference_term = '0;
+    if (plus_bit && minus_bit)
+      sum_term = 26'(serial_weight);
+    else if (!plus_bit && !minus_bit)
+      sum_term = -26'(serial_weight);
+    else if (plus_bit)
+      difference_term = 26'(serial_weight);
+    else
+      difference_term = -26'(serial_weight);
+  end
+
+  // Output corrections in half codes, plus half an output step to round
+  assign offset = (finished_shift ? 6'd0 : 6'(SHIFT_16_CORRECTION)) + 6'(RECONSTRUCTION);
+  assign total  = sum + $signed({10'd0, offset, 10'd512});
+
+  assign output_code = total[FRACTION_BITS +: 12];
+
+  // An update needs the output to have moved 64 codes since the last one. A
+  // held input repeats the same noise flips in the low bits, and the loop then
+  // fits those weights to the flips instead of to the array.
+  assign movement       = $signed({output_code[11], output_code}) - $signed({update_code[11], update_code});
+  assign update_allowed = finished_valid && finished_cal && !finished_over &&
+                          (movement >= 13'(UPDATE_MOVEMENT) || movement <= -13'(UPDATE_MOVEMENT));
+
+  // eps = d+ - d- - S
+  assign shift_codes = finished_shift ? 6'd32 : 6'd16;
+  assign eps         = difference - $signed({10'd0, shift_codes, 10'd0});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sum           <= '0;
+      difference    <= '0;
+      update        <= '0;
+      update_enable <= 1'b0;
+      update_code   <= '0;
+      dout          <= '0;
+      dout_valid    <= 1'b0;
+      over_range    <= 1'b0;
+    end else if (cycle == 5'd31) begin
+      sum        <= '0;
+      difference <= '0;
+    end else if (cycle < 5'd12) begin
+      sum        <= sum + sum_term;
+      difference <= difference + difference_term;
+    end else if (cycle == 5'd12) begin
+      dout          <= output_code;
+      dout_valid    <= finished_valid;
+      over_range    <= finished_over;
+      update        <= 20'((eps + 26'sd32) >>> MU_SHIFT);
+      update_enable <= update_allowed;
+      if (update_allowed)
+        update_code <= output_code;
+    end
+  end
+
+  // W - mu eps (b+ - b-), held inside the word
+  assign adjusted = plus_bit ? $signed({2'b00, serial_weight}) - 22'(update)
+                             : $signed({2'b00, serial_weight}) + 22'(update);
+  assign updated  = (adjusted < 0) ? '0 : (adjusted > 22'sd1048575) ? '1 : adjusted[19:0];
+
+  // A port write wins over an update of the same weight
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < 12; k++)
+        weight[k] <= design_weight(4'(k));
+    end else begin
+      if (update_cycle && update_enable && plus_bit != minus_bit)
+        weight[serial_step] <= updated;
+      if (w_we && w_addr < 4'd12)
+        weight[w_addr] <= w_wdata;
+    end
+  end
+
+  assign w_rdata = (w_addr < 4'd12) ? weight[w_addr] : 20'd0;
+
+endmodule

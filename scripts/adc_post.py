@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# adc_post.py  codes and figures of the whole-circuit bench
+# ------------------------------------------------------------------------------
+"""Reads the waveforms that tb/adc.spice writes and prints the bench figures.
+
+The decisions are taken from the comparator output at each falling edge of its
+clock, so the codes are those of the transistors, with design weights, and do
+not depend on the controller's own arithmetic.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+WEIGHTS = np.array([503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1])
+WEIGHT_SUM = int(WEIGHTS.sum())
+DECISIONS = 12
+LSB_V = 1.8 / 1024
+MAIN_LEVELS = (-0.8, 0.0, 0.8)
+EDGE_LEVELS = (-0.89, 0.89)
+LEVEL_TOLERANCE_V = 5e-3
+COLUMNS = ("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise BenchError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number")
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise BenchError(f"{path}: missing columns {' '.join(missing)}")
+    if len(rows) < 100:
+        raise BenchError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: value that is not finite")
+    if np.any(np.diff(data[:, header.index("time")]) < 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def crossings(time, value, threshold, rising):
+    """Times at which value crosses threshold, interpolated."""
+    above = value > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+# ------------------------------------------------------------------------------
+# Conversions
+# ------------------------------------------------------------------------------
+
+def conversions(waves):
+    """One record for each whole sample after the first: input, bits of both conversions."""
+    time = waves["time"]
+    logic_high = float(np.max(waves["comp_clk"]))
+    if logic_high < 0.5:
+        raise BenchError("comparator clock never goes high")
+    threshold = logic_high / 2
+    strobe_falls = crossings(time, waves["comp_clk"], threshold, rising=False)
+    strobe_rises = crossings(time, waves["comp_clk"], threshold, rising=True)
+    sample_rises = crossings(time, waves["sample"], threshold, rising=True)
+    sample_falls = crossings(time, waves["sample"], threshold, rising=False)
+    if len(sample_rises) < 2:
+        raise BenchError("fewer than two samples")
+
+    records = []
+    bounds = list(sample_rises) + [time[-1]]
+    # the first sample after reset is discarded
+    for start, stop in zip(bounds[1:-1], bounds[2:]):
+        falls = strobe_falls[(strobe_falls > start) & (strobe_falls <= stop)]
+        rises = strobe_rises[(strobe_rises > start) & (strobe_rises <= stop)]
+        opened = sample_falls[(sample_falls > start) & (sample_falls <= stop)]
+        if len(falls) != 2 * DECISIONS or len(rises) != 2 * DECISIONS or len(opened) != 1:
+            if stop == time[-1]:
+                continue
+            raise BenchError(f"sample at {start * 1e9:.1f} ns has {len(falls)} strobes")
+        # read where the controller captures, just ahead of the falling edge
+        bits = np.array([value_at(time, waves["comp"], when - 0.1e-9) > threshold for when in falls])
+        settle = 1e-9
+        records.append({
+            "start": start,
+            "vin": value_at(time, waves["vin_diff"], opened[0]),
+            "minus": bits[:DECISIONS].astype(int),
+            "plus": bits[DECISIONS:].astype(int),
+            "step_v": value_at(time, waves["top_diff"], rises[DECISIONS] - settle)
+            - value_at(time, waves["top_diff"], rises[0] - settle),
+        })
+    if not records:
+        raise BenchError("no whole sample after the first")
+    return records
+
+
+def code(bits):
+    return int(np.dot(WEIGHTS, bits))
+
+
+def is_end_code(bits):
+    return bool(np.all(bits == bits[0]))
+
+
+def pick_level(records, level):
+    chosen = [record for record in records if abs(record["vin"] - level) < LEVEL_TOLERANCE_V]
+    if not chosen:
+        raise BenchError(f"no sample of {level:+.2f} V")
+    return chosen
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(records, shift):
+    if shift not in (16, 32):
+        raise BenchError(f"shift {shift} is neither 16 nor 32")
+    correction = 8 if shift == 16 else 0
+
+    def mean_code(record):
+        return (code(record["plus"]) + code(record["minus"])) / 2 - WEIGHT_SUM / 2 + correction
+
+    result = {}
+    level_codes = {}
+    shift_errors = []
+    steps = []
+    for level in MAIN_LEVELS:
+        chosen = pick_level(records, level)
+        level_codes[level] = float(np.mean([mean_code(record) for record in chosen]))
+        shift_errors += [abs(code(r["plus"]) - code(r["minus"]) - shift) for r in chosen]
+        steps += [r["step_v"] for r in chosen]
+
+    low, middle, high = (level_codes[level] for level in MAIN_LEVELS)
+    ideal_span = (MAIN_LEVELS[2] - MAIN_LEVELS[0]) / LSB_V
+    gain = (high - low) / ideal_span
+    if gain <= 0:
+        raise BenchError("codes do not rise with the input")
+
+    result["code_m0p8"] = low
+    result["code_0"] = middle
+    result["code_p0p8"] = high
+    result["shift_error_lsb"] = max(shift_errors)
+    result["midscale_error_lsb"] = abs(middle - (low + high) / 2)
+    result["gain_error_pct"] = (gain - 1) * 100
+    result["offset_lsb"] = (low + high) / 2 / gain
+    result["injected_step_mv"] = float(np.mean(steps)) * 1e3
+
+    ends = 0
+    for level in EDGE_LEVELS:
+        for record in pick_level(records, level):
+            ends += is_end_code(record["minus"]) + is_end_code(record["plus"])
+            result[f"code_{'m' if level < 0 else 'p'}0p89_minus"] = code(record["minus"])
+            result[f"code_{'m' if level < 0 else 'p'}0p89_plus"] = code(record["plus"])
+    result["end_code_conversions"] = ends
+    return result
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        waves = read_waves(os.path.join(folder, "adc_wave.txt"))
+        shift = int(round(float(np.median(waves["shift"]))))
+        result = figures(conversions(waves), shift)
+    except BenchError as error:
+        print(f"adc_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
