@@ -9,3 +9,135 @@ Design failures
 Each note below records a design or bench that did not work when it was first
 simulated, its cause and the fix taken. Notes are kept in the order met.
 
+1 Operating point of the whole-circuit bench
+============================================
+
+The first run of ``tb/adc.spice`` stopped in the operating point with every
+node at NaN. Reset holds the sampling switches open, so both top plates are
+joined to nothing but capacitors and the matrix is singular. The bench now
+gives the two top plates an initial condition at the common mode, which ngspice
+holds only while it solves the operating point.
+
+2 Output width of the co-simulation library
+===========================================
+
+A single 65-bit output vector was planned for the d_cosim wrapper. The shim
+that ``ngspice vlnggen`` compiles selects bits with a shift of an ``int``, so a
+port wider than 32 bits cannot work. The wrapper has one 30-bit input and three
+outputs of 14, 31 and 20 bits. Verilator orders them by width class, and
+``make cosim`` stops when the generated order differs from the one the decks
+use.
+
+3 Silent failure of the library build
+=====================================
+
+``ngspice vlnggen`` exits with status 0 when Verilator fails, and a comment
+that began with the word Verilator was read as a directive and stopped the
+build. The comment was reworded, and ``make cosim`` now fails when the library
+is missing.
+
+4 Controller testbench level on a threshold
+===========================================
+
+A level of -0.45 V in ``tb/sar_ctrl_tb.sv`` lands exactly on a decision
+threshold, and floating-point rounding gave d+ - d- = 33. The fixed levels were
+moved off the thresholds.
+
+5 Weights fitted to noise on a constant input
+=============================================
+
+With design weights, 0.3 code of comparator noise, S = 32 and a constant input
+a quarter code below a threshold in both conversions (0.1185 V), the LMS pulled
+W9 from 2 to 0.557, W8 from 4 to 2.634 and W10 from 1 to 0.325 within 10000
+samples (worst error 1.443 code, controller testbench ``tb/sar_ctrl_tb.sv``
+with its behavioural array). Noise flips always pass through the same low bits,
+so the mean of eps (b+ - b-) sets those weights instead of the array. The
+controller now updates the weights only when the output has moved at least 64
+codes from the last sample that updated them, and the worst error in the same
+case is 0.000 code. An input that alternates between two such levels still
+passes the gate every sample. The testbench keeps it as a listed miss that does
+not fail the bench (worst error 1.380 code after 4000 samples), and it stands in
+``signoff/pending``.
+
+6 Controller testbench too slow
+===============================
+
+The loop in ``next_trial`` and the twelve-way weight write made Icarus take
+1.7 ms of CPU time per sample of the RTL. Both were rewritten without loops,
+with the same behaviour, and the RTL simulates 4.5 times faster.
+
+7 Sampler bench run time
+========================
+
+The first sampler run took 8 min 51 s, because a 50 ps print step also capped
+the internal time step and forced 126000 time points. A 5 ns print step, with
+the step left to the truncation error control, brought a run to about 35 s.
+The whole-circuit bench was changed the same way.
+
+8 Discharge cascode of the bootstrapped switch
+==============================================
+
+The cascode that discharges the boosted gate saw more than the 1.5 V channel
+limit in four rounds. A strong pull-down gave 1.52 V at tt. A weaker one with
+the cascode source floating gave 1.53 V at ss, -40 C. Holding the source at vdd
+while tracking, with a still weaker pull-down, let the hold edge lift it to
+1.55 V at 1.32 V, -40 C. The source now carries a 10 fF capacitor and the
+boost-bottom reset is 1.0 um wide, so the gate falls first and the cascode sees
+at most about 1.05 V.
+
+9 Boost capacitor bottom below ground
+=====================================
+
+Released at once when sample rises, the bottom of the boost capacitor was
+pulled 0.42 V below ground by charge sharing, which put 1.62 V across the oxide
+of the pgate pull-up. It is now released 0.7 to 1.4 ns later, through a NAND of
+sample and a delayed copy. The NAND first had its sample-gated device on top,
+which left its middle node at -0.17 V and 1.50 V across the upper device at ss,
+1.32 V, -40 C. The sample-gated device is now at the foot.
+
+10 Delay inverters past the rails
+=================================
+
+The long-channel inverters of that delay kicked their outputs 0.35 to 0.43 V
+past the rails. A short first stage and a capacitor on the second stage's
+output removed the overshoot.
+
+11 Switch gate-drain oxide on a rising step
+===========================================
+
+With a minimum-length device pulling the boost bottom up to the input, the
+boosted gate rose faster than the top plate followed a full-scale rising step,
+and the switch's gate-drain oxide saw 1.73 V at ff, 1.32 V, 85 C. That device
+is now 0.15 um by 8 um, so the boost rises no faster than the top plate.
+
+12 Comparator integration too short
+===================================
+
+The first preamplifier integrated for 0.2 ns and gave about 0.2 LSB rms of
+noise, at the stretch limit. Two 8-unit integration capacitors on its outputs
+and a long tail device stretch the integration to about 1.2 ns at tt, for
+0.105 LSB rms.
+
+13 Comparator latch tail and input pair
+=======================================
+
+A 2 um latch tail drew 60 % more current (7.4 against 4.6 uA with the clock
+running continuously), because it fought the input devices while the preamp
+outputs fell. It is now 0.3 um by 0.26 um. A 4 um input pair gave 5 mV of offset
+sigma; doubling its width gave 3.86 mV over the eight fixed-seed samples.
+
+14 Comparator bench operating point
+===================================
+
+The operating point stalled in two or three of the eight mismatch samples, with
+every node at NaN. The output latch has no decided DC state, and the flip-flop
+load and a transmission-gate input switch added to it. The bench now sets the
+latch by an initial condition, holds the flip-flop in reset during the
+operating point, uses an NMOS input switch and a 1e12 ohm shunt option, and 315
+operating points over nine draws then all converged.
+
+15 Vectors lost between analyses
+================================
+
+Vectors created in the control block after the first analysis vanished with
+that analysis's plot. They are now created before the first analysis.

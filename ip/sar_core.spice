@@ -8,85 +8,97 @@
 * Clock phases
 * ------------------------------------------------------------------------------
 
-Xclk_inv_p   clkb clk  vdd  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xclk_inv_n   clkb clk  vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-Xclk_buf_p   clki clkb vdd  vdd sg13_lv_pmos w=2.0u  l=0.13u ng=2
-Xclk_buf_n   clki clkb vss  vss sg13_lv_nmos w=1.0u  l=0.13u ng=1
+* small load on the clk pin
+Xclk_inv_p   clkb  clk   vdd   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xclk_inv_n   clkb  clk   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+* drives the preamplifier tail and reset gates
+Xclk_buf_p   clki  clkb  vdd   vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
+Xclk_buf_n   clki  clkb  vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
 
-Xpre_tail    tail  clki  vss  vss sg13_lv_nmos w=0.5u  l=1.0u  ng=1
+* long tail stretches T_int to about 1 ns, which lowers the noise
+Xpre_tail    tail  clki  vss   vss  sg13_lv_nmos  w=0.5u  l=1.0u   ng=1
 
-* pair sized for noise and offset, about 15 fF a gate
-Xpre_in_p    dn    inp   tail vss sg13_lv_nmos w=4.0u  l=0.26u ng=2
-Xpre_in_n    dp    inn   tail vss sg13_lv_nmos w=4.0u  l=0.26u ng=2
+* Vt mismatch of the pair sets the offset, about 3.8 mV sigma at 2 um2
+Xpre_in_p    dn    inp   tail  vss  sg13_lv_nmos  w=8.0u  l=0.26u  ng=4
+Xpre_in_n    dp    inn   tail  vss  sg13_lv_nmos  w=8.0u  l=0.26u  ng=4
 
-Xpre_rst_p   dn    clki  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
-Xpre_rst_n   dp    clki  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
+* restores dn and dp well within the low phase
+Xpre_rst_p   dn    clki  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+Xpre_rst_n   dp    clki  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 
-* integration capacitance, sets T_int and so the noise
-Xint_dn      dn    vss   cap_cmim w=1.15u l=1.15u m=8
-Xint_dp      dp    vss   cap_cmim w=1.15u l=1.15u m=8
-Xw_dn        dn    vss   cparasitic c=4f
-Xw_dp        dp    vss   cparasitic c=4f
+* Integration capacitors of 17 fF set the charge that the pair must remove,
+* and so the noise bandwidth. They cost about 1 uA at 24 decisions a sample.
+Xint_dn      dn    vss   cap_cmim  w=1.15u  l=1.15u  m=8
+Xint_dp      dp    vss   cap_cmim  w=1.15u  l=1.15u  m=8
+
+Xw_dn        dn    vss   cparasitic  c=4f
+Xw_dp        dp    vss   cparasitic  c=4f
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
 
-Xlat_tail    top   clkb  vdd  vdd sg13_lv_pmos w=0.3u  l=0.26u ng=1
+* The tail is weak on purpose. It fights the input devices until dn and dp
+* fall, and a 2 um tail drew 60% more supply current.
+Xlat_tail    top   clkb  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.26u  ng=1
 
 * dn falls first when inp is high, which frees outp first
-Xlat_in_p    outp  dn    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-Xlat_in_n    outn  dp    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xlat_in_p    outp  dn    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+Xlat_in_n    outn  dp    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
-Xlat_up_p    outp  outn  top  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xlat_up_n    outn  outp  top  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xlat_dn_p    outp  outn  vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-Xlat_dn_n    outn  outp  vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* cross-coupled pair
+Xlat_up_p    outp  outn  top   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xlat_up_n    outn  outp  top   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xlat_dn_p    outp  outn  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+Xlat_dn_n    outn  outp  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
-Xw_outp      outp  vss   cparasitic c=2f
-Xw_outn      outn  vss   cparasitic c=2f
+Xw_outp      outp  vss   cparasitic  c=2f
+Xw_outn      outn  vss   cparasitic  c=2f
 
 * ------------------------------------------------------------------------------
-* Output SR latch
+* Output latch
 * ------------------------------------------------------------------------------
 
-* NOR pair, set by outp and reset by outn; both low through the reset phase
-Xsr_q_pa     q_a   outn  vdd  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xsr_q_pb     q     qb    q_a  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xsr_q_na     q     outn  vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xsr_q_nb     q     qb    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+* NOR pair set by outp and reset by outn, which both stay low in reset
+Xsr_q_pa     q_a   outn  vdd   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xsr_q_pb     q     qb    q_a   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xsr_q_na     q     outn  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+Xsr_q_nb     q     qb    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
-Xsr_qb_pa    qb_a  outp  vdd  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xsr_qb_pb    qb    q     qb_a vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xsr_qb_na    qb    outp  vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xsr_qb_nb    qb    q     vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xsr_qb_pa    qb_a  outp  vdd   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xsr_qb_pb    qb    q     qb_a  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xsr_qb_na    qb    outp  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+Xsr_qb_nb    qb    q     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
-Xout_p       comp  qb    vdd  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1
-Xout_n       comp  qb    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* drives a flip-flop or buffer input
+Xout_p       comp  qb    vdd   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
+Xout_n       comp  qb    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
 * Injection network
 * ------------------------------------------------------------------------------
 
-Xinj_px      inp   bot_px  cap_cmim w=1.15u l=1.15u m=16
-Xinj_py      inp   bot_py  cap_cmim w=1.15u l=1.15u m=16
-Xinj_nx      inn   bot_nx  cap_cmim w=1.15u l=1.15u m=16
-Xinj_ny      inn   bot_ny  cap_cmim w=1.15u l=1.15u m=16
+Xinj_px      inp   bot_px  cap_cmim  w=1.15u  l=1.15u  m=16
+Xinj_py      inp   bot_py  cap_cmim  w=1.15u  l=1.15u  m=16
+Xinj_nx      inn   bot_nx  cap_cmim  w=1.15u  l=1.15u  m=16
+Xinj_ny      inn   bot_ny  cap_cmim  w=1.15u  l=1.15u  m=16
 
-Xdrv_px_p    bot_px  inj_p1  vrefh vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
-Xdrv_px_n    bot_px  inj_p1  vrefl vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xdrv_py_p    bot_py  inj_p0  vrefh vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
-Xdrv_py_n    bot_py  inj_p0  vrefl vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xdrv_nx_p    bot_nx  inj_n1  vrefh vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
-Xdrv_nx_n    bot_nx  inj_n1  vrefl vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xdrv_ny_p    bot_ny  inj_n0  vrefh vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
-Xdrv_ny_n    bot_ny  inj_n0  vrefl vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+* drivers settle 35 fF in well under a nanosecond
+Xdrv_px_p    bot_px  inj_p1  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+Xdrv_px_n    bot_px  inj_p1  vrefl  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+Xdrv_py_p    bot_py  inj_p0  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+Xdrv_py_n    bot_py  inj_p0  vrefl  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+Xdrv_nx_p    bot_nx  inj_n1  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+Xdrv_nx_n    bot_nx  inj_n1  vrefl  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+Xdrv_ny_p    bot_ny  inj_n0  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+Xdrv_ny_n    bot_ny  inj_n0  vrefl  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
-Xw_inp       inp   vss   cparasitic c=3f
-Xw_inn       inn   vss   cparasitic c=3f
+Xw_inp       inp   vss   cparasitic  c=3f
+Xw_inn       inn   vss   cparasitic  c=3f
 
 .ends sar_core

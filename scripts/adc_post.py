@@ -18,6 +18,8 @@ WEIGHTS = np.array([503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1])
 WEIGHT_SUM = int(WEIGHTS.sum())
 DECISIONS = 12
 LSB_V = 1.8 / 1024
+# the controller's reconstruction constant, one half code
+RECONSTRUCTION = 0.5
 MAIN_LEVELS = (-0.8, 0.0, 0.8)
 EDGE_LEVELS = (-0.89, 0.89)
 LEVEL_TOLERANCE_V = 5e-3
@@ -147,7 +149,8 @@ def figures(records, shift):
     correction = 8 if shift == 16 else 0
 
     def mean_code(record):
-        return (code(record["plus"]) + code(record["minus"])) / 2 - WEIGHT_SUM / 2 + correction
+        mean = (code(record["plus"]) + code(record["minus"])) / 2
+        return mean - WEIGHT_SUM / 2 + correction + RECONSTRUCTION
 
     result = {}
     level_codes = {}

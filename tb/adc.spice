@@ -140,8 +140,10 @@ Xadc vinp vinn sample atten comp_clk
 +    dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 +    inj_p1 inj_p0 inj_n1 inj_n0 comp vrefh vrefl vdd 0 sar_adc
 
-* top plates float while reset holds the switch open
+* Top plates float while reset holds the switch open, and the output latch has
+* no decided state at the operating point.
 .ic v(xadc.top_p)={vcm} v(xadc.top_n)={vcm}
+.ic v(xadc.xcore.q)=0 v(xadc.xcore.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -150,7 +152,7 @@ Xadc vinp vinn sample atten comp_clk
 .control
 save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref
 +    vdd#branch vrefh#branch vrefl#branch
-tran 50p 6120n
+tran 1n 6120n
 
 * whole samples 1 to 4
 meas tran t_from when v(sample)=0.5 rise=2

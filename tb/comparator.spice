@@ -41,11 +41,11 @@ Vsrc_n   src_n  0  'vcm - vd/2'
 Rsrc_p   src_p  in_p  500
 Rsrc_n   src_n  in_n  500
 
-* Bench switches carry no mismatch, so only the comparator sets the trip point.
-Xsw_p_n  inp  sample    in_p  0    sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
-Xsw_p_p  inp  sample_b  in_p  vdd  sg13_lv_pmos w=4u l=0.13u ng=1 mm_ok=0
-Xsw_n_n  inn  sample    in_n  0    sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
-Xsw_n_p  inn  sample_b  in_n  vdd  sg13_lv_pmos w=4u l=0.13u ng=1 mm_ok=0
+* Bench switches carry no mismatch, so only the comparator sets the trip
+* point. They are NMOS alone because a transmission gate here stalled the
+* operating point in some mismatch samples.
+Xsw_p    inp  sample  in_p  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1  mm_ok=0
+Xsw_n    inn  sample  in_n  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1  mm_ok=0
 
 * ------------------------------------------------------------------------------
 * Clock and logic
@@ -58,7 +58,6 @@ Xclk_buf clk      clk_in  vdd  0  sg13g2_buf_4
 Vsample  sample_src  0  pwl(0 'vdd' 't_open' 'vdd' 't_open+edge' 0)
 Rsample  sample_src  sample_in  100
 Xsam_buf sample    sample_in  vdd  0  sg13g2_buf_1
-Xsam_inv sample_b  sample     vdd  0  sg13g2_inv_1
 
 Vreset   reset_src  0  pwl(0 0 't_open' 0 't_open+edge' 'vdd')
 Rreset   reset_src  reset_in  100
@@ -85,9 +84,12 @@ Xinj_n0  inj_n0  inj_n0_in  vdd  0  sg13g2_buf_1
 
 Xdut     inp inn clk comp inj_p1 inj_p0 inj_n1 inj_n0 vrefh vrefl vdd 0  sar_core
 
-* Hold the output latch low for the operating point and keep the flip-flop in
-* reset through it. With either left to settle, mismatch samples stalled it.
+* Hold the output latch low for the operating point, keep the flip-flop in
+* reset through it and shunt every node with 1 TOhm. Without these some
+* mismatch samples stalled the operating point. The shunt moves a held plate
+* by less than 20 nV over a run.
 .ic v(xdut.q)=0 v(xdut.qb)='vdd'
+.options rshunt=1e12
 
 * the decision is captured on the falling clock edge
 Xcap_inv clk_capture  clk  vdd  0  sg13g2_inv_1

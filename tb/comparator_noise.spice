@@ -6,9 +6,10 @@ comparator input-referred noise
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so the noise figure is an estimate. A transient of this bench
 * gives T_int, the time from the internal clock edge that starts the
-* preamplifier until its outputs have fallen halfway. The preamplifier is then held with the clock high and
-* its outputs partway down, .noise gives the input-referred density, and the
-* post script integrates it over 1/(2 T_int).
+* preamplifier until the mean of its outputs has fallen to half the supply.
+* The preamplifier is then held with the clock high and its outputs partway
+* down, .noise gives the input-referred density, and the post script
+* integrates it from 1 kHz up to 1/(2 T_int).
 
 .include $ROOT/ip/sar_core.spice
 
@@ -37,8 +38,8 @@ Xarray_p   inp  plate  cap_cmim w=1.15u l=1.15u m=1120
 Xarray_n   inn  plate  cap_cmim w=1.15u l=1.15u m=1120
 Rplate     refl_src  plate  5
 
-* Source resistors are noiseless because the held plates see no resistor
-* while converting; their sampled kT/C noise is budgeted apart.
+* The source resistors are noiseless because a held plate sees no resistor
+* while converting. Its sampled kT/C noise is budgeted apart.
 Vcm      common  0       'vcm'
 Vdiff    src_p   common  dc 0 ac 1
 Rsrc_p   src_p   inp     10  noisy=0
@@ -68,7 +69,7 @@ Xinj_n0  inj_n0  0    vdd  0  sg13g2_buf_1
 Xdut     inp inn clk comp inj_p1 inj_p0 inj_n1 inj_n0 vrefh vrefl vdd 0  sar_core
 
 * Start the output latch low and keep the flip-flop in reset through the
-* operating point. With either left to settle, the operating point can stall.
+* operating point, which can stall with either left to settle.
 .nodeset v(xdut.q)=0 v(xdut.qb)='vdd'
 
 Xcap_inv clk_capture  clk  vdd  0  sg13g2_inv_1

@@ -51,6 +51,7 @@ Vsrc_p   src_p  0  pwl(0n       'vcm-0.45'
 + 5270n      'vcm+0.25'   5270.1n   'vcm+0.30'
 + 5582.5n    'vcm+0.30'   5582.6n   'vcm+0.35'
 + 5895n      'vcm+0.35'   5895.1n   'vcm+0.40')
+
 Vsrc_n   src_n  0  pwl(0n       'vcm+0.45'
 + 270n       'vcm+0.45'   270.1n    'vcm-0.45'
 + 582.5n     'vcm-0.45'   582.6n    'vcm+0.45'
@@ -71,6 +72,7 @@ Vsrc_n   src_n  0  pwl(0n       'vcm+0.45'
 + 5270n      'vcm-0.25'   5270.1n   'vcm-0.30'
 + 5582.5n    'vcm-0.30'   5582.6n   'vcm-0.35'
 + 5895n      'vcm-0.35'   5895.1n   'vcm-0.40')
+
 Rsrc_p   src_p  inp  50
 Rsrc_n   src_n  inn  50
 

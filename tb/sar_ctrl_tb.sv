@@ -13,11 +13,12 @@ module sar_ctrl_tb;
   localparam real TONE_AMPLITUDE = 0.9 * 0.8913;   // V, -1 dBFS
   localparam real TONE_STEP      = 2.0 * 3.14159265358979 * 401.0 / 8192.0;  // 48.95 kHz
 
-  localparam logic [11:0] SAMPLING_PATTERN = 12'b1001_0110_1010;
-  localparam logic [11:0] FIRST_TRIAL      = 12'b1000_1000_1000;
-  localparam int          RECORDS          = 8192;
-  localparam int          CONSTANT_SAMPLES = 10000;
-  localparam int          TONE_SAMPLES     = 6000;
+  localparam logic [11:0] SAMPLING_PATTERN  = 12'b1001_0110_1010;
+  localparam logic [11:0] FIRST_TRIAL       = 12'b1000_1000_1000;
+  localparam int          RECORDS           = 8192;
+  localparam int          CONSTANT_SAMPLES  = 10000;
+  localparam int          TONE_SAMPLES      = 6000;
+  localparam int          TWO_LEVEL_SAMPLES = 4000;
 
   // ----------------------------------------------------------------------------
   // Step data, bus bit 11 - k for step k
@@ -154,6 +155,9 @@ module sar_ctrl_tb;
   bit  sweeping;
   real sweep_error;
   int  sweep_count;
+
+  int  listed_misses;
+  real two_level_error;
 
   task automatic fail(input string what);
     failures++;
@@ -498,17 +502,29 @@ module sar_ctrl_tb;
       true_weight[k] = design_weight(k) + (ideal ? 0.0 : mismatch[k]);
   endtask
 
-  // Every weight within a fraction of a code of the array, from design weights
-  task automatic check_convergence(input string name, input real limit);
+  function automatic real largest_weight_error;
     real worst;
     real error;
     worst = 0.0;
     for (int k = 0; k < 11; k++) begin
       error = bench_weight[k] / 1024.0 - true_weight[k];
-      $display("%s: weight %0d error %.3f code, start %.3f", name, k, error, design_weight(k) - true_weight[k]);
       if (error > worst || -error > worst)
         worst = error > 0.0 ? error : -error;
     end
+    return worst;
+  endfunction
+
+  task automatic show_weights(input string name);
+    for (int k = 0; k < 11; k++)
+      $display("%s: weight %0d error %.3f code, start %.3f", name, k, bench_weight[k] / 1024.0 - true_weight[k],
+               design_weight(k) - true_weight[k]);
+  endtask
+
+  // Every weight within a fraction of a code of the array, from design weights
+  task automatic check_convergence(input string name, input real limit);
+    real worst;
+    show_weights(name);
+    worst = largest_weight_error();
     $display("%s: largest weight error %.3f code", name, worst);
     checks++;
     if (worst > limit)
@@ -529,6 +545,7 @@ module sar_ctrl_tb;
     sweeping            = 1'b0;
     sweep_error         = 0.0;
     sweep_count         = 0;
+    listed_misses       = 0;
     sample_id           = 0;
     strobes             = 0;
     cycle               = 31;
@@ -636,6 +653,34 @@ module sar_ctrl_tb;
     noise_codes = 0.0;
     set_array(1'b1);
 
+    // Two levels on design weights with comparator noise, a listed miss kept
+    // out of the failure count. 66.25 and 194.25 codes each sit a quarter code
+    // below a threshold in both conversions, and alternating them moves the
+    // output 128 codes every sample, so the 64-code gate lets every noise flip
+    // into the weights.
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    noise_codes = 0.3;
+    for (int i = 0; i < TWO_LEVEL_SAMPLES; i++)
+      convert((i[0] ? 194.25 : 66.25) * CODE_V, 1'b1, 1'b1, 1'b0);
+    wait_samples(2);
+    noise_codes = 0.0;
+    show_weights("two levels");
+    two_level_error = largest_weight_error();
+    $display("listed_miss two_level_input worst_weight_error = %.3f", two_level_error);
+    if (two_level_error > 0.5)
+      listed_misses++;
+    else
+      $display("listed_miss two_level_input passes, largest weight error within 0.5 code");
+
+    // Design weights back, calibration off
+    convert(0.0, 1'b1, 1'b0, 1'b0);
+    wait_samples(2);
+    for (int k = 0; k < 11; k++)
+      write_weight(k, design_weight(k) * 1024);
+    wait_samples(2);
+
     checks++;
     if (end_code_full_scale != 0)
       fail($sformatf("%0d conversions of +-0.89 V end at an end code", end_code_full_scale));
@@ -643,6 +688,7 @@ module sar_ctrl_tb;
     $display("checks = %0d", checks);
     $display("samples = %0d", sample_id);
     $display("controller_failures = %0d", failures);
+    $display("listed_misses = %0d", listed_misses);
     $finish;
   end
 

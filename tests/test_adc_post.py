@@ -79,11 +79,11 @@ def test_known_line():
 
 
 def test_offset_sign_and_size():
-    # the standard run sits half a code low, so 20 codes more reads +19.5
+    # the standard run reads 0 with the reconstruction constant, so 20 codes more reads +20
     result = adc_post.figures(adc_post.conversions(synthesise(standard(minus_at_zero=555))), 32)
-    assert result["offset_lsb"] == pytest.approx(19.5 * IDEAL_SPAN / 910, abs=1e-6)
+    assert result["offset_lsb"] == pytest.approx(20 * IDEAL_SPAN / 910, abs=1e-6)
     result = adc_post.figures(adc_post.conversions(synthesise(standard(minus_at_zero=515))), 32)
-    assert result["offset_lsb"] == pytest.approx(-20.5 * IDEAL_SPAN / 910, abs=1e-6)
+    assert result["offset_lsb"] == pytest.approx(-20 * IDEAL_SPAN / 910, abs=1e-6)
 
 
 def test_gain_factor_of_two():
@@ -119,7 +119,7 @@ def test_swapped_conversions():
 def test_shift_sixteen_correction():
     result = adc_post.figures(adc_post.conversions(synthesise(standard(shift=16), shift=16)), 16)
     assert result["shift_error_lsb"] == 0
-    assert result["offset_lsb"] == pytest.approx(0.0, abs=0.6)
+    assert result["offset_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_end_codes_counted():

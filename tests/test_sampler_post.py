@@ -35,13 +35,14 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def make_run(directory, levels=LEVELS, slope=0.87, bow_lsb=0.0, switch=None):
+def make_run(directory, levels=LEVELS, slope=0.87, bow_lsb=0.0, shape=None, switch=None):
     """Staircase input, tracking top plates, then a held value for each level.
 
-    The bow is orthogonal to the best-fit line over symmetric levels, so the
-    expected result is exactly its largest magnitude.
+    The bow shape is orthogonal to the best-fit line over symmetric levels, so
+    the expected result is exactly its largest magnitude.
     """
-    shape = levels**2 - np.mean(levels**2)
+    if shape is None:
+        shape = levels**2 - np.mean(levels**2)
     bow = bow_lsb * LSB / np.max(np.abs(shape)) * shape if bow_lsb else np.zeros_like(levels)
     held_values = slope * (levels + bow) + 0.01
 
@@ -111,6 +112,21 @@ def test_bow_is_referred_to_the_input(tmp_path, monkeypatch, capsys, slope):
     code, figures = run(tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["inl_lsb"] == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_larger_end_wins_in_either_order(tmp_path, monkeypatch, capsys, sign):
+    # even bow plus an odd cubic orthogonal to the line: the ends differ, 1.0 and 0.6
+    even = LEVELS**2 - np.mean(LEVELS**2)
+    odd = LEVELS**3 - np.sum(LEVELS**4) / np.sum(LEVELS**2) * LEVELS
+    odd = odd / abs(odd[-1]) * 0.2 * abs(even[-1])
+    shape = even + sign * odd
+    ends = sorted(abs(shape[[0, -1]]))
+    assert ends[0] / ends[1] == pytest.approx(0.8 / 1.2)
+    make_run(tmp_path, bow_lsb=0.45, shape=shape)
+    code, figures = run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["inl_lsb"] == pytest.approx(0.45, rel=0.01)
 
 
 def test_windows_are_not_swapped(tmp_path, monkeypatch, capsys):
