@@ -96,7 +96,10 @@ belongs to a part not built yet names that part, and the part stands in
 2 Findings of the second review
 ===============================
 
-A second reading of the plan gave the case below.
+A second reading of the plan gave the case below. It held for the plan, and
+the figures in the table come from the controller testbench
+``tb/sar_ctrl_tb.sv`` (RTL with a behavioural array and comparator), run by
+``sh scripts/logic_bench.sh``.
 
 .. list-table::
    :header-rows: 1
@@ -108,12 +111,17 @@ A second reading of the plan gave the case below.
      - Fix
      - Test or run
    * - R11
-     - A constant input after convergence parks conversion 2 on a bit 9
-       threshold and conversion 1 on a bit 10 threshold, and the LMS then pulls
-       W9 and W10 toward 2p and p (p the probability of a +1 decision), far
-       from 2 and 1.
+     - A constant input after convergence parks both conversions a quarter
+       code below a threshold of the low bits, and the LMS fits those weights
+       to the noise flips. In the controller testbench on the RTL before the
+       fix (0.3 code of noise, S = 32, 0.1185 V held for 10000 samples) W9 fell from 2 to 0.557, W8
+       from 4 to 2.634 and W10 from 1 to 0.325, a worst error of 1.443 code.
      - serious
      - An update is allowed only when the output has moved at least 64 codes
-       since the last sample used for one.
-     - A long constant input after convergence in the weight_error cases (LMS
-       and model not built yet).
+       from the last sample that updated the weights. The same case then ends
+       with a worst error of 0.000 code.
+     - The constant-input case of ``tb/sar_ctrl_tb.sv``, held to 0.5 code by
+       the row ``controller_bench``. An input alternating between two such
+       levels still drifts (1.380 code after 4000 samples); the testbench keeps
+       it as a listed miss and it stands in ``signoff/pending``. The model's
+       weight_error cases will add a long constant input (model not built yet).
