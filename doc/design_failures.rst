@@ -7,7 +7,10 @@ Design failures
 ===============
 
 Each note below records a design or bench that did not work when it was first
-simulated, its cause and the fix taken. Notes are kept in the order met.
+simulated, its cause and the fix taken. Notes are kept in the order met. Their
+figures are schematic figures from runs made while designing, with ``signoff
+sim`` or with copies of the bench decks at the corner named, except those of
+notes 4 to 6, which come from the controller testbench on the RTL.
 
 1 Operating point of the whole-circuit bench
 ============================================

@@ -14,10 +14,11 @@ import sys
 
 import numpy as np
 
+from waves import LSB_V, InputError, crossings, read_named
+
 WEIGHTS = np.array([503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1])
 WEIGHT_SUM = int(WEIGHTS.sum())
 DECISIONS = 12
-LSB_V = 1.8 / 1024
 # the controller's reconstruction constant, one half code
 RECONSTRUCTION = 0.5
 MAIN_LEVELS = (-0.8, 0.0, 0.8)
@@ -26,53 +27,15 @@ LEVEL_TOLERANCE_V = 5e-3
 COLUMNS = ("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift")
 
 
-class BenchError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Waveform file
 # ------------------------------------------------------------------------------
 
 def read_waves(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise BenchError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number")
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise BenchError(f"{path}: missing columns {' '.join(missing)}")
-    if len(rows) < 100:
-        raise BenchError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: value that is not finite")
-    if np.any(np.diff(data[:, header.index("time")]) < 0):
-        raise BenchError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(header)}
-
-
-def crossings(time, value, threshold, rising):
-    """Times at which value crosses threshold, interpolated."""
-    above = value > threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    waves = read_named(path, required=COLUMNS, min_rows=100)
+    if np.any(np.diff(waves["time"]) < 0):
+        raise InputError(f"{path}: time runs backwards")
+    return waves
 
 
 def value_at(time, value, when):
@@ -88,14 +51,14 @@ def conversions(waves):
     time = waves["time"]
     logic_high = float(np.max(waves["comp_clk"]))
     if logic_high < 0.5:
-        raise BenchError("comparator clock never goes high")
+        raise InputError("comparator clock never goes high")
     threshold = logic_high / 2
     strobe_falls = crossings(time, waves["comp_clk"], threshold, rising=False)
     strobe_rises = crossings(time, waves["comp_clk"], threshold, rising=True)
     sample_rises = crossings(time, waves["sample"], threshold, rising=True)
     sample_falls = crossings(time, waves["sample"], threshold, rising=False)
     if len(sample_rises) < 2:
-        raise BenchError("fewer than two samples")
+        raise InputError("fewer than two samples")
 
     records = []
     bounds = list(sample_rises) + [time[-1]]
@@ -107,7 +70,7 @@ def conversions(waves):
         if len(falls) != 2 * DECISIONS or len(rises) != 2 * DECISIONS or len(opened) != 1:
             if stop == time[-1]:
                 continue
-            raise BenchError(f"sample at {start * 1e9:.1f} ns has {len(falls)} strobes")
+            raise InputError(f"sample at {start * 1e9:.1f} ns has {len(falls)} strobes")
         # read where the controller captures, just ahead of the falling edge
         bits = np.array([value_at(time, waves["comp"], when - 0.1e-9) > threshold for when in falls])
         settle = 1e-9
@@ -120,7 +83,7 @@ def conversions(waves):
             - value_at(time, waves["top_diff"], rises[0] - settle),
         })
     if not records:
-        raise BenchError("no whole sample after the first")
+        raise InputError("no whole sample after the first")
     return records
 
 
@@ -135,7 +98,7 @@ def is_end_code(bits):
 def pick_level(records, level):
     chosen = [record for record in records if abs(record["vin"] - level) < LEVEL_TOLERANCE_V]
     if not chosen:
-        raise BenchError(f"no sample of {level:+.2f} V")
+        raise InputError(f"no sample of {level:+.2f} V")
     return chosen
 
 
@@ -145,7 +108,7 @@ def pick_level(records, level):
 
 def figures(records, shift):
     if shift not in (16, 32):
-        raise BenchError(f"shift {shift} is neither 16 nor 32")
+        raise InputError(f"shift {shift} is neither 16 nor 32")
     correction = 8 if shift == 16 else 0
 
     def mean_code(record):
@@ -166,7 +129,7 @@ def figures(records, shift):
     ideal_span = (MAIN_LEVELS[2] - MAIN_LEVELS[0]) / LSB_V
     gain = (high - low) / ideal_span
     if gain <= 0:
-        raise BenchError("codes do not rise with the input")
+        raise InputError("codes do not rise with the input")
 
     result["code_m0p8"] = low
     result["code_0"] = middle
@@ -193,7 +156,7 @@ def main(argv):
         waves = read_waves(os.path.join(folder, "adc_wave.txt"))
         shift = int(round(float(np.median(waves["shift"]))))
         result = figures(conversions(waves), shift)
-    except BenchError as error:
+    except InputError as error:
         print(f"adc_post: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

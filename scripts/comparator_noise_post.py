@@ -13,11 +13,12 @@ import sys
 
 import numpy
 
+from waves import LSB_V
+
 INTEGRATION_FILE = "integration.txt"
 OPERATING_POINT_FILE = "operating_point.txt"
 DENSITY_FILE = "density.txt"
 
-LSB = 1.76e-3
 F_LOW = 1e3
 
 # preamplifier outputs must sit partway down, as a share of the supply
@@ -116,7 +117,7 @@ def main(directory):
         return 1
 
     print(f"t_int_ns = {t_int * 1e9:.4f}")
-    print(f"noise_lsb = {sigma / LSB:.4f}")
+    print(f"noise_lsb = {sigma / LSB_V:.4f}")
     return 0
 
 

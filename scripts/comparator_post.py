@@ -9,6 +9,8 @@ import sys
 
 import numpy
 
+from waves import crossings
+
 SEARCH_FILE = "search.txt"
 RISE_FILE = "decision_rise.txt"
 FALL_FILE = "decision_fall.txt"
@@ -79,19 +81,6 @@ def read_waveform(path):
     if not numpy.array_equal(time, data[:, 2]) or numpy.any(numpy.diff(time) <= 0):
         raise MeasurementError(f"{path}: time column broken")
     return time, data[:, 1], data[:, 3]
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    if rising:
-        indices = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        indices = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    found = []
-    for index in indices:
-        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-        found.append(time[index] + fraction * (time[index + 1] - time[index]))
-    return found
 
 
 def decision_time(path, comp_rises):

@@ -9,7 +9,9 @@ import sys
 
 import numpy as np
 
-LSB = 1.8 / 1024
+from waves import LSB_V as LSB
+from waves import InputError, read_named
+
 MIN_LEVELS = 17
 SWITCH_CELL = "sar_bootstrap"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -18,38 +20,9 @@ WINDOW_FILE = "sampler_windows.txt"
 CELL_FILE = "cells.spice"
 
 
-class InputError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
-
-def read_table(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-    if len(lines) < 3:
-        raise InputError(f"{path}: fewer than two data rows")
-
-    names = lines[0]
-    if len(set(names)) != len(names):
-        raise InputError(f"{path}: repeated column name")
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise InputError(f"{path}: line {number} does not match the {len(names)} column names")
-    try:
-        rows = np.array([[float(value) for value in row] for row in lines[1:]])
-    except ValueError:
-        raise InputError(f"{path}: a value is not a number")
-    if not np.all(np.isfinite(rows)):
-        raise InputError(f"{path}: a value is not finite")
-    return {name: rows[:, index] for index, name in enumerate(names)}
-
 
 def read_devices(path, cell):
     """MOS devices of one subcircuit as (name, model, drain, gate, source, bulk)."""
@@ -178,8 +151,8 @@ def device_stress(wave, devices):
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        wave = read_table(os.path.join(directory, WAVE_FILE))
-        windows = read_table(os.path.join(directory, WINDOW_FILE))
+        wave = read_named(os.path.join(directory, WAVE_FILE))
+        windows = read_named(os.path.join(directory, WINDOW_FILE))
         devices = read_devices(os.path.join(directory, CELL_FILE), SWITCH_CELL)
         inl, slope = held_linearity(wave, windows)
         oxide, channel = device_stress(wave, devices)

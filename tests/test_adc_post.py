@@ -2,14 +2,10 @@
 # test_adc_post.py  tests of the whole-circuit bench measurement
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-import adc_post  # noqa: E402
+import adc_post
 
 PERIOD = 31.25e-9
 IDEAL_SPAN = 1.6 / (1.8 / 1024)
@@ -132,13 +128,13 @@ def test_end_codes_counted():
 
 def test_falling_codes_fail():
     rows = standard(span=-910)
-    with pytest.raises(adc_post.BenchError):
+    with pytest.raises(adc_post.InputError):
         adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
 
 
 def test_missing_level_fails():
     rows = [row for row in standard() if row[0] != 0.0]
-    with pytest.raises(adc_post.BenchError):
+    with pytest.raises(adc_post.InputError):
         adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
 
 

@@ -16,7 +16,7 @@ spec.loader.exec_module(comparator_noise_post)
 
 SUPPLY = 1.2
 EDGE = 5e-9
-LSB = 1.76e-3
+LSB = 1.8 / 1024
 
 
 # ------------------------------------------------------------------------------

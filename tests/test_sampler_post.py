@@ -132,7 +132,7 @@ def test_larger_end_wins_in_either_order(tmp_path, monkeypatch, capsys, sign):
 def test_windows_are_not_swapped(tmp_path, monkeypatch, capsys):
     # read in the tracking windows the top plates copy the input, so a swap reads zero
     make_run(tmp_path, bow_lsb=0.8)
-    windows = sampler_post.read_table(tmp_path / "sampler_windows.txt")
+    windows = sampler_post.read_named(tmp_path / "sampler_windows.txt")
     swapped = dict(windows)
     swapped["in_start"], swapped["held_start"] = windows["held_start"], windows["in_start"]
     swapped["in_stop"], swapped["held_stop"] = windows["held_stop"], windows["in_stop"]
@@ -238,7 +238,7 @@ def test_cell_without_switch_fails(tmp_path, monkeypatch, capsys):
 
 def test_window_outside_run_fails(tmp_path, monkeypatch, capsys):
     make_run(tmp_path)
-    windows = sampler_post.read_table(tmp_path / "sampler_windows.txt")
+    windows = sampler_post.read_named(tmp_path / "sampler_windows.txt")
     windows["held_stop"] = windows["held_stop"] + 1e-6
     write_table(tmp_path / "sampler_windows.txt", windows)
     code, figures = run(tmp_path, monkeypatch, capsys)

@@ -1,0 +1,51 @@
+# ------------------------------------------------------------------------------
+# waves.py  shared readers for the bench measurements
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+# 1.8 V over 1024 codes, the LSB of the specification for voltages
+LSB_V = 1.8 / 1024
+
+
+class InputError(Exception):
+    pass
+
+
+def read_named(path, required=(), min_rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}")
+    if len(lines) < min_rows + 1:
+        raise InputError(f"{path}: fewer than {min_rows} data rows")
+
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise InputError(f"{path}: repeated column name")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise InputError(f"{path}: missing columns {' '.join(missing)}")
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise InputError(f"{path}: line {number} does not match the {len(names)} column names")
+    try:
+        rows = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError:
+        raise InputError(f"{path}: a value is not a number")
+    if not np.all(np.isfinite(rows)):
+        raise InputError(f"{path}: a value is not finite")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
