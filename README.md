@@ -28,8 +28,8 @@ vinn ─┴─[sar_bootstrap]──── top_n ─┴─[sar_dac N]◄── da
 
 ## 2 Results
 
-The figures below come from one run of `signoff run signoff/sar_adc.toml` on
-commit 6321a93, at the corners tt (1.20 V, 27 C), ss (1.08 V, -40 C) and ff
+The figures below come from the run of `signoff run signoff/sar_adc.toml` made
+by `bash .ci/run` on a clean clone of commit eb9bd7c, at the corners tt (1.20 V, 27 C), ss (1.08 V, -40 C) and ff
 (1.32 V, 85 C). Every one is a schematic figure, simulated with estimated wire
 loads, because no block is drawn yet. The worst value over the corners is given,
 and the mismatch rows use eight fixed-seed samples at tt.
@@ -48,7 +48,7 @@ and the mismatch rows use eight fixed-seed samples at tt.
 | Switch channel, full-scale step (review R4) | at most 1.5 V | 1.42 V | ff | schematic, bench sampler |
 | Comparator decision time at 0.5 LSB (decision_time) | at most 10 ns | 2.04 ns | ss | schematic, bench comparator |
 | Comparator offset spread (offset_sigma) | reported | 3.86 mV sigma | tt | schematic, bench comparator |
-| Comparator noise, estimated from .noise (comparator_noise) | at most 0.3 LSB rms | 0.123 LSB rms | ff | schematic, bench comparator_noise |
+| Comparator noise, estimated from .noise (comparator_noise) | at most 0.3 LSB rms | 0.1235 LSB rms | ff | schematic, bench comparator_noise |
 | Controller reset test in Icarus (logic_reset) | 0 unknown bits | 0 | no corner | RTL, bench logic |
 | Controller testbench (controller_bench) | 0 failures | 0 | no corner | RTL, bench logic |
 
