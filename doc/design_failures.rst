@@ -144,3 +144,12 @@ operating points over nine draws then all converged.
 
 Vectors created in the control block after the first analysis vanished with
 that analysis's plot. They are now created before the first analysis.
+
+16 Measurement tests run alone
+==============================
+
+After the four measurement scripts moved their wrdata reader, crossing finder
+and LSB into ``scripts/waves.py``, three of their test files failed when run
+alone, because only the whole-circuit test put ``scripts/`` on the import
+path. ``tests/conftest.py`` now does so for every test, and each test file
+passes alone and in the full run.

@@ -29,9 +29,10 @@ vinn ─┴─[sar_bootstrap]──── top_n ─┴─[sar_dac N]◄── da
 ## 2 Results
 
 The figures below come from the run of `signoff run signoff/sar_adc.toml` made
-by `bash .ci/run` on a clean clone of commit eb9bd7c, at the corners tt (1.20 V, 27 C), ss (1.08 V, -40 C) and ff
-(1.32 V, 85 C). Every one is a schematic figure, simulated with estimated wire
-loads, because no block is drawn yet. The worst value over the corners is given,
+by `bash .ci/run` on a clean clone of commit eb9bd7c, at the corners tt
+(1.20 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C). Every one is a
+schematic figure, simulated with estimated wire loads, because no block is
+drawn yet. The worst value over the corners is given,
 and the mismatch rows use eight fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where | Source |
