@@ -33,10 +33,11 @@ module sar_ctrl (
   localparam logic [11:0] FIRST_TRIAL      = 12'b1000_1000_1000;
 
   localparam int FRACTION_BITS       = 10;
-  localparam int SHIFT_16_CORRECTION = 16;  // half codes
-  localparam int RECONSTRUCTION      = 1;   // half codes
-  localparam int MU_SHIFT            = 6;   // mu = 2^-6
-  localparam int UPDATE_MOVEMENT     = 128; // half codes
+  localparam int SHIFT_16_CORRECTION = 16;     // half codes
+  localparam int RECONSTRUCTION      = 1;      // half codes
+  localparam int MU_SHIFT            = 6;      // mu = 2^-6
+  localparam int UNIT_FACTOR         = 61681;  // 2^26 / 1088, the design sum of W0 to W6
+  localparam int UNIT_SHIFT          = 26;
 
   function automatic logic [19:0] design_weight(input logic [3:0] step);
     case (step)
@@ -212,14 +213,16 @@ module sar_ctrl (
   // ----------------------------------------------------------------------------
 
   // Cycles 0 to 11 take one weight each into both sums, cycle 12 loads the
-  // output and the update step, and cycles 13 to 23 update W0 to W10. W11 is
-  // held at its design value.
+  // output and the update step, cycles 13 to 19 update W0 to W6, and cycles
+  // 20 to 23 set W7 to W10 from the new W0 to W6. W11 is held at its design
+  // value.
   logic [19:0]        weight [12];
   logic [3:0]         serial_step;
   logic [19:0]        serial_weight;
   logic               plus_bit;
   logic               minus_bit;
   logic               update_cycle;
+  logic               follow_cycle;
   logic signed [25:0] sum_term;
   logic signed [25:0] difference_term;
   logic signed [25:0] sum;
@@ -231,17 +234,21 @@ module sar_ctrl (
   logic signed [19:0] update;
   logic               update_enable;
   logic [11:0]        output_code;
-  logic [11:0]        update_code;
-  logic signed [12:0] movement;
   logic               update_allowed;
   logic signed [21:0] adjusted;
   logic [19:0]        updated;
+  logic [19:0]        new_weight;
+  logic [22:0]        adapted_total;
+  logic [38:0]        unit_product;
+  logic [12:0]        unit_weight;
+  logic [19:0]        followed;
 
   assign serial_step   = (cycle >= 5'd13) ? 4'(cycle - 5'd13) : cycle[3:0];
   assign serial_weight = weight[serial_step];
   assign plus_bit      = plus_bits[4'd11 - serial_step];
   assign minus_bit     = minus_bits[4'd11 - serial_step];
-  assign update_cycle  = cycle >= 5'd13 && cycle <= 5'd23;
+  assign update_cycle  = cycle >= 5'd13 && cycle <= 5'd19;
+  assign follow_cycle  = cycle >= 5'd20 && cycle <= 5'd23;
 
   // sum = d+ + d- - sum(W), difference = d+ - d-
   always_comb begin
@@ -263,12 +270,7 @@ module sar_ctrl (
 
   assign output_code = total[FRACTION_BITS +: 12];
 
-  // An update needs the output to have moved 64 codes since the last one. A
-  // held input repeats the same noise flips in the low bits, and the loop then
-  // fits those weights to the flips instead of to the array.
-  assign movement       = $signed({output_code[11], output_code}) - $signed({update_code[11], update_code});
-  assign update_allowed = finished_valid && finished_cal && !finished_over &&
-                          (movement >= 13'(UPDATE_MOVEMENT) || movement <= -13'(UPDATE_MOVEMENT));
+  assign update_allowed = finished_valid && finished_cal && !finished_over;
 
   // eps = d+ - d- - S
   assign shift_codes = finished_shift ? 6'd32 : 6'd16;
@@ -280,7 +282,6 @@ module sar_ctrl (
       difference    <= '0;
       update        <= '0;
       update_enable <= 1'b0;
-      update_code   <= '0;
       dout          <= '0;
       dout_valid    <= 1'b0;
       over_range    <= 1'b0;
@@ -296,8 +297,6 @@ module sar_ctrl (
       over_range    <= finished_over;
       update        <= 20'((eps + 26'sd32) >>> MU_SHIFT);
       update_enable <= update_allowed;
-      if (update_allowed)
-        update_code <= output_code;
     end
   end
 
@@ -306,14 +305,46 @@ module sar_ctrl (
                              : $signed({2'b00, serial_weight}) + 22'(update);
   assign updated  = (adjusted < 0) ? '0 : (adjusted > 22'sd1048575) ? '1 : adjusted[19:0];
 
+  assign new_weight = (update_enable && plus_bit != minus_bit) ? updated : serial_weight;
+
+  // ----------------------------------------------------------------------------
+  // Followed weights
+  // ----------------------------------------------------------------------------
+
+  // Steps 7 to 11 have no redundancy left, so a noise flip there changes the
+  // code and enters eps and (b+ - b-) together. W7 to W10 therefore do not
+  // adapt. They take their design share of W0 to W6, which carries the scale.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      adapted_total <= '0;
+    else if (cycle == 5'd12)
+      adapted_total <= '0;
+    else if (update_cycle)
+      adapted_total <= adapted_total + 23'(new_weight);
+  end
+
+  assign unit_product = 39'(adapted_total) * 39'(UNIT_FACTOR) + (39'd1 << (UNIT_SHIFT - 1));
+  assign unit_weight  = unit_product[UNIT_SHIFT +: 13];
+
+  always_comb begin
+    case (serial_step)
+      4'd7:    followed = (20'(unit_weight) << 3) - 20'(unit_weight);
+      4'd8:    followed = 20'(unit_weight) << 2;
+      4'd9:    followed = 20'(unit_weight) << 1;
+      default: followed = 20'(unit_weight);
+    endcase
+  end
+
   // A port write wins over an update of the same weight
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int k = 0; k < 12; k++)
         weight[k] <= design_weight(4'(k));
     end else begin
-      if (update_cycle && update_enable && plus_bit != minus_bit)
-        weight[serial_step] <= updated;
+      if (update_cycle && update_enable)
+        weight[serial_step] <= new_weight;
+      if (follow_cycle && update_enable)
+        weight[serial_step] <= followed;
       if (w_we && w_addr < 4'd12)
         weight[w_addr] <= w_wdata;
     end

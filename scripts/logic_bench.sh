@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------------
-# logic_bench.sh  controller benches in Icarus
+# logic_bench.sh  controller benches in Verilator and Icarus
 # ------------------------------------------------------------------------------
 
 set -eu
@@ -9,18 +9,31 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
 
-for bench in sar_ctrl_tb sar_ctrl_reset_tb; do
-    iverilog -g2012 -o "$work/$bench.vvp" "$root/rtl/sar_ctrl.sv" "$root/tb/$bench.sv"
-    vvp -n "$work/$bench.vvp" > "$work/$bench.log"
-done
+# Calibration bench, compiled by Verilator. Icarus needs about 5 ms a sample,
+# too slow for its 200000-sample cases.
+rm -rf "$work/sar_ctrl_tb_obj"
+verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 --top-module sar_ctrl_tb \
+    --Mdir "$work/sar_ctrl_tb_obj" -o sar_ctrl_tb \
+    "$root/rtl/sar_ctrl.sv" "$root/tb/sar_ctrl_tb.sv" > "$work/sar_ctrl_tb_build.log" 2>&1 \
+    || { cat "$work/sar_ctrl_tb_build.log" >&2; exit 1; }
+"$work/sar_ctrl_tb_obj/sar_ctrl_tb" > "$work/sar_ctrl_tb.log"
 
-# A bench that stops early prints no figure, and grep then fails the run
+# Reset test in Icarus, which keeps unknowns
+iverilog -g2012 -o "$work/sar_ctrl_reset_tb.vvp" "$root/rtl/sar_ctrl.sv" "$root/tb/sar_ctrl_reset_tb.sv"
+vvp -n "$work/sar_ctrl_reset_tb.vvp" > "$work/sar_ctrl_reset_tb.log"
+
+# A bench that crashes prints no figure, and grep then fails the run
 grep '^FAIL' "$work/sar_ctrl_tb.log" >&2 || true
 grep '^controller_failures = ' "$work/sar_ctrl_tb.log"
 
 # Listed misses count apart from the failures, with their detail on stderr
 grep '^listed_miss ' "$work/sar_ctrl_tb.log" >&2 || true
 grep '^listed_misses = ' "$work/sar_ctrl_tb.log"
+
+# The bench stops on its thousandth failure, before the calibration figures
+if ! grep '^bench stopped' "$work/sar_ctrl_tb.log" >&2; then
+    grep -E '^r1[12]_[a-z0-9_]+_worst_lsb = ' "$work/sar_ctrl_tb.log"
+fi
 
 grep '^reset_unknowns = ' "$work/sar_ctrl_reset_tb.log"
 grep '^reset_sample_high = ' "$work/sar_ctrl_reset_tb.log"

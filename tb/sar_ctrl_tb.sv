@@ -13,12 +13,17 @@ module sar_ctrl_tb;
   localparam real TONE_AMPLITUDE = 0.9 * 0.8913;   // V, -1 dBFS
   localparam real TONE_STEP      = 2.0 * 3.14159265358979 * 401.0 / 8192.0;  // 48.95 kHz
 
+  localparam real SINE_STEP      = 2.0 * 3.14159265358979 * 100.0e-6;  // 100 Hz at 1 MS/s
+  localparam real MIDSCALE_LEVEL = 0.02;           // V
+  localparam real WEIGHT_LIMIT   = 0.5;            // code
+
   localparam logic [11:0] SAMPLING_PATTERN  = 12'b1001_0110_1010;
   localparam logic [11:0] FIRST_TRIAL       = 12'b1000_1000_1000;
   localparam int          RECORDS           = 8192;
-  localparam int          CONSTANT_SAMPLES  = 10000;
-  localparam int          TONE_SAMPLES      = 6000;
-  localparam int          TWO_LEVEL_SAMPLES = 4000;
+  localparam int          LONG_SAMPLES      = 200000;
+  localparam int          MIDSCALE_SAMPLES  = 20000;
+  localparam int          HELD_SAMPLES      = 10000;
+  localparam int          FAILURE_STOP      = 1000;
 
   // ----------------------------------------------------------------------------
   // Step data, bus bit 11 - k for step k
@@ -137,8 +142,9 @@ module sar_ctrl_tb;
   int  end_code_full_scale;
 
   int  bench_weight [12];  // in use, 10 fraction bits
-  int  update_code;        // output of the last sample that updated
+  int  updates;
   bit  ideal_array;
+  real injection_scale;    // injected step over S
 
   logic [11:0] decided;
   logic [11:0] first_bits;
@@ -157,12 +163,26 @@ module sar_ctrl_tb;
   int  sweep_count;
 
   int  listed_misses;
-  real two_level_error;
+  int  converged [12];
 
+  task automatic finish_bench;
+    $display("checks = %0d", checks);
+    $display("samples = %0d", sample_id);
+    $display("controller_failures = %0d", failures);
+    $display("listed_misses = %0d", listed_misses);
+    $finish;
+  endtask
+
+  // A broken loop fails every sample, so the bench stops once the count is
+  // beyond doubt rather than run the long cases to the end.
   task automatic fail(input string what);
     failures++;
     if (failures <= 40)
       $display("FAIL at %.1f ns, cycle %0d: %s", $realtime, cycle, what);
+    if (failures == FAILURE_STOP) begin
+      $display("bench stopped after %0d failures", failures);
+      finish_bench();
+    end
   endtask
 
   task automatic expect_bit(input string name, input logic actual, input logic wanted);
@@ -182,7 +202,6 @@ module sar_ctrl_tb;
       strobes = 0;
       for (int k = 0; k < 12; k++)
         bench_weight[k] = design_weight(k) * 1024;
-      update_code = 0;
     end else begin
       cycle = (cycle + 1) % 32;
       if (cycle == 0) begin
@@ -242,11 +261,12 @@ module sar_ctrl_tb;
 
     error = 0.0;
     if (with_errors && step <= 6)
-      error = ($random(seed) & 1) ? (redundancy(step) - 1) : -(redundancy(step) - 1);
+      error = ($random(seed) & 32'd1) != 0 ? (redundancy(step) - 1) : -(redundancy(step) - 1);
     if (noise_codes > 0.0)
       error += 2.0 * noise_codes * $dist_normal(noise_seed, 0, 100000) / 100000.0;
 
-    residue  = 2.0 * held_vin / CODE_V + injection_value(inj_n) - array_value(dac_p) + error;
+    residue  = 2.0 * held_vin / CODE_V + injection_scale * injection_value(inj_n) - array_value(dac_p)
+               + error;
     decision = residue > 0.0;
     decided[11 - step] = decision;
     comp <= #(DECISION) decision;
@@ -383,10 +403,9 @@ module sar_ctrl_tb;
     if (dout !== wanted[11:0])
       fail($sformatf("dout %0d, expected %0d", $signed(dout), wanted));
 
-    // Update once the output has moved 64 codes
-    if (record_cal[id] && !over && (wanted - update_code >= 128 || update_code - wanted >= 128)) begin
+    if (record_cal[id] && !over) begin
       update_weights(plus, minus, record_shift[id]);
-      update_code = wanted;
+      updates++;
     end
 
     if (over || !record_ideal[id])
@@ -411,21 +430,31 @@ module sar_ctrl_tb;
     end
   endtask
 
-  // W_i -= round(2^-6 eps) (b+_i - b-_i) for i = 0 to 10, eps = d+ - d- - S
+  // W_i -= round(2^-6 eps) (b+_i - b-_i) for i = 0 to 6, eps = d+ - d- - S.
+  // W7 to W10 take their design share of W0 to W6.
   task automatic update_weights(input logic [11:0] plus, input logic [11:0] minus, input bit shift);
-    int eps;
-    int update;
+    int     eps;
+    int     update;
+    longint total;
+    longint unit;
     eps = -(shift ? 32 : 16) * 1024;
     for (int k = 0; k < 12; k++)
       eps += bench_weight[k] * (int'(plus[11 - k]) - int'(minus[11 - k]));
     update = (eps + 32) >>> 6;
-    for (int k = 0; k < 11; k++) begin
+
+    total = 0;
+    for (int k = 0; k < 7; k++) begin
       bench_weight[k] -= update * (int'(plus[11 - k]) - int'(minus[11 - k]));
       if (bench_weight[k] < 0)
         bench_weight[k] = 0;
       if (bench_weight[k] > 1048575)
         bench_weight[k] = 1048575;
+      total += longint'(bench_weight[k]);
     end
+
+    unit = (total * 61681 + (64'd1 << 25)) >>> 26;
+    for (int k = 7; k < 11; k++)
+      bench_weight[k] = design_weight(k) * int'(unit);
   endtask
 
   function automatic bit weights_are_design;
@@ -502,22 +531,35 @@ module sar_ctrl_tb;
       true_weight[k] = design_weight(k) + (ideal ? 0.0 : mismatch[k]);
   endtask
 
-  function automatic real largest_weight_error;
-    real worst;
+  // Against the array scaled to the injected step, W0 to W10
+  function automatic real weight_error(input int step);
+    return bench_weight[step] / 1024.0 - true_weight[step] / injection_scale;
+  endfunction
+
+  function automatic int worst_weight;
+    int  worst;
     real error;
-    worst = 0.0;
-    for (int k = 0; k < 11; k++) begin
-      error = bench_weight[k] / 1024.0 - true_weight[k];
-      if (error > worst || -error > worst)
-        worst = error > 0.0 ? error : -error;
+    worst = 0;
+    for (int k = 1; k < 11; k++) begin
+      error = weight_error(k);
+      if (error * error > weight_error(worst) * weight_error(worst))
+        worst = k;
     end
     return worst;
   endfunction
 
+  function automatic real largest_weight_error;
+    real error;
+    error = weight_error(worst_weight());
+    return error < 0.0 ? -error : error;
+  endfunction
+
   task automatic show_weights(input string name);
+    string line;
+    line = "";
     for (int k = 0; k < 11; k++)
-      $display("%s: weight %0d error %.3f code, start %.3f", name, k, bench_weight[k] / 1024.0 - true_weight[k],
-               design_weight(k) - true_weight[k]);
+      line = {line, $sformatf(" %.3f", weight_error(k))};
+    $display("%s: weight errors W0 to W10%s", name, line);
   endtask
 
   // Every weight within a fraction of a code of the array, from design weights
@@ -534,6 +576,96 @@ module sar_ctrl_tb;
       fail("W11 moved");
   endtask
 
+  // ----------------------------------------------------------------------------
+  // Calibration cases
+  // ----------------------------------------------------------------------------
+
+  localparam int TONE      = 0;
+  localparam int SINE      = 1;
+  localparam int RAMP      = 2;
+  localparam int MIDSCALE  = 3;
+  localparam int HELD      = 4;
+  localparam int TWO_LEVEL = 5;
+
+  real   step_offsets [3] = '{0.0, 2.0, -2.0};
+  string step_names   [3] = '{"s_exact", "s_plus2", "s_minus2"};
+
+  // Known misses of the 0.5 code weight row, counted apart from the failures.
+  // Each bit's weight adapts only while the input sits in that bit's window,
+  // so a slow or held input leaves the scale error of an off-S step on W0 to
+  // W6, and a single ramp crosses the MSB window once.
+  string listed_cases [$] = '{
+      "r12_sine_100hz_s_plus2", "r12_sine_100hz_s_minus2",
+      "r12_ramp_s_exact", "r12_ramp_s_plus2", "r12_ramp_s_minus2",
+      "r12_constant_midscale_s_exact", "r12_constant_midscale_s_plus2",
+      "r12_constant_midscale_s_minus2"};
+
+  // 66.25 and 194.25 codes (0.1185 V and 0.3475 V) each sit a quarter code
+  // below a threshold in both conversions on design weights.
+  function automatic real case_level(input int kind, input int index, input int count);
+    case (kind)
+      TONE:     return TONE_AMPLITUDE * $sin(TONE_STEP * index);
+      SINE:     return TONE_AMPLITUDE * $sin(SINE_STEP * index);
+      RAMP:     return -0.9 + 1.8 * index / (count - 1.0);
+      MIDSCALE: return MIDSCALE_LEVEL;
+      HELD:     return 66.25 * CODE_V;
+      default:  return ((index % 2) != 0 ? 194.25 : 66.25) * CODE_V;
+    endcase
+  endfunction
+
+  function automatic bit listed_case(input string name);
+    foreach (listed_cases[i])
+      if (listed_cases[i] == name)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  task automatic save_converged;
+    for (int k = 0; k < 12; k++)
+      converged[k] = bench_weight[k];
+  endtask
+
+  // Frozen while the port writes, so that no update lands between the writes
+  task automatic restore_converged;
+    convert(vin, 1'b1, 1'b0, 1'b0);
+    wait_samples(2);
+    for (int k = 0; k < 11; k++)
+      write_weight(k, converged[k]);
+  endtask
+
+  task automatic run_case(input string name, input int kind, input int count, input bit from_reset);
+    int  first_update;
+    real worst;
+
+    if (from_reset) begin
+      rst_n = 1'b0;
+      repeat (3) @(negedge clk);
+      rst_n = 1'b1;
+    end else
+      restore_converged();
+
+    first_update = updates;
+    for (int i = 0; i < count; i++)
+      convert(case_level(kind, i, count), 1'b1, 1'b1, 1'b0);
+    wait_samples(2);
+
+    worst = largest_weight_error();
+    show_weights(name);
+    $display("%s: %0d samples, %0d updates, worst W%0d", name, count, updates - first_update,
+             worst_weight());
+    $display("%s_worst_lsb = %.3f", name, worst);
+    checks++;
+    if (bench_weight[11] != 1024)
+      fail({name, ": W11 moved"});
+    if (worst <= WEIGHT_LIMIT && listed_case(name))
+      $display("listed_miss %s is now within %.1f code", name, WEIGHT_LIMIT);
+    else if (worst > WEIGHT_LIMIT && listed_case(name)) begin
+      listed_misses++;
+      $display("listed_miss %s worst_weight_error = %.3f", name, worst);
+    end else if (worst > WEIGHT_LIMIT)
+      fail($sformatf("%s: largest weight error %.3f code", name, worst));
+  endtask
+
   initial begin
     failures            = 0;
     checks              = 0;
@@ -546,6 +678,8 @@ module sar_ctrl_tb;
     sweep_error         = 0.0;
     sweep_count         = 0;
     listed_misses       = 0;
+    updates             = 0;
+    injection_scale     = 1.0;
     sample_id           = 0;
     strobes             = 0;
     cycle               = 31;
@@ -632,47 +766,22 @@ module sar_ctrl_tb;
       convert(-0.7 + 0.23 * i, 1'b1, 1'b1, 1'b0);
     wait_samples(3);
 
-    // Constant input on design weights with comparator noise. 66.25 codes puts
-    // both conversions a quarter code below a threshold (D = 101 and 165), so
-    // each decision flips with p = 0.2 and always through the same bits.
+    // Calibration cases, S = 32, mismatched array, 0.3 code of noise
     noise_codes = 0.3;
-    for (int i = 0; i < CONSTANT_SAMPLES; i++)
-      convert(66.25 * CODE_V, 1'b1, 1'b1, 1'b0);
-    wait_samples(2);
-    check_convergence("constant input", 0.5);
-
-    // Tone of -1 dBFS near 49 kHz on the mismatched array, from reset
-    rst_n = 1'b0;
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
     set_array(1'b0);
-    for (int i = 0; i < TONE_SAMPLES; i++)
-      convert(TONE_AMPLITUDE * $sin(TONE_STEP * i), 1'b1, 1'b1, 1'b0);
-    wait_samples(2);
-    check_convergence("tone", 0.6);
-    noise_codes = 0.0;
+    foreach (step_offsets[j]) begin
+      injection_scale = (32.0 + step_offsets[j]) / 32.0;
+      run_case({"r12_tone_49khz_", step_names[j]}, TONE, LONG_SAMPLES, 1'b1);
+      save_converged();
+      run_case({"r11_constant_", step_names[j]}, HELD, HELD_SAMPLES, 1'b0);
+      run_case({"r11_two_level_", step_names[j]}, TWO_LEVEL, HELD_SAMPLES, 1'b0);
+      run_case({"r12_sine_100hz_", step_names[j]}, SINE, LONG_SAMPLES, 1'b1);
+      run_case({"r12_ramp_", step_names[j]}, RAMP, LONG_SAMPLES, 1'b1);
+      run_case({"r12_constant_midscale_", step_names[j]}, MIDSCALE, MIDSCALE_SAMPLES, 1'b1);
+    end
+    noise_codes     = 0.0;
+    injection_scale = 1.0;
     set_array(1'b1);
-
-    // Two levels on design weights with comparator noise, a listed miss kept
-    // out of the failure count. 66.25 and 194.25 codes each sit a quarter code
-    // below a threshold in both conversions, and alternating them moves the
-    // output 128 codes every sample, so the 64-code gate lets every noise flip
-    // into the weights.
-    rst_n = 1'b0;
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
-    noise_codes = 0.3;
-    for (int i = 0; i < TWO_LEVEL_SAMPLES; i++)
-      convert((i[0] ? 194.25 : 66.25) * CODE_V, 1'b1, 1'b1, 1'b0);
-    wait_samples(2);
-    noise_codes = 0.0;
-    show_weights("two levels");
-    two_level_error = largest_weight_error();
-    $display("listed_miss two_level_input worst_weight_error = %.3f", two_level_error);
-    if (two_level_error > 0.5)
-      listed_misses++;
-    else
-      $display("listed_miss two_level_input passes, largest weight error within 0.5 code");
 
     // Design weights back, calibration off
     convert(0.0, 1'b1, 1'b0, 1'b0);
@@ -685,11 +794,7 @@ module sar_ctrl_tb;
     if (end_code_full_scale != 0)
       fail($sformatf("%0d conversions of +-0.89 V end at an end code", end_code_full_scale));
 
-    $display("checks = %0d", checks);
-    $display("samples = %0d", sample_id);
-    $display("controller_failures = %0d", failures);
-    $display("listed_misses = %0d", listed_misses);
-    $finish;
+    finish_bench();
   end
 
 endmodule
