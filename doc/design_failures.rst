@@ -153,3 +153,34 @@ and LSB into ``scripts/waves.py``, three of their test files failed when run
 alone, because only the whole-circuit test put ``scripts/`` on the import
 path. ``tests/conftest.py`` now does so for every test, and each test file
 passes alone and in the full run.
+
+17 Weight loop frozen on slow inputs
+====================================
+
+The 64-code update gate of R11 starved the loop on slow inputs. In a Python
+copy of the controller's integer arithmetic with the testbench's behavioural
+array (0.3 code of noise, S = 32), a full-scale ramp over 200000 samples got 16
+updates, a constant near mid-scale from reset got none, and W0 ended 27 to 33
+codes off on a 100 Hz sine with the injected step 2 codes off S. Gates of 1 and
+4 codes that re-arm after reset starved the same cases. The cause of R11 lies
+in steps 7 to 11, which have no redundancy left, so a noise flip there changes
+the code and enters eps and (b+ - b-) together. The gate is removed, W0 to W6
+adapt, and W7 to W10 follow their design share of W0 to W6. R11's constant and
+two-level inputs now end within 0.17 code at all three injected steps.
+
+18 Controller testbench too slow in Icarus
+==========================================
+
+Icarus took about 5.3 ms a sample, so the 200000-sample cases would have taken
+hours. The calibration testbench now runs under Verilator (``verilator
+--binary --timing``). On the testbench before the change both simulators gave
+the same checks and figures. The reset test stays in Icarus, which keeps
+unknowns.
+
+19 Fault run without calibration figures
+========================================
+
+Under the planted sign slip the testbench stops on its thousandth failure and
+prints no case figures, so the bench script's search for them failed the run
+instead of reporting the failures. The script now requires the case figures
+only when the testbench ran to its end.
