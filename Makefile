@@ -9,7 +9,7 @@ COSIM := rtl/sar_ctrl_cosim.v
 # Port order that the d_cosim node lists rely on
 COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
 
-.PHONY: all venv cosim logic lint test-logic test convert clean
+.PHONY: all venv cosim logic lint test-logic test convert layout layout-image clean
 
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
@@ -33,19 +33,32 @@ $(VENV)/ready: requirements.txt
 # Whole-circuit conversion at the typical corner
 # ------------------------------------------------------------------------------
 
-convert: venv cosim
+convert: venv cosim layout
 	signoff sim signoff/sar_adc.toml adc --corner tt_1p20v_27c --at shift=32
 
 # ------------------------------------------------------------------------------
 # Full check
 # ------------------------------------------------------------------------------
 
-test: venv cosim
+test: venv cosim layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sar_adc.toml | tee $(BUILD)/signoff.log
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# ------------------------------------------------------------------------------
+# Drawn comparator core
+# ------------------------------------------------------------------------------
+
+# Always redrawn (about a second), so a patched script in a fault copy can
+# never leave an older GDS in place.
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
+	$(PYTHON_EXE) layout/sar_core.py $(BUILD)/gds/sar_core.gds
+
+layout-image: layout
+	$(PYTHON_EXE) layout/sar_core_image.py $(BUILD)/gds/sar_core.gds doc/sar_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim

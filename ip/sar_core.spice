@@ -36,9 +36,6 @@ Xpre_rst_n   dp    clki  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 Xint_dn      dn    vss   cap_cmim  w=1.15u  l=1.15u  m=8
 Xint_dp      dp    vss   cap_cmim  w=1.15u  l=1.15u  m=8
 
-Xw_dn        dn    vss   cparasitic  c=4f
-Xw_dp        dp    vss   cparasitic  c=4f
-
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
@@ -56,9 +53,6 @@ Xlat_up_p    outp  outn  top   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
 Xlat_up_n    outn  outp  top   vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1
 Xlat_dn_p    outp  outn  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 Xlat_dn_n    outn  outp  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-
-Xw_outp      outp  vss   cparasitic  c=2f
-Xw_outn      outn  vss   cparasitic  c=2f
 
 * ------------------------------------------------------------------------------
 * Output latch
@@ -97,8 +91,5 @@ Xdrv_nx_p    bot_nx  inj_n1  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 Xdrv_nx_n    bot_nx  inj_n1  vrefl  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 Xdrv_ny_p    bot_ny  inj_n0  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 Xdrv_ny_n    bot_ny  inj_n0  vrefl  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-
-Xw_inp       inp   vss   cparasitic  c=3f
-Xw_inn       inn   vss   cparasitic  c=3f
 
 .ends sar_core

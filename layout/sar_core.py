@@ -1,0 +1,478 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# sar_core.py  drawn comparator core from the kit's PCells
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(TECH, "python"),
+                os.path.join(TECH, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db      # noqa: E402
+import sg13g2_pycell_lib     # noqa: E402,F401  registers the library SG13_dev
+
+# ------------------------------------------------------------------------------
+# Layers and floorplan
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "nwell": (31, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS   = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19),
+          "m4": ("via4", 0.19), "m5": ("topvia1", 0.42)}
+
+UNIT      = 3.4     # capacitor pitch: TopMetal1 needs 1.64 um width and space
+MIM       = 1.15
+GAP       = 0.70    # between transistor columns
+TRACK     = 0.62    # channel track pitch
+Y_PMOS    = 0.0     # PMOS active bottom
+Y_NMOS    = 8.16    # NMOS active top
+Y_PAIR    = 14.40   # bottom dummy of the input pair
+Y_EXIT    = 13.95   # pair tracks drop to Metal3
+Y_ROUTE   = 27.20   # input routes on Metal5
+Y_RISE    = 27.70   # driver risers turn to Metal4
+BUSES     = {"bot_px": 30.4, "bot_py": 29.7, "bot_nx": 29.0, "bot_ny": 28.3}
+X_INJ     = -15.875
+Y_INJ     = 32.10
+X_INT     = -5.675
+Y_INT     = -43.10
+Y_SPINE   = -8.00   # integration spines meet their risers
+X_SUPPLY  = 18.5    # vss lines down both sides
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("sar_core")
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, name, x, y):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 2)).insert(db.Box(nm(x) - 50, nm(y) - 50, nm(x) + 50, nm(y) + 50))
+    top.shapes(layout.layer(number, 25)).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+
+
+def place(cell, transform):
+    top.insert(db.CellInstArray(cell.cell_index(), transform))
+
+
+def via(x, y, lower, upper, pads=(), pad=0.40):
+    """Cuts from lower to upper metal, with square pads on the metals named."""
+    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+        cut, size = CUTS[metal]
+        square(cut, x, y, size)
+    for metal in pads:
+        square(metal, x, y, 0.29 if metal == "m1" else pad)
+
+
+# ------------------------------------------------------------------------------
+# Transistors and channels
+# ------------------------------------------------------------------------------
+
+# (sx, sy) -> (quarter turns, mirror about x before turning)
+ORIENT = {(1, 1): (0, False), (-1, 1): (2, True), (1, -1): (0, True), (-1, -1): (2, False)}
+
+
+def mos(kind, w, l, left, edge, sx, sy):
+    """One finger; left is the active's left edge, edge its source/drain side."""
+    width = l + 0.68
+    x0 = left if sx > 0 else left + width
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": "1"})
+    place(cell, db.Trans(*ORIENT[(sx, sy)], nm(x0), nm(edge)))
+
+    # gate contact beyond the active, on the side away from the channel
+    gate = 0.34 + l / 2
+    for layer, half, low, high in (("poly", 0.15, 0.10, 0.48), ("cont", 0.08, 0.25, 0.41),
+                                   ("m1", 0.08, 0.20, 0.46)):
+        rect(layer, x0 + sx * (gate - half), edge + sy * (w + low),
+             x0 + sx * (gate + half), edge + sy * (w + high))
+    return {"S": x0 + sx * 0.15, "D": x0 + sx * (l + 0.53), "G": x0 + sx * gate,
+            "edge": edge, "pad": edge + sy * (w + 0.46), "sy": sy}
+
+
+TRACKS = {}
+SPANS = {}
+
+
+def channel(name, start, step, rows, supply):
+    """Horizontal Metal2 tracks; nets sharing a row lie on either side of x = 0."""
+    y = start
+    for row in rows:
+        for net in row:
+            TRACKS[(name, net)] = (y, 0.28)
+        y += step
+    TRACKS[(name, supply)] = (y + 0.16 * step, 0.60)
+
+
+def tap(name, net, x):
+    SPANS.setdefault((name, net), []).append(x)
+    return TRACKS[(name, net)][0]
+
+
+def stub(device, terminal, name, net):
+    x = device[terminal]
+    y = tap(name, net, x)
+    rect("m1", x - 0.08, device["edge"] + device["sy"] * 0.1, x + 0.08, y)
+    via(x, y, "m1", "m2", ["m1"])
+
+
+def gate_stub(device, name, net):
+    x = device["G"]
+    y = tap(name, net, x)
+    rect("m1", x - 0.08, device["pad"], x + 0.08, y)
+    via(x, y, "m1", "m2", ["m1"])
+
+
+def gate_link(nmos, pmos, taps):
+    x = nmos["G"]
+    rect("m1", x - 0.08, nmos["pad"], x + 0.08, pmos["pad"])
+    for name, net in taps:
+        via(x, tap(name, net, x), "m1", "m2", ["m1"])
+
+
+def jog(x1, x2, y):
+    rect("m3", min(x1, x2) - 0.12, y - 0.15, max(x1, x2) + 0.12, y + 0.15)
+
+
+def riser(net, x, y1, y2, names):
+    rect("m3", x - 0.14, min(y1, y2) - 0.15, x + 0.14, max(y1, y2) + 0.15)
+    for name in names:
+        via(x, tap(name, net, x), "m2", "m3")
+
+
+def draw_tracks():
+    for (name, net), xs in SPANS.items():
+        y, width = TRACKS[(name, net)]
+        low, high = min(xs) - 0.25, max(xs) + 0.25
+        if high - low < 0.6:
+            low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
+        rect("m2", low, y - width / 2, high, y + width / 2)
+
+
+def tie_strip(x1, x2, y, implant):
+    """Substrate or well tie under a supply track, joined to it by the supply stubs."""
+    rect("activ", x1, y - 0.18, x2, y + 0.18)
+    rect("m1", x1 + 0.02, y - 0.13, x2 - 0.02, y + 0.13)
+    if implant:
+        rect("psd", x1 - 0.03, y - 0.21, x2 + 0.03, y + 0.21)
+    x = x1 + 0.12
+    while x + 0.28 <= x2:
+        square("cont", x + 0.08, y, 0.16)
+        x += 0.36
+
+
+channel("cn", Y_NMOS + 0.55, TRACK,
+        [("outp", "outn"), ("qb", "q"), ("comp", "clkb"), ("tail", "clki"),
+         ("bot_px", "bot_nx"), ("bot_py", "bot_ny"), ("vrefl",)], supply="vss")
+# Gate channel: NMOS stubs reach only gn and PMOS stubs only gp, so the two
+# never meet; joined gates cross all of it.
+GATE_TRACKS = [("gn", [("dn", "dp"), ("clki",)]), ("gm", [("q",), ("outp",), ("outn",), ("qb",)]),
+               ("gp", [("clkb",), ("clki",)])]
+y = Y_NMOS - 1.46 - 0.45
+for name, rows in GATE_TRACKS:
+    for row in rows:
+        for net in row:
+            TRACKS[(name, net)] = (y, 0.28)
+        y -= TRACK
+channel("cp", Y_PMOS - 0.55, -TRACK,
+        [("outp", "outn"), ("top",), ("dn", "dp"), ("qb", "q"), ("qb_a", "q_a"),
+         ("comp", "clkb"), ("clki",), ("bot_px", "bot_nx"), ("bot_py", "bot_ny"),
+         ("vrefh",)], supply="vdd")
+
+# ------------------------------------------------------------------------------
+# Comparator rows
+# ------------------------------------------------------------------------------
+
+# Columns outward from the centre, the latch pair mirrored about x = 0.
+# Each device is (w, l, source, gate, drain). Gates of one column are joined
+# straight through the gate channel unless their nets differ.
+COLUMNS = [
+    ("C0", (0.5, 1.0, "vss", "clki", "tail"), (0.3, 0.26, "vdd", "clkb", "top"), None),
+    ("L1", (0.5, 0.13, "vss", "dn", "outp"), (0.5, 0.13, "vdd", "clki", "dn"), None),
+    ("R1", (0.5, 0.13, "vss", "dp", "outn"), (0.5, 0.13, "vdd", "clki", "dp"), None),
+    ("L2", (0.5, 0.13, "vss", "outn", "outp"), (1.0, 0.13, "top", "outn", "outp"), ["outn"]),
+    ("R2", (0.5, 0.13, "vss", "outp", "outn"), (1.0, 0.13, "top", "outp", "outn"), ["outp"]),
+    ("L3", (0.3, 0.13, "vss", "outp", "qb"), (1.0, 0.13, "vdd", "outp", "qb_a"), ["outp"]),
+    ("R3", (0.3, 0.13, "vss", "outn", "q"), (1.0, 0.13, "vdd", "outn", "q_a"), ["outn"]),
+    ("L4", (0.3, 0.13, "vss", "q", "qb"), (1.0, 0.13, "qb_a", "q", "qb"), ["q"]),
+    ("R4", (0.3, 0.13, "vss", "qb", "q"), (1.0, 0.13, "q_a", "qb", "q"), ["qb"]),
+    ("L5", (0.3, 0.13, "vrefl", "inj_p1", "bot_px"), (0.5, 0.13, "vrefh", "inj_p1", "bot_px"), []),
+    ("R5", (0.3, 0.13, "vrefl", "inj_n1", "bot_nx"), (0.5, 0.13, "vrefh", "inj_n1", "bot_nx"), []),
+    ("L6", (0.3, 0.13, "vrefl", "inj_p0", "bot_py"), (0.5, 0.13, "vrefh", "inj_p0", "bot_py"), []),
+    ("R6", (0.3, 0.13, "vrefl", "inj_n0", "bot_ny"), (0.5, 0.13, "vrefh", "inj_n0", "bot_ny"), []),
+    ("L7", (0.5, 0.13, "vss", "qb", "comp"), (1.0, 0.13, "vdd", "qb", "comp"), ["qb"]),
+    ("R7", (0.5, 0.13, "vss", "clk", "clkb"), (1.0, 0.13, "vdd", "clk", "clkb"), []),
+    # the ng=2 PMOS of the clock buffer is drawn as two single fingers
+    ("R8", (1.0, 0.13, "vss", "clkb", "clki"), (1.0, 0.13, "vdd", "clkb", "clki"), [("gp", "clkb")]),
+    ("R9", None, (1.0, 0.13, "vdd", "clkb", "clki"), None),
+]
+
+CHANNEL_OF = {"outn": "gm", "outp": "gm", "q": "gm", "qb": "gm"}
+devices = {}
+for name, nmos, pmos, joined in COLUMNS:
+    index = int(name[1:])
+    sx = -1 if name[0] == "R" else 1
+    pitch = 0.81 + GAP
+    for kind, spec, edge, sy, tracks in (("nmos", nmos, Y_NMOS, -1, "cn"),
+                                         ("pmos", pmos, Y_PMOS, 1, "cp")):
+        if spec is None:
+            continue
+        w, l, source, gate, drain = spec
+        width = l + 0.68
+        if index == 0:
+            left = -width / 2
+        elif sx > 0:
+            left = -0.84 - index * pitch
+        else:
+            left = 0.84 + GAP + (index - 1) * pitch
+        device = mos(kind, w, l, left, edge, sx, sy)
+        device["net"] = gate
+        devices[(name, kind)] = device
+        stub(device, "S", tracks, source)
+        stub(device, "D", tracks, drain)
+
+    nmos_device, pmos_device = devices.get((name, "nmos")), devices.get((name, "pmos"))
+    if joined is not None:
+        taps = [entry if isinstance(entry, tuple) else (CHANNEL_OF[entry], entry)
+                for entry in joined]
+        gate_link(nmos_device, pmos_device, taps)
+    else:
+        if nmos_device:
+            gate_stub(nmos_device, "gn", nmos_device["net"])
+        gate_stub(pmos_device, "gp", pmos_device["net"])
+
+
+def drain(column, kind="nmos"):
+    return devices[(column, kind)]["D"]
+
+
+# outputs that cross the gate channel
+for net, column, names in (("outp", "L2", ["cn", "gm", "cp"]), ("outn", "R2", ["cn", "gm", "cp"]),
+                           ("qb", "L4", ["cn", "gm", "cp"]), ("q", "R4", ["cn", "gm", "cp"]),
+                           ("comp", "L7", ["cn", "cp"]), ("clkb", "R7", ["cn", "gp", "cp"]),
+                           ("clki", "R8", ["cn", "gn", "gp", "cp"])):
+    levels = [TRACKS[(name, net)][0] for name in names]
+    riser(net, drain(column), min(levels), max(levels), names)
+
+# injection drivers rise past the core to their buses
+for net, x in (("bot_px", -17.0), ("bot_py", -17.7), ("bot_nx", 17.0), ("bot_ny", 17.7)):
+    riser(net, x, TRACKS[("cp", net)][0], Y_RISE, ["cn", "cp"])
+    via(x, Y_RISE, "m3", "m4", ["m4"])
+    rect("m4", x - 0.15, Y_RISE, x + 0.15, BUSES[net] + 0.2)
+    via(x, BUSES[net], "m3", "m4")
+
+# ------------------------------------------------------------------------------
+# Input pair in common centroid
+# ------------------------------------------------------------------------------
+
+# A is Xpre_in_p, B is Xpre_in_n, each unit one 2 um finger of the same
+# orientation. Both centroids are in the middle, and read backwards the
+# pattern is the same with A and B exchanged, so a half turn maps the A gate
+# line onto the B gate line.
+PAIR = "DABBABAABD"   # D: dummy
+PAIR_X = {"dn": -0.75, "tail": -0.25, "tail2": 0.25, "dp": 0.75}
+PAIR_VSS = 1.3
+unit = layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "0.26u", "ng": "1"})
+gate_y = {}
+for position, role in enumerate(PAIR):
+    y = Y_PAIR + 1.24 * position
+    place(unit, db.Trans(1, False, nm(1.0), nm(y)))
+    gate_y[position] = y + 0.47
+    for side in ((-1,) if role == "A" else (1,) if role == "B" else (-1, 1)):
+        rect("poly", side * 1.10, y + 0.32, side * 1.47, y + 0.62)
+        rect("cont", side * 1.24, y + 0.39, side * 1.40, y + 0.55)
+    if role == "D":
+        rect("m1", -1.5, y + 0.07, 1.5, y + 0.87)
+        for side in (-1, 1):
+            via(side * PAIR_VSS, y + 0.47, "m1", "m2")
+        continue
+    for strip, net in ((0.15, "tail"), (0.15, "tail2"), (0.79, "dn" if role == "A" else "dp")):
+        rect("m1", PAIR_X[net] - 0.145, y + strip - 0.105, PAIR_X[net] + 0.145, y + strip + 0.105)
+        via(PAIR_X[net], y + strip, "m1", "m2")
+
+# gate lines, joined at the last unit and taken up outside the dummy
+top_unit = len(PAIR) - 2
+for side, net in ((-1, "inp"), (1, "inn")):
+    rect("m1", side * 1.24, gate_y[1] - 0.13, side * 1.40, gate_y[top_unit] + 0.13)
+    rect("m1", side * 1.24, gate_y[top_unit] - 0.08, side * 2.18, gate_y[top_unit] + 0.08)
+    rect("m1", side * 2.02, gate_y[top_unit] - 0.08, side * 2.18, Y_ROUTE)
+    via(side * 2.1, Y_ROUTE, "m1", "m5", ["m1", "m2", "m3", "m4", "m5"])
+
+# pair tracks, two for the tail so that dn and dp have like neighbours; the
+# dummies hold vss through the outer two
+y_last = Y_PAIR + 1.24 * top_unit
+for x in PAIR_X.values():
+    rect("m2", x - 0.13, Y_EXIT - 0.15, x + 0.13, y_last + 0.95)
+for side in (-1, 1):
+    x = side * PAIR_VSS
+    rect("m2", x - 0.13, TRACKS[("cn", "vss")][0], x + 0.13, Y_PAIR + 1.24 * (len(PAIR) - 1) + 0.7)
+    tap("cn", "vss", x)
+
+for net, column in (("dn", "L1"), ("dp", "R1")):
+    x = PAIR_X[net]
+    via(x, Y_EXIT, "m2", "m3")
+    jog(x, drain(column, "pmos"), Y_EXIT)
+    riser(net, drain(column, "pmos"), Y_EXIT, Y_SPINE, ["gn", "cp"])
+for x in (PAIR_X["tail"], PAIR_X["tail2"]):
+    via(x, Y_EXIT, "m2", "m3")
+jog(PAIR_X["tail"], PAIR_X["tail2"], Y_EXIT)
+riser("tail", 0.0, Y_EXIT, TRACKS[("cn", "tail")][0], ["cn"])
+
+# ------------------------------------------------------------------------------
+# Capacitor arrays
+# ------------------------------------------------------------------------------
+
+cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{MIM}u", "l": f"{MIM}u"})
+
+
+def cap_array(x0, y0, columns, rows):
+    """Units with two comb top plates; rows lists 'L' or 'R' for each active row.
+
+    The outer columns carry the spines and are dummies shorted to them. The
+    outer rows are dummies on their own bars, to be tied to vss at the via
+    heights returned. Every dummy has its bottom plate tied to its top plate.
+    """
+    last = len(rows) + 1
+    right = x0 + (columns + 1) * UNIT
+    top_row = y0 + last * UNIT
+    for column in range(columns + 2):
+        for row in range(last + 1):
+            place(cmim, db.Trans(nm(x0 + column * UNIT), nm(y0 + row * UNIT)))
+
+    # spines
+    for mim_x, side in ((x0, -1), (right, 1)):
+        inner, outer = (mim_x + MIM + 0.245, mim_x - 0.245) if side < 0 else (mim_x - 0.245, mim_x + MIM + 0.245)
+        rect("tm1", inner, y0 - 0.245, outer + side * 1.225, top_row + 1.395)
+        inner, outer = (mim_x + MIM + 0.6, mim_x - 0.6) if side < 0 else (mim_x - 0.6, mim_x + MIM + 0.6)
+        rect("m5", inner, y0 - 0.6, outer + side * 0.6, top_row + 1.75)
+        for row in range(last + 1):
+            square("topvia1", mim_x + MIM / 2 + side * 1.415, y0 + row * UNIT + MIM / 2, 0.42)
+
+    # fingers
+    for row, side in enumerate(rows, start=1):
+        centre = y0 + row * UNIT + MIM / 2
+        if side == "L":
+            rect("tm1", x0, centre - 0.82, x0 + columns * UNIT + 1.395, centre + 0.82)
+        else:
+            rect("tm1", x0 + UNIT - 0.245, centre - 0.82, right, centre + 0.82)
+
+    # dummy rows, each on one bar and one bottom strip
+    heights = []
+    for mim_y, side in ((y0, -1), (top_row, 1)):
+        low, high = x0 + UNIT, x0 + columns * UNIT + MIM
+        edge = mim_y + MIM / 2 + side * 0.575
+        rect("tm1", low - 0.245, edge - side * 1.395, high + 0.245, edge + side * 1.47)
+        rect("m5", low - 0.6, edge - side * 1.75, high + 0.6, edge + side * 1.2)
+        heights.append(edge + side * 0.84)
+        for column in range(1, columns + 1):
+            square("topvia1", x0 + column * UNIT + MIM / 2, heights[-1], 0.42)
+    return heights
+
+
+# Rows P N N P N P P N have both centroids in the middle, and a half turn
+# maps P rows onto N rows, so the two combs see the same parasitics. In P
+# rows X takes columns 1 4 6 7, in N rows the other four, so every group of
+# 16 is centred on the array and the half turn maps P-X onto N-X.
+ROWS = "LRRLRLLR"
+X_COLUMNS = {1, 4, 6, 7}
+dummy_heights = cap_array(X_INJ, Y_INJ, 8, ROWS)
+
+for column in range(1, 9):
+    x = X_INJ + column * UNIT
+    p_net = "bot_px" if column in X_COLUMNS else "bot_py"
+    n_net = "bot_ny" if column in X_COLUMNS else "bot_nx"
+    for line_x, net, side in ((x - 0.3, p_net, "L"), (x + 1.45, n_net, "R")):
+        rect("m4", line_x - 0.15, BUSES[net] - 0.2, line_x + 0.15, Y_INJ + 8 * UNIT + 0.8)
+        via(line_x, BUSES[net], "m3", "m4")
+        for row, spine in enumerate(ROWS, start=1):
+            if spine == side:
+                via(line_x, Y_INJ + row * UNIT + MIM / 2, "m4", "m5")
+
+for net, y in BUSES.items():
+    rect("m3", -18.1, y - 0.2, 18.1, y + 0.2)
+
+# spines down to the pair's gate lines
+for side in (-1, 1):
+    spine = X_INJ - 1.2 if side < 0 else -X_INJ + 1.2
+    inner = X_INJ + 1.75 if side < 0 else -X_INJ - 1.75
+    rect("m5", spine, Y_ROUTE - 0.3, inner, Y_INJ)
+    rect("m5", inner, Y_ROUTE - 0.3, side * 1.9, Y_ROUTE + 0.3)
+
+# dummy rows to the vss lines, between the column lines
+for y in dummy_heights:
+    rect("m3", -X_SUPPLY - 0.2, y - 0.15, X_SUPPLY + 0.2, y + 0.15)
+    for x in (-X_SUPPLY, X_SUPPLY):
+        via(x, y, "m3", "m4", ["m3", "m4"])
+    for column in range(1, 8):
+        via(X_INJ + column * UNIT + MIM + (UNIT - MIM) / 2, y, "m3", "m5", ["m3", "m4"])
+
+# Integration: two columns in the same rows, dn on the left comb; one bottom
+# plate at vss under them and the dummy rows
+dummy_heights = cap_array(X_INT, Y_INT, 2, ROWS)
+rect("m5", X_INT + UNIT - 0.6, dummy_heights[0], X_INT + 2 * UNIT + 1.75, dummy_heights[1])
+
+y_bar = Y_INT + 4 * UNIT + MIM + (UNIT - MIM) / 2
+rect("m4", -X_SUPPLY - 0.2, y_bar - 0.2, X_SUPPLY + 0.2, y_bar + 0.2)
+via(X_INT + UNIT + MIM + (UNIT - MIM) / 2, y_bar, "m4", "m5")
+for x in (-X_SUPPLY, X_SUPPLY):
+    rect("m4", x - 0.2, y_bar - 0.2, x + 0.2, Y_INJ + 9 * UNIT + MIM + 1.2)
+    via(x, tap("cn", "vss", x), "m2", "m4", ["m3"])
+
+for side, net, column in ((-1, "dn", "L1"), (1, "dp", "R1")):
+    x = X_INT + MIM / 2 if side < 0 else -X_INT - MIM / 2
+    rect("m5", x - 0.6, Y_INT + 9 * UNIT, x + 0.6, Y_SPINE + 0.3)
+    via(x, Y_SPINE, "m3", "m5", ["m3", "m4"])
+    jog(x, drain(column, "pmos"), Y_SPINE)
+
+# ------------------------------------------------------------------------------
+# Wells, ties and tracks
+# ------------------------------------------------------------------------------
+
+x_left = -0.84 - 7 * (0.81 + GAP) - 0.2
+x_right = 0.84 + GAP + 8 * (0.81 + GAP) + 0.81 + 0.2
+vdd_y = TRACKS[("cp", "vdd")][0]
+rect("nwell", x_left - 0.6, vdd_y - 0.6, x_right + 0.6, Y_PMOS + 1.45)
+rect("psd", x_left, Y_PMOS - 0.3, x_right, Y_PMOS + 1.3)
+tie_strip(x_left, x_right, vdd_y, False)
+tie_strip(x_left, x_right, TRACKS[("cn", "vss")][0], True)
+for name, net in (("cn", "vss"), ("cp", "vdd")):
+    tap(name, net, x_left)
+    tap(name, net, x_right)
+# clock tracks next to dn and dp reach as far left as right
+for name in ("gn", "gp"):
+    tap(name, "clki", -max(SPANS[(name, "clki")]))
+draw_tracks()
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+for net, device in (("clk", "R7"), ("inj_p1", "L5"), ("inj_p0", "L6"),
+                    ("inj_n1", "R5"), ("inj_n0", "R6")):
+    x = devices[(device, "nmos")]["G"]
+    label("m1", net, x, (TRACKS[("gp", "clki")][0] + TRACKS[("gn", "clki")][0]) / 2)
+for net, name in (("comp", "cn"), ("vrefl", "cn"), ("vss", "cn"), ("vrefh", "cp"), ("vdd", "cp")):
+    label("m2", net, SPANS[(name, net)][0], TRACKS[(name, net)][0])
+label("m5", "inp", -8.0, Y_ROUTE)
+label("m5", "inn", 8.0, Y_ROUTE)
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sar_core.gds"
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
