@@ -117,11 +117,52 @@ the figures in the table come from the controller testbench
        fix (0.3 code of noise, S = 32, 0.1185 V held for 10000 samples) W9 fell from 2 to 0.557, W8
        from 4 to 2.634 and W10 from 1 to 0.325, a worst error of 1.443 code.
      - serious
-     - An update is allowed only when the output has moved at least 64 codes
-       from the last sample that updated the weights. The same case then ends
-       with a worst error of 0.000 code.
-     - The constant-input case of ``tb/sar_ctrl_tb.sv``, held to 0.5 code by
-       the row ``controller_bench``. An input alternating between two such
-       levels still drifts (1.380 code after 4000 samples); the testbench keeps
-       it as a listed miss and it stands in ``signoff/pending``. The model's
-       weight_error cases will add a long constant input (model not built yet).
+     - First an update gate of 64 codes of output movement, which R12 showed
+       to freeze the loop. Now W0 to W6 adapt and W7 to W10 follow their
+       design share of W0 to W6, with no gate, because steps 7 to 11 have no
+       redundancy left and a noise flip there enters eps and (b+ - b-)
+       together.
+     - The constant-input and two-level cases of ``tb/sar_ctrl_tb.sv`` after
+       convergence on the tone, held to 0.5 code by the row
+       ``controller_bench``: worst 0.107, 0.103 and 0.164 code (constant) and
+       0.167, 0.103 and 0.164 code (two levels) with the injected step at S,
+       2 codes above and 2 codes below.
+
+3 Findings of the review of the first cut
+=========================================
+
+The first cut of the whole circuit, its controller and its benches was read
+against the specification by working concrete cases through it. The weight
+errors of R12 come from the controller testbench under Verilator, run by
+``sh scripts/logic_bench.sh``, with a behavioural array whose weights are off
+their design values, 0.3 code of comparator noise and S = 32. Each figure is
+the worst weight error in codes against the array's true weights scaled to the
+injected step, with that step at S, 2 codes above and 2 codes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The 64-code update gate of R11 lets a 100 Hz sine with the step 2 codes
+       off S update W0 about 40 times in 200000 samples, a full-scale ramp 16
+       times and an input within 64 codes of mid-scale never, so W0 ends up to
+       33 codes off.
+     - serious
+     - The gate is removed. W7 to W10 follow the calibrated scale at their
+       design ratio, which treats the cause of R11.
+     - Six cases of ``tb/sar_ctrl_tb.sv`` at three steps, all at full length:
+       tone near 49 kHz 0.107, 0.103 and 0.164; 100 Hz sine 0.107, 1.146 and
+       2.172; ramp over 200000 samples 0.795, 27.157 and 32.634; constant
+       20 mV from mid-scale from reset 1.112, 28.506 and 34.052; R11's
+       constant and two-level inputs as in R11. The eight figures above
+       0.5 code are listed misses of the testbench and stand in
+       ``signoff/pending`` as ``lms_slow_inputs``. Each of W0 to W6 adapts only
+       while the input sits in its own window, so a slow or held input keeps
+       the scale error of an off-S step. The model cases follow with the
+       model.
