@@ -37,13 +37,14 @@ Y_PAIR    = 14.40   # bottom dummy of the input pair
 Y_EXIT    = 13.95   # pair tracks drop to Metal3
 Y_ROUTE   = 27.20   # input routes on Metal5
 Y_RISE    = 27.70   # driver risers turn to Metal4
-BUSES     = {"bot_px": 30.4, "bot_py": 29.7, "bot_nx": 29.0, "bot_ny": 28.3}
+BUSES     = {"bot_px": 30.4, "bot_nx": 29.7, "bot_py": 29.0, "bot_ny": 28.3}
 X_INJ     = -15.875
 Y_INJ     = 32.10
 X_INT     = -5.675
 Y_INT     = -43.10
 Y_SPINE   = -8.00   # integration spines meet their risers
 X_SUPPLY  = 18.5    # vss lines down both sides
+WALL      = (1.05, 1.35)  # vss walls on Metal5 and Metal4, out from the end column
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -271,11 +272,13 @@ for net, column, names in (("outp", "L2", ["cn", "gm", "cp"]), ("outn", "R2", ["
     levels = [TRACKS[(name, net)][0] for name in names]
     riser(net, drain(column), min(levels), max(levels), names)
 
-# injection drivers rise past the core to their buses
-for net, x in (("bot_px", -17.0), ("bot_py", -17.7), ("bot_nx", 17.0), ("bot_ny", 17.7)):
+# Injection drivers rise past the core to their buses. A riser close to a
+# spine couples to it, so the nearer pair (Y) goes to the two lower buses,
+# where it picks up less.
+for net, x in (("bot_px", -17.9), ("bot_py", -17.4), ("bot_nx", 17.9), ("bot_ny", 17.4)):
     riser(net, x, TRACKS[("cp", net)][0], Y_RISE, ["cn", "cp"])
-    via(x, Y_RISE, "m3", "m4", ["m4"])
-    rect("m4", x - 0.15, Y_RISE, x + 0.15, BUSES[net] + 0.2)
+    via(x, Y_RISE, "m3", "m4")
+    rect("m4", x - 0.13, Y_RISE - 0.15, x + 0.13, BUSES[net] + 0.2)
     via(x, BUSES[net], "m3", "m4")
 
 # ------------------------------------------------------------------------------
@@ -342,12 +345,14 @@ riser("tail", 0.0, Y_EXIT, TRACKS[("cn", "tail")][0], ["cn"])
 cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{MIM}u", "l": f"{MIM}u"})
 
 
-def cap_array(x0, y0, columns, rows):
+def cap_array(x0, y0, columns, rows, wall=None):
     """Units with two comb top plates; rows lists 'L' or 'R' for each active row.
 
     The outer columns carry the spines and are dummies shorted to them. The
     outer rows are dummies on their own bars, to be tied to vss at the via
     heights returned. Every dummy has its bottom plate tied to its top plate.
+    With wall set, a vss wall on Metal5 and Metal4 stands inside each spine,
+    its Metal4 reaching down to the height wall.
     """
     last = len(rows) + 1
     right = x0 + (columns + 1) * UNIT
@@ -379,30 +384,57 @@ def cap_array(x0, y0, columns, rows):
         low, high = x0 + UNIT, x0 + columns * UNIT + MIM
         edge = mim_y + MIM / 2 + side * 0.575
         rect("tm1", low - 0.245, edge - side * 1.395, high + 0.245, edge + side * 1.47)
-        rect("m5", low - 0.6, edge - side * 1.75, high + 0.6, edge + side * 1.2)
+        margin = WALL[0] if wall else 0.6
+        rect("m5", low - margin, edge - side * 1.75, high + margin, edge + side * 1.2)
         heights.append(edge + side * 0.84)
         for column in range(1, columns + 1):
             square("topvia1", x0 + column * UNIT + MIM / 2, heights[-1], 0.42)
+
+    # Walls between each spine and its end column, joined by the dummy rows.
+    # Without them the spine's Metal5 couples to the nearest column line and
+    # to the end column's plates, which favours one group.
+    if wall:
+        for mim_x, side in ((x0 + UNIT, -1), (right - UNIT + MIM, 1)):
+            strip = mim_x + side * WALL[0]
+            rect("m5", strip, y0 + MIM / 2, strip - side * 0.2, top_row + MIM / 2)
+            rect("m4", mim_x + side * WALL[1], wall, mim_x + side * 0.5, top_row + MIM / 2)
+            for row in range(1, last):
+                square("via4", strip - side * 0.1, y0 + row * UNIT + MIM / 2, 0.19)
     return heights
 
 
 # Rows P N N P N P P N have both centroids in the middle, and a half turn
-# maps P rows onto N rows, so the two combs see the same parasitics. In P
-# rows X takes columns 1 4 6 7, in N rows the other four, so every group of
-# 16 is centred on the array and the half turn maps P-X onto N-X.
+# maps P rows onto N rows, so the two combs see the same parasitics.
 ROWS = "LRRLRLLR"
-X_COLUMNS = {1, 4, 6, 7}
-dummy_heights = cap_array(X_INJ, Y_INJ, 8, ROWS)
+dummy_heights = cap_array(X_INJ, Y_INJ, 8, ROWS, wall=min(BUSES.values()) - 0.3)
 
+# X and Y units of the P rows, columns 1 to 8. Every row and every column
+# holds as many X as Y units, so both groups are centred on the array and
+# share the end columns beside the spines alike. The N rows take the half
+# turn of this pattern.
+P_GROUPS = {1: "XYXYYXYX", 4: "YXYXXYXY", 6: "XYXYYXYX", 7: "YXYXXYXY"}
+
+
+def bottom_net(column, row):
+    if ROWS[row - 1] == "L":
+        return "bot_p" + P_GROUPS[row][column - 1].lower()
+    return "bot_n" + P_GROUPS[9 - row][8 - column].lower()
+
+
+# Each column carries all four bottom-plate lines under its plates. X and Y
+# swap tracks from one column to the next, so each group has the outer track
+# in half of the columns; the half turn maps P tracks onto N tracks. The
+# inner lines meet their plates with Via4 under the MIM.
+LINES_ODD  = {"bot_px": -0.13, "bot_py": 0.34, "bot_nx": 0.81, "bot_ny": 1.28}
+LINES_EVEN = {"bot_py": -0.13, "bot_px": 0.34, "bot_ny": 0.81, "bot_nx": 1.28}
 for column in range(1, 9):
     x = X_INJ + column * UNIT
-    p_net = "bot_px" if column in X_COLUMNS else "bot_py"
-    n_net = "bot_ny" if column in X_COLUMNS else "bot_nx"
-    for line_x, net, side in ((x - 0.3, p_net, "L"), (x + 1.45, n_net, "R")):
-        rect("m4", line_x - 0.15, BUSES[net] - 0.2, line_x + 0.15, Y_INJ + 8 * UNIT + 0.8)
+    for net, offset in (LINES_ODD if column % 2 else LINES_EVEN).items():
+        line_x = x + offset
+        rect("m4", line_x - 0.1, BUSES[net] - 0.2, line_x + 0.1, Y_INJ + 8 * UNIT + 0.8)
         via(line_x, BUSES[net], "m3", "m4")
-        for row, spine in enumerate(ROWS, start=1):
-            if spine == side:
+        for row in range(1, 9):
+            if bottom_net(column, row) == net:
                 via(line_x, Y_INJ + row * UNIT + MIM / 2, "m4", "m5")
 
 for net, y in BUSES.items():
@@ -410,9 +442,8 @@ for net, y in BUSES.items():
 
 # spines down to the pair's gate lines
 for side in (-1, 1):
-    spine = X_INJ - 1.2 if side < 0 else -X_INJ + 1.2
     inner = X_INJ + 1.75 if side < 0 else -X_INJ - 1.75
-    rect("m5", spine, Y_ROUTE - 0.3, inner, Y_INJ)
+    rect("m5", inner + side * 1.4, Y_ROUTE - 0.3, inner, Y_INJ)
     rect("m5", inner, Y_ROUTE - 0.3, side * 1.9, Y_ROUTE + 0.3)
 
 # dummy rows to the vss lines, between the column lines
