@@ -184,3 +184,51 @@ Under the planted sign slip the testbench stops on its thousandth failure and
 prints no case figures, so the bench script's search for them failed the run
 instead of reporting the failures. The script now requires the case figures
 only when the testbench ran to its end.
+
+20 TopMetal1 width over the unit capacitor
+==========================================
+
+The cmim PCell draws a 1.26 um TopMetal1 plate, under the 1.64 um minimum width
+of rule TM1.a. Every top plate of the drawn core now sits on a 1.64 um finger,
+spaced 1.64 um, on a 3.4 um unit pitch.
+
+21 Input gates open in LVS
+==========================
+
+The Metal5 route to the input pair stopped short of its via stack, so LVS found
+the gates of the pair unconnected. The route now runs past the stack.
+
+22 Drain offset of the transistor PCell
+=======================================
+
+The drain position of the nmos and pmos PCells was taken 0.04 um wrong, which
+broke M1.a, and the vias of the tie strips overlapped the supply vias (V1.a,
+V1.b). The offset is corrected and the tie vias are removed, because the supply
+stubs already join the ties to their tracks.
+
+23 Offset of the first drawn core
+=================================
+
+The first extraction gave 2.3 mV of systematic offset at tt, because the wiring
+of dn and dp differed by about 2 fF and inp and inn saw uneven couplings. Dummy
+rows tied to vss, a symmetric integration array, symmetric pair tracks and
+reordered gate tracks bring it to -0.05 mV. inp and inn carry 36.5 and 36.4 fF,
+dn and dp 22.9 fF each.
+
+24 Injected step of the drawn core
+==================================
+
+The fingers of the first drawn injection array added their edge capacitance to
+each unit unevenly. Per 16-unit group, top plate to its own bottom plate minus
+the cross term to the other side gave 9.07 fF for X and 5.40 fF for Y, so X rose
+13 % and Y 7.8 % over their MIM, and S = 32 would have read about 35 codes
+against the DAC's ideal units. Whole columns of X sat beside their own spine,
+the spine's Metal5 coupled sideways to the end columns, and lines near a plate
+edge picked up finger fringe. X and Y now alternate unit by unit in every row
+and column, a vss wall stands between each spine and its end column, and the
+lines moved inward. Own minus cross is now 6.61 fF for X and 6.63 fF for Y. A
+wall first left unjoined floated without an LVS error, and a wall 0.21 um from
+the plates broke M5.e; both are mended. The DAC schematic now carries the
+array's mean wiring of 0.287 fF per unit from top to bottom plate, because its
+units will be drawn the same way. The cost is bottom-plate load, which rose
+from about 48 to about 123 fF for each injection driver.

@@ -105,6 +105,24 @@ Xtg_p        bot11b    tg_b      vin       vdd      sg13_lv_pmos  w=2.0u  l=0.13
 * Wire loads
 * ------------------------------------------------------------------------------
 
+* Each drawn unit carries 0.287 fF from its top-plate finger to its bottom
+* plate and lines, the mean per unit of the extracted injection array in
+* sar_core, which uses the same unit and pitch. Both sides of every weight
+* and of the injected step then scale alike.
+Xu_bot11a    top       bot11a   cparasitic    c=102f
+Xu_bot11b    top       bot11b   cparasitic    c=42.8f
+Xu_bot10     top       bot10    cparasitic    c=78.6f
+Xu_bot9      top       bot9     cparasitic    c=42.8f
+Xu_bot8      top       bot8     cparasitic    c=23.2f
+Xu_bot7      top       bot7     cparasitic    c=12.6f
+Xu_bot6      top       bot6     cparasitic    c=6.89f
+Xu_bot5      top       bot5     cparasitic    c=3.73f
+Xu_bot4      top       bot4     cparasitic    c=2.01f
+Xu_bot3      top       bot3     cparasitic    c=1.15f
+Xu_bot2      top       bot2     cparasitic    c=0.574f
+Xu_bot1      top       bot1     cparasitic    c=0.287f
+Xu_bot0      top       bot0     cparasitic    c=0.287f
+
 Xw_top       top       vss      cparasitic    c=20f
 Xw_bot11a    bot11a    vss      cparasitic    c=8f
 Xw_bot11b    bot11b    vss      cparasitic    c=4f
