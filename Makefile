@@ -9,7 +9,7 @@ COSIM := rtl/sar_ctrl_cosim.v
 # Port order that the d_cosim node lists rely on
 COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
 
-.PHONY: all venv cosim logic lint test-logic test convert clean
+.PHONY: all venv cosim logic lint test-logic test convert crossings clean
 
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
@@ -35,6 +35,15 @@ $(VENV)/ready: requirements.txt
 
 convert: venv cosim
 	signoff sim signoff/sar_adc.toml adc --corner tt_1p20v_27c --at shift=32
+
+# ------------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# about an hour, two simulations at a time; writes doc/crossings.rst
+crossings: venv cosim
+	$(PYTHON) scripts/crossings.py run
+	$(PYTHON) scripts/crossings.py doc
 
 # ------------------------------------------------------------------------------
 # Full check

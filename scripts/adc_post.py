@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------------
 """Reads the waveforms that tb/adc.spice writes and prints the bench figures.
 
-The decisions are taken from the comparator output at each falling edge of its
-clock, so the codes are those of the transistors, with design weights, and do
-not depend on the controller's own arithmetic.
+The function, offset and gain figures come from the controller's output word.
+The comparator decisions, taken at each falling edge of its clock and read with
+design weights, give the injected shift and the end codes, and every word is
+checked against them.
 """
 
 import os
@@ -24,7 +25,18 @@ RECONSTRUCTION = 0.5
 MAIN_LEVELS = (-0.8, 0.0, 0.8)
 EDGE_LEVELS = (-0.89, 0.89)
 LEVEL_TOLERANCE_V = 5e-3
-COLUMNS = ("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift")
+
+PERIOD = 31.25e-9
+# The word of a sample is loaded 13 cycles after the next sample opens. It is
+# read two cycles later, clear of the bridge edges.
+WORD_DELAY = 13 * PERIOD
+WORD_READ = 15 * PERIOD
+WORD_BITS = 12
+# a bit read back must sit within this share of the supply from a rail
+LEVEL_MARGIN = 0.1
+
+WORD_COLUMNS = ("word_valid", "word_over") + tuple(f"word{bit}" for bit in range(WORD_BITS - 1, -1, -1))
+COLUMNS = ("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift") + WORD_COLUMNS
 
 
 # ------------------------------------------------------------------------------
@@ -42,12 +54,46 @@ def value_at(time, value, when):
     return float(np.interp(when, time, value))
 
 
+def logic_at(waves, name, when, supply):
+    level = value_at(waves["time"], waves[name], when)
+    if LEVEL_MARGIN * supply < level < (1 - LEVEL_MARGIN) * supply:
+        raise InputError(f"{name} at {when * 1e9:.1f} ns is {level:.3f} V, neither low nor high")
+    return int(level > supply / 2)
+
+
+# ------------------------------------------------------------------------------
+# Output word
+# ------------------------------------------------------------------------------
+
+def read_word(waves, when, supply):
+    """dout in codes (two's complement half codes), dout_valid and over_range at one time."""
+    if when > waves["time"][-1]:
+        raise InputError(f"the run ends before the word due at {when * 1e9:.1f} ns")
+    bits = [logic_at(waves, f"word{bit}", when, supply) for bit in range(WORD_BITS)]
+    word = sum(bit << index for index, bit in enumerate(bits))
+    if word >= 1 << (WORD_BITS - 1):
+        word -= 1 << WORD_BITS
+    return {
+        "dout": word / 2,
+        "valid": logic_at(waves, "word_valid", when, supply),
+        "over": logic_at(waves, "word_over", when, supply),
+    }
+
+
+def first_sample_valid(waves, sample_rises, threshold):
+    """1 where dout_valid is high at any time before the word of sample 1 is due."""
+    if len(sample_rises) < 3:
+        raise InputError("fewer than three samples, so the word of sample 0 is not seen whole")
+    before = waves["time"] < sample_rises[2] + WORD_DELAY - PERIOD / 2
+    return int(np.any(waves["word_valid"][before] > threshold))
+
+
 # ------------------------------------------------------------------------------
 # Conversions
 # ------------------------------------------------------------------------------
 
 def conversions(waves):
-    """One record for each whole sample after the first: input, bits of both conversions."""
+    """One record for each whole sample after the first: input, bits of both conversions, output word."""
     time = waves["time"]
     logic_high = float(np.max(waves["comp_clk"]))
     if logic_high < 0.5:
@@ -74,17 +120,19 @@ def conversions(waves):
         # read where the controller captures, just ahead of the falling edge
         bits = np.array([value_at(time, waves["comp"], when - 0.1e-9) > threshold for when in falls])
         settle = 1e-9
-        records.append({
+        record = {
             "start": start,
             "vin": value_at(time, waves["vin_diff"], opened[0]),
             "minus": bits[:DECISIONS].astype(int),
             "plus": bits[DECISIONS:].astype(int),
             "step_v": value_at(time, waves["top_diff"], rises[DECISIONS] - settle)
             - value_at(time, waves["top_diff"], rises[0] - settle),
-        })
+        }
+        record.update(read_word(waves, stop + WORD_READ, logic_high))
+        records.append(record)
     if not records:
         raise InputError("no whole sample after the first")
-    return records
+    return records, first_sample_valid(waves, sample_rises, threshold)
 
 
 def code(bits):
@@ -106,14 +154,21 @@ def pick_level(records, level):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(records, shift):
+def figures(records, shift, first_valid):
     if shift not in (16, 32):
         raise InputError(f"shift {shift} is neither 16 nor 32")
     correction = 8 if shift == 16 else 0
 
-    def mean_code(record):
+    def decided_code(record):
         mean = (code(record["plus"]) + code(record["minus"])) / 2
         return mean - WEIGHT_SUM / 2 + correction + RECONSTRUCTION
+
+    # every processed word must be valid and agree with the decisions
+    mismatches = 0
+    for record in records:
+        over = is_end_code(record["minus"]) or is_end_code(record["plus"])
+        mismatches += (abs(record["dout"] - decided_code(record)) > 0.5
+                       or not record["valid"] or record["over"] != over)
 
     result = {}
     level_codes = {}
@@ -121,7 +176,7 @@ def figures(records, shift):
     steps = []
     for level in MAIN_LEVELS:
         chosen = pick_level(records, level)
-        level_codes[level] = float(np.mean([mean_code(record) for record in chosen]))
+        level_codes[level] = float(np.mean([record["dout"] for record in chosen]))
         shift_errors += [abs(code(r["plus"]) - code(r["minus"]) - shift) for r in chosen]
         steps += [r["step_v"] for r in chosen]
 
@@ -147,6 +202,8 @@ def figures(records, shift):
             result[f"code_{'m' if level < 0 else 'p'}0p89_minus"] = code(record["minus"])
             result[f"code_{'m' if level < 0 else 'p'}0p89_plus"] = code(record["plus"])
     result["end_code_conversions"] = ends
+    result["dout_mismatches"] = mismatches
+    result["first_sample_valid"] = first_valid
     return result
 
 
@@ -155,7 +212,8 @@ def main(argv):
     try:
         waves = read_waves(os.path.join(folder, "adc_wave.txt"))
         shift = int(round(float(np.median(waves["shift"]))))
-        result = figures(conversions(waves), shift)
+        records, first_valid = conversions(waves)
+        result = figures(records, shift, first_valid)
     except InputError as error:
         print(f"adc_post: {error}", file=sys.stderr)
         return 1

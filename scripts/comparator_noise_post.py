@@ -13,11 +13,12 @@ import sys
 
 import numpy
 
-from waves import LSB_V
+from waves import LSB_V, InputError, read_share
 
 INTEGRATION_FILE = "integration.txt"
 OPERATING_POINT_FILE = "operating_point.txt"
 DENSITY_FILE = "density.txt"
+SHARE_FILE = "share.txt"
 
 F_LOW = 1e3
 
@@ -112,12 +113,15 @@ def main(directory):
         t_int = integration_time(os.path.join(directory, INTEGRATION_FILE))
         check_operating_point(os.path.join(directory, OPERATING_POINT_FILE))
         sigma = integrated_noise(os.path.join(directory, DENSITY_FILE), 1 / (2 * t_int))
-    except MeasurementError as error:
+        share = read_share(os.path.join(directory, SHARE_FILE))
+    except (MeasurementError, InputError) as error:
         print(f"comparator_noise_post: {error}", file=sys.stderr)
         return 1
 
+    # an input LSB arrives at the comparator scaled by the share
     print(f"t_int_ns = {t_int * 1e9:.4f}")
-    print(f"noise_lsb = {sigma / LSB_V:.4f}")
+    print(f"top_plate_share = {share:.5f}")
+    print(f"noise_lsb = {sigma / (share * LSB_V):.4f}")
     return 0
 
 

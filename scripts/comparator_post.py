@@ -9,14 +9,20 @@ import sys
 
 import numpy
 
-from waves import crossings
+from waves import LSB_V, InputError, crossings, read_share
 
 SEARCH_FILE = "search.txt"
 RISE_FILE = "decision_rise.txt"
 FALL_FILE = "decision_fall.txt"
+SHARE_FILE = "share.txt"
+OVERDRIVE_FILE = "overdrive.txt"
 
 # bracket left by the bisection, well below 0.1 mV
 RESOLUTION_LIMIT = 20e-6
+
+# the decision runs must sit half an input LSB, referred to the comparator,
+# from the trip point; ngspice echoes six digits
+OVERDRIVE_TOLERANCE = 0.01
 
 
 class MeasurementError(Exception):
@@ -62,6 +68,38 @@ def trip_point(steps):
         raise MeasurementError(
             f"search bracket {above - below:.3g} V wider than {RESOLUTION_LIMIT:.3g} V")
     return (below + above) / 2
+
+
+def read_overdrive(path):
+    """The differences of the two decision runs, as the bench wrote them."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error})")
+
+    if not lines or lines[0] != ["edge", "vd"]:
+        raise MeasurementError(f"{path}: no header")
+    found = {}
+    for fields in lines[1:]:
+        if len(fields) != 2 or fields[0] not in ("rise", "fall") or fields[0] in found:
+            raise MeasurementError(f"{path}: garbled line '{' '.join(fields)}'")
+        try:
+            found[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}: garbled line '{' '.join(fields)}'")
+    if set(found) != {"rise", "fall"}:
+        raise MeasurementError(f"{path}: needs one rise and one fall line")
+    return found["rise"], found["fall"]
+
+
+def check_overdrive(rise, fall, trip, share):
+    expected = share * LSB_V / 2
+    for name, overdrive in (("rise", rise - trip), ("fall", trip - fall)):
+        if abs(overdrive - expected) > OVERDRIVE_TOLERANCE * expected:
+            raise MeasurementError(
+                f"{name} run {overdrive * 1e3:.4f} mV from the trip point, "
+                f"expected {expected * 1e3:.4f} mV")
 
 
 def read_waveform(path):
@@ -110,15 +148,19 @@ def decision_time(path, comp_rises):
 
 def main(directory):
     try:
+        share = read_share(os.path.join(directory, SHARE_FILE))
         trip = trip_point(read_search(os.path.join(directory, SEARCH_FILE)))
+        check_overdrive(*read_overdrive(os.path.join(directory, OVERDRIVE_FILE)), trip, share)
         rise = decision_time(os.path.join(directory, RISE_FILE), comp_rises=True)
         fall = decision_time(os.path.join(directory, FALL_FILE), comp_rises=False)
-    except MeasurementError as error:
+    except (MeasurementError, InputError) as error:
         print(f"comparator_post: {error}", file=sys.stderr)
         return 1
 
+    # offset and overdrive referred to the converter input
+    print(f"top_plate_share = {share:.5f}")
     print(f"decision_ns = {max(rise, fall) * 1e9:.4f}")
-    print(f"offset_mv = {trip * 1e3:.5f}")
+    print(f"offset_mv = {trip / share * 1e3:.5f}")
     return 0
 
 

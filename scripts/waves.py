@@ -49,3 +49,27 @@ def crossings(time, value, level, rising):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# An input step reaches the top plates scaled by this share of the top-plate
+# capacitance. Outside these bounds the .ac that measures it has gone wrong.
+SHARE_RANGE = (0.5, 1.0)
+
+
+def read_share(path):
+    """Sampled share of the top plates, from the line 'share VALUE' that a bench writes."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}")
+    if len(lines) != 1 or len(lines[0]) != 2 or lines[0][0] != "share":
+        raise InputError(f"{path}: expected one line 'share VALUE'")
+    try:
+        share = float(lines[0][1])
+    except ValueError:
+        raise InputError(f"{path}: the share is not a number")
+    low, high = SHARE_RANGE
+    if not low < share < high:
+        raise InputError(f"{path}: share {share:.6g} outside {low} to {high}")
+    return share

@@ -86,6 +86,12 @@ Actrl [clk rst_n shift_sel cal_en comp_d zero zero zero zero
 +      r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]
 +     controller
 
+* output word and flags, read back by the measurement
+Aword [dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++     [word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
++      word1 word0]
++     to_volts
+
 Aout [sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 +     n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0]
 +    [sample_l atten_l comp_clk_l p11_l p10_l p9_l p8_l p7_l p6_l p5_l p4_l p3_l p2_l p1_l p0_l
@@ -152,7 +158,12 @@ Xadc vinp vinn sample atten comp_clk
 .control
 save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref
 +    vdd#branch vrefh#branch vrefl#branch
-tran 1n 6120n
++    word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
++    word1 word0
+
+* The word of a sample is loaded 13 cycles into the next one, so the run goes on
+* past the word of the +0.89 V sample at about 6.53 us.
+tran 1n 6700n
 
 * whole samples 1 to 4
 meas tran t_from when v(sample)=0.5 rise=2
@@ -169,6 +180,8 @@ let shift = v(shift_ref)
 set wr_singlescale
 set wr_vecnames
 wrdata adc_wave.txt comp_clk comp sample vin_diff top_diff shift
++      word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
++      word1 word0
 .endc
 
 .end

@@ -3,7 +3,7 @@ comparator decision time and trip point
 * comparator.spice  comparator trip point and decision time
 * ------------------------------------------------------------------------------
 
-.include $ROOT/ip/sar_core.spice
+.include $ROOT/ip/sar_adc.spice
 
 .param vd          = 0
 .param preset_high = 0
@@ -96,6 +96,12 @@ Xcap_inv clk_capture  clk  vdd  0  sg13g2_inv_1
 Xcap_ff  q  q_n  clk_capture  comp  reset_b  vdd  0  sg13g2_dfrbp_1
 
 * ------------------------------------------------------------------------------
+* Converter top plates for the input share
+* ------------------------------------------------------------------------------
+
+.include $ROOT/tb/top_plate_share.spice
+
+* ------------------------------------------------------------------------------
 * Trip point search and decisions
 * ------------------------------------------------------------------------------
 
@@ -110,11 +116,21 @@ let lsb    = 1.8 / 1024
 let middle      = 0
 let trip        = 0
 let vd_test     = 0
+let share       = 0
+let low         = -30e-3
+let high        =  30e-3
+let step        = 0
+
+* An input LSB reaches the comparator scaled by the sampled share of the top
+* plates, so the overdrive is referred to the converter input through it.
+alterparam share_network = 1
+reset
+ac lin 1 1meg 1meg
+let share = 1 - real((v(xshare.top_p) - v(xshare.top_n)) / (v(share_inp) - v(share_inn)))
+echo "share $&share" > share.txt
+alterparam share_network = 0
 
 * bisection on the decision of the second cycle, always after a low preset
-let low  = -30e-3
-let high =  30e-3
-let step = 0
 echo "vd decision" > search.txt
 while step < 15
   let middle = (low + high) / 2
@@ -133,16 +149,19 @@ while step < 15
 end
 let trip = (low + high) / 2
 
-* half an LSB above the trip point, from a low preset
-let vd_test = trip + lsb / 2
+* half an input LSB above the trip point, from a low preset
+let vd_test = trip + share * lsb / 2
+echo "edge vd" > overdrive.txt
+echo "rise $&vd_test" >> overdrive.txt
 alterparam vd = $&vd_test
 alterparam preset_high = 0
 reset
 tran 20p $&t_stop
 wrdata decision_rise.txt v(clk) v(comp)
 
-* half an LSB below, from a high preset
-let vd_test = trip - lsb / 2
+* half an input LSB below, from a high preset
+let vd_test = trip - share * lsb / 2
+echo "fall $&vd_test" >> overdrive.txt
 alterparam vd = $&vd_test
 alterparam preset_high = 1
 reset

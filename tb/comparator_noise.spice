@@ -11,7 +11,7 @@ comparator input-referred noise
 * down, .noise gives the input-referred density, and the post script
 * integrates it from 1 kHz up to 1/(2 T_int).
 
-.include $ROOT/ip/sar_core.spice
+.include $ROOT/ip/sar_adc.spice
 
 .param noise_mode  = 0
 .param clk_initial = 'noise_mode * vdd'
@@ -83,7 +83,13 @@ Rhold_n  hold  xdut.dn   'r_hold'  noisy=0
 Rhold_p  hold  xdut.dp   'r_hold'  noisy=0
 
 * ------------------------------------------------------------------------------
-* Integration time and noise density
+* Converter top plates for the input share
+* ------------------------------------------------------------------------------
+
+.include $ROOT/tb/top_plate_share.spice
+
+* ------------------------------------------------------------------------------
+* Integration time, noise density and input share
 * ------------------------------------------------------------------------------
 
 .control
@@ -99,6 +105,15 @@ wrdata operating_point.txt v(xdut.clki) v(xdut.dn) v(xdut.dp)
 noise v(xdut.dn, xdut.dp) Vdiff dec 20 1k 100g
 setplot noise1
 wrdata density.txt inoise_spectrum
+
+* The density is referred to the comparator inputs. The post script refers it
+* to the converter input through the share measured here.
+alterparam noise_mode = 0
+alterparam share_network = 1
+reset
+ac lin 1 1meg 1meg
+let share = 1 - real((v(xshare.top_p) - v(xshare.top_n)) / (v(share_inp) - v(share_inn)))
+echo "share $&share" > share.txt
 .endc
 
 .end

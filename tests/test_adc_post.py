@@ -10,6 +10,7 @@ import adc_post
 PERIOD = 31.25e-9
 IDEAL_SPAN = 1.6 / (1.8 / 1024)
 VDD = 1.2
+STROBES = list(range(7, 19)) + list(range(20, 32))
 
 
 def bits_of(value):
@@ -23,27 +24,56 @@ def bits_of(value):
     return bits
 
 
-def synthesise(samples, shift=32, path=None, step_v=0.05):
-    """Waveforms of a run: (vin, code of conversion 1, code of conversion 2) per sample."""
-    # reset: everything low before the first sample
-    points = [(-5e-9, 0.0, 0.0, 0.0, samples[0][0], 0.0, shift)]
-    top_diff_before, top_diff_after = 0.0, step_v
+def word_of(minus, plus, shift, index):
+    """The controller's output for one sample: dout in half codes, dout_valid, over_range."""
+    half_codes = minus + plus - adc_post.WEIGHT_SUM + 1 + (16 if shift == 16 else 0)
+    ends = (0, adc_post.WEIGHT_SUM)
+    return half_codes, int(index > 0), int(minus in ends or plus in ends)
+
+
+def word_levels(word):
+    half_codes, valid, over = word
+    pattern = half_codes & 0xFFF
+    bits = [(pattern >> bit) & 1 for bit in range(11, -1, -1)]
+    return [valid * VDD, over * VDD] + [bit * VDD for bit in bits]
+
+
+def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycles=20):
+    """Waveforms of a run: (vin, code of conversion 1, code of conversion 2) per sample.
+
+    words maps a sample index to its own (half codes, valid, over) in place of
+    the controller's; a trailing sample of tail_cycles carries the last word.
+    """
+    words = words or {}
+    due = []
     for index, (vin, minus, plus) in enumerate(samples):
-        start = index * 32 * PERIOD
+        word = words.get(index, word_of(minus, plus, shift, index))
+        due.append(((index + 1) * 32 * PERIOD + 13 * PERIOD, word))
+
+    def word_at(when):
+        current = (0, 0, 0)
+        for time, word in due:
+            if when >= time:
+                current = word
+        return word_levels(current)
+
+    # reset: everything low before the first sample
+    points = [[-5e-9, 0.0, 0.0, 0.0, samples[0][0], 0.0, shift] + word_at(-5e-9)]
+    top_diff_before, top_diff_after = 0.0, step_v
+    cycles = [(index, cycle) for index in range(len(samples)) for cycle in range(32)]
+    cycles += [(len(samples), cycle) for cycle in range(tail_cycles)]
+    for index, cycle in cycles:
+        vin, minus, plus = samples[min(index, len(samples) - 1)]
         decisions = bits_of(minus) + bits_of(plus)
-        strobes = list(range(7, 19)) + list(range(20, 32))
-        for cycle in range(32):
-            rise = start + cycle * PERIOD
-            fall = rise + PERIOD / 2
-            sample = 1.0 if cycle < 6 else 0.0
-            strobe = cycle in strobes
-            comp = 0.0
-            if strobe:
-                comp = float(decisions[strobes.index(cycle)])
-            top = top_diff_after if cycle >= 19 else top_diff_before
-            for when, clk_level in ((rise + 1e-12, 0.0), (rise + 0.1e-9, 1.0 if strobe else 0.0),
-                                    (fall, 1.0 if strobe else 0.0), (fall + 0.1e-9, 0.0)):
-                points.append((when, clk_level * VDD, comp * VDD, sample * VDD, vin, top, shift))
+        rise = (index * 32 + cycle) * PERIOD
+        fall = rise + PERIOD / 2
+        sample = 1.0 if cycle < 6 else 0.0
+        strobe = cycle in STROBES and index < len(samples)
+        comp = float(decisions[STROBES.index(cycle)]) if strobe else 0.0
+        top = top_diff_after if cycle >= 19 else top_diff_before
+        for when, clk_level in ((rise + 1e-12, 0.0), (rise + 0.1e-9, 1.0 if strobe else 0.0),
+                                (fall, 1.0 if strobe else 0.0), (fall + 0.1e-9, 0.0)):
+            points.append([when, clk_level * VDD, comp * VDD, sample * VDD, vin, top, shift] + word_at(when))
     data = np.array(points)
     if path is not None:
         with open(path, "w") as handle:
@@ -65,25 +95,43 @@ def standard(minus_at_zero=535, shift=32, span=910):
     return rows
 
 
+def run(rows, shift=32, **options):
+    records, first_valid = adc_post.conversions(synthesise(rows, shift=shift, **options))
+    return adc_post.figures(records, shift, first_valid)
+
+
+# ------------------------------------------------------------------------------
+# Figures from the output word
+# ------------------------------------------------------------------------------
+
 def test_known_line():
-    result = adc_post.figures(adc_post.conversions(synthesise(standard())), 32)
+    result = run(standard())
     assert result["midscale_error_lsb"] == pytest.approx(0.0, abs=0.51)
     assert result["shift_error_lsb"] == 0
     assert result["gain_error_pct"] == pytest.approx((910 / IDEAL_SPAN - 1) * 100, abs=1e-6)
     assert result["end_code_conversions"] == 0
     assert result["injected_step_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert result["dout_mismatches"] == 0
+    assert result["first_sample_valid"] == 0
+
+
+def test_negative_word_decoded():
+    # -0.8 V: mean code 551 - 455 = 96, so dout = 2 * 96 - 1103 + 1 = -910 half codes
+    result = run(standard())
+    assert result["code_m0p8"] == pytest.approx(-455.0)
+    assert result["code_p0p8"] == pytest.approx(455.0)
 
 
 def test_offset_sign_and_size():
     # the standard run reads 0 with the reconstruction constant, so 20 codes more reads +20
-    result = adc_post.figures(adc_post.conversions(synthesise(standard(minus_at_zero=555))), 32)
+    result = run(standard(minus_at_zero=555))
     assert result["offset_lsb"] == pytest.approx(20 * IDEAL_SPAN / 910, abs=1e-6)
-    result = adc_post.figures(adc_post.conversions(synthesise(standard(minus_at_zero=515))), 32)
+    result = run(standard(minus_at_zero=515))
     assert result["offset_lsb"] == pytest.approx(-20 * IDEAL_SPAN / 910, abs=1e-6)
 
 
 def test_gain_factor_of_two():
-    result = adc_post.figures(adc_post.conversions(synthesise(standard(span=454.5))), 32)
+    result = run(standard(span=454.5))
     assert result["gain_error_pct"] == pytest.approx((455 / IDEAL_SPAN - 1) * 100, abs=0.2)
 
 
@@ -91,9 +139,70 @@ def test_midscale_error():
     rows = standard()
     vin, minus, plus = rows[2]
     rows[2] = (vin, minus + 3, plus + 3)
-    result = adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
+    result = run(rows)
     assert result["midscale_error_lsb"] == pytest.approx(3.0, abs=0.51)
+    assert result["dout_mismatches"] == 0
 
+
+def test_figures_follow_the_word_not_the_decisions():
+    # a word 3 codes high at 0 V with unchanged decisions moves the figure and is a mismatch
+    rows = standard()
+    half_codes, valid, over = word_of(rows[2][1], rows[2][2], 32, 2)
+    result = run(rows, words={2: (half_codes + 6, valid, over)})
+    assert result["midscale_error_lsb"] == pytest.approx(3.0, abs=1e-9)
+    assert result["dout_mismatches"] == 1
+
+
+def test_word_within_half_a_code_passes():
+    rows = standard()
+    half_codes, valid, over = word_of(rows[3][1], rows[3][2], 32, 3)
+    assert run(rows, words={3: (half_codes + 1, valid, over)})["dout_mismatches"] == 0
+    assert run(rows, words={3: (half_codes - 1, valid, over)})["dout_mismatches"] == 0
+    assert run(rows, words={3: (half_codes + 2, valid, over)})["dout_mismatches"] == 1
+    assert run(rows, words={3: (half_codes - 2, valid, over)})["dout_mismatches"] == 1
+
+
+def test_bit_order_slip_caught():
+    rows = standard()
+    words = {}
+    for index, (_, minus, plus) in enumerate(rows):
+        half_codes, valid, over = word_of(minus, plus, 32, index)
+        pattern = half_codes & 0xFFF
+        reversed_pattern = int(f"{pattern:012b}"[::-1], 2)
+        words[index] = (reversed_pattern - 4096 if reversed_pattern >= 2048 else reversed_pattern, valid, over)
+    result = run(rows, words=words)
+    assert result["dout_mismatches"] >= 4
+
+
+def test_first_sample_flagged_valid():
+    rows = standard()
+    half_codes, _, over = word_of(rows[0][1], rows[0][2], 32, 0)
+    result = run(rows, words={0: (half_codes, 1, over)})
+    assert result["first_sample_valid"] == 1
+    assert result["dout_mismatches"] == 0
+
+
+def test_later_sample_not_valid_is_a_mismatch():
+    rows = standard()
+    half_codes, _, over = word_of(rows[2][1], rows[2][2], 32, 2)
+    assert run(rows, words={2: (half_codes, 0, over)})["dout_mismatches"] == 1
+
+
+def test_over_range_flag_both_ways():
+    rows = standard()
+    rows[4] = (-0.89, 0, 32)
+    half_codes, valid, _ = word_of(0, 32, 32, 4)
+    result = run(rows)
+    assert result["end_code_conversions"] == 1
+    assert result["dout_mismatches"] == 0
+    assert run(rows, words={4: (half_codes, valid, 0)})["dout_mismatches"] == 1
+    half_codes, valid, _ = word_of(rows[5][1], rows[5][2], 32, 5)
+    assert run(rows, words={5: (half_codes, valid, 1)})["dout_mismatches"] == 1
+
+
+# ------------------------------------------------------------------------------
+# Figures from the decisions
+# ------------------------------------------------------------------------------
 
 def test_worst_shift_in_both_orders():
     for first, second in ((1, 3), (3, 1)):
@@ -102,40 +211,63 @@ def test_worst_shift_in_both_orders():
         rows[1] = (vin, minus, plus + first)
         vin, minus, plus = rows[3]
         rows[3] = (vin, minus, plus + second)
-        result = adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
-        assert result["shift_error_lsb"] == 3
+        assert run(rows)["shift_error_lsb"] == 3
 
 
 def test_swapped_conversions():
     rows = [(vin, plus, minus) for vin, minus, plus in standard()]
-    result = adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
-    assert result["shift_error_lsb"] == 64
+    assert run(rows)["shift_error_lsb"] == 64
 
 
 def test_shift_sixteen_correction():
-    result = adc_post.figures(adc_post.conversions(synthesise(standard(shift=16), shift=16)), 16)
+    result = run(standard(shift=16), shift=16)
     assert result["shift_error_lsb"] == 0
     assert result["offset_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert result["dout_mismatches"] == 0
+
+
+def test_shift_sixteen_word_without_correction_caught():
+    rows = standard(shift=16)
+    words = {}
+    for index, (_, minus, plus) in enumerate(rows):
+        half_codes, valid, over = word_of(minus, plus, 16, index)
+        words[index] = (half_codes - 16, valid, over)
+    assert run(rows, shift=16, words=words)["dout_mismatches"] == len(rows) - 1
 
 
 def test_end_codes_counted():
     rows = standard()
     rows[4] = (-0.89, 0, 32)
     rows[5] = (0.89, 1071, 1103)
-    result = adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
-    assert result["end_code_conversions"] == 2
+    assert run(rows)["end_code_conversions"] == 2
 
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
 
 def test_falling_codes_fail():
     rows = standard(span=-910)
     with pytest.raises(adc_post.InputError):
-        adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
+        run(rows)
 
 
 def test_missing_level_fails():
     rows = [row for row in standard() if row[0] != 0.0]
     with pytest.raises(adc_post.InputError):
-        adc_post.figures(adc_post.conversions(synthesise(rows)), 32)
+        run(rows)
+
+
+def test_run_ending_before_the_last_word_fails():
+    with pytest.raises(adc_post.InputError, match="before the word"):
+        run(standard(), tail_cycles=12)
+
+
+def test_bit_at_mid_level_fails():
+    waves = synthesise(standard())
+    waves["word5"] = np.full_like(waves["word5"], VDD / 2)
+    with pytest.raises(adc_post.InputError, match="neither low nor high"):
+        adc_post.conversions(waves)
 
 
 def test_file_round_trip(tmp_path):
@@ -156,10 +288,13 @@ def test_garbled_file_fails(tmp_path):
     assert adc_post.main(["adc_post.py", str(tmp_path)]) == 1
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["top_diff", "word_valid", "word0"])
+def test_missing_column_fails(tmp_path, column):
     path = tmp_path / "adc_wave.txt"
     synthesise(standard(), path=path)
     lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("top_diff", "other")
+    names = lines[0].split()
+    names[names.index(column)] = "other"
+    lines[0] = " ".join(names)
     path.write_text("\n".join(lines) + "\n")
     assert adc_post.main(["adc_post.py", str(tmp_path)]) == 1

@@ -17,6 +17,7 @@ spec.loader.exec_module(comparator_noise_post)
 SUPPLY = 1.2
 EDGE = 5e-9
 LSB = 1.8 / 1024
+SHARE = 0.87
 
 
 # ------------------------------------------------------------------------------
@@ -46,10 +47,11 @@ def write_density(directory, white=10e-9, flicker=0.0, top=100e9):
     numpy.savetxt(directory / "density.txt", numpy.column_stack((frequency, density)))
 
 
-def bench(directory, t_int=1e-9, white=10e-9, flicker=0.0):
+def bench(directory, t_int=1e-9, white=10e-9, flicker=0.0, share=SHARE):
     write_integration(directory, t_int)
     write_operating_point(directory)
     write_density(directory, white, flicker)
+    (directory / "share.txt").write_text(f"share {share}\n")
 
 
 def figures(capsys):
@@ -69,7 +71,7 @@ def test_white_noise_over_the_integration_bandwidth(tmp_path, capsys, t_int):
     bench(tmp_path, t_int=t_int)
     assert comparator_noise_post.main(tmp_path) == 0
     printed = figures(capsys)
-    expected = 10e-9 * math.sqrt(1 / (2 * t_int) - 1e3) / LSB
+    expected = 10e-9 * math.sqrt(1 / (2 * t_int) - 1e3) / (SHARE * LSB)
     assert printed["t_int_ns"] == pytest.approx(t_int * 1e9, rel=0.01)
     assert printed["noise_lsb"] == pytest.approx(expected, rel=0.01)
 
@@ -78,8 +80,18 @@ def test_flicker_noise_counted_from_the_low_limit(tmp_path, capsys):
     constant = 1e-9
     bench(tmp_path, white=0.0, flicker=constant)
     assert comparator_noise_post.main(tmp_path) == 0
-    expected = math.sqrt(constant * math.log(5e8 / 1e3)) / LSB
+    expected = math.sqrt(constant * math.log(5e8 / 1e3)) / (SHARE * LSB)
     assert figures(capsys)["noise_lsb"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("share", [0.6, 0.9])
+def test_noise_referred_to_the_input(tmp_path, capsys, share):
+    bench(tmp_path, share=share)
+    assert comparator_noise_post.main(tmp_path) == 0
+    printed = figures(capsys)
+    expected = 10e-9 * math.sqrt(5e8 - 1e3) / (share * LSB)
+    assert printed["noise_lsb"] == pytest.approx(expected, rel=0.01)
+    assert printed["top_plate_share"] == pytest.approx(share)
 
 
 # ------------------------------------------------------------------------------
@@ -104,7 +116,7 @@ def test_outputs_never_falling_fails(tmp_path):
     assert comparator_noise_post.main(tmp_path) == 1
 
 
-@pytest.mark.parametrize("name", ["integration.txt", "operating_point.txt", "density.txt"])
+@pytest.mark.parametrize("name", ["integration.txt", "operating_point.txt", "density.txt", "share.txt"])
 def test_missing_file_fails(tmp_path, name):
     bench(tmp_path)
     (tmp_path / name).unlink()
@@ -116,6 +128,8 @@ def test_missing_file_fails(tmp_path, name):
     ("density.txt", "1e3 1e-8 5\n"),
     ("operating_point.txt", "0 1.2 0 0.9\n"),
     ("integration.txt", "bad data\n"),
+    ("share.txt", "share\n"),
+    ("share.txt", "share 1.15\n"),
 ])
 def test_garbled_file_fails(tmp_path, name, text):
     bench(tmp_path)

@@ -16,6 +16,8 @@ spec.loader.exec_module(comparator_post)
 SUPPLY = 1.2
 EDGES = (5e-9, 36.25e-9)
 RAMP = 100e-12
+LSB = 1.8 / 1024
+SHARE = 0.87
 
 
 # ------------------------------------------------------------------------------
@@ -33,6 +35,11 @@ def write_search(directory, trip, steps=15, low=-30e-3, high=30e-3):
         else:
             low = middle
     (directory / "search.txt").write_text("\n".join(lines) + "\n")
+    return (low + high) / 2
+
+
+def write_overdrive(directory, rise, fall):
+    (directory / "overdrive.txt").write_text(f"edge vd\nrise {rise:.6g}\nfall {fall:.6g}\n")
 
 
 def ramp(time, centre, start, end):
@@ -52,8 +59,10 @@ def write_decision(path, delay, comp_rises):
     numpy.savetxt(path, numpy.column_stack((time, clock, time, comp)))
 
 
-def bench(directory, trip=-1.234e-3, rise=1.5e-9, fall=2.5e-9):
-    write_search(directory, trip)
+def bench(directory, trip=-1.234e-3, rise=1.5e-9, fall=2.5e-9, share=SHARE):
+    found = write_search(directory, trip)
+    (directory / "share.txt").write_text(f"share {share:.6g}\n")
+    write_overdrive(directory, found + share * LSB / 2, found - share * LSB / 2)
     write_decision(directory / "decision_rise.txt", rise, comp_rises=True)
     write_decision(directory / "decision_fall.txt", fall, comp_rises=False)
 
@@ -74,7 +83,16 @@ def figures(capsys):
 def test_offset_and_its_sign(tmp_path, capsys, trip):
     bench(tmp_path, trip=trip)
     assert comparator_post.main(tmp_path) == 0
-    assert figures(capsys)["offset_mv"] == pytest.approx(trip * 1e3, abs=0.005)
+    assert figures(capsys)["offset_mv"] == pytest.approx(trip / SHARE * 1e3, abs=0.005)
+
+
+@pytest.mark.parametrize("share", [0.6, 0.9])
+def test_offset_referred_to_the_input(tmp_path, capsys, share):
+    bench(tmp_path, trip=1.8e-3, share=share)
+    assert comparator_post.main(tmp_path) == 0
+    printed = figures(capsys)
+    assert printed["offset_mv"] == pytest.approx(1.8 / share, abs=0.005)
+    assert printed["top_plate_share"] == pytest.approx(share)
 
 
 @pytest.mark.parametrize("rise, fall", [(1.5e-9, 2.5e-9), (2.5e-9, 1.5e-9)])
@@ -117,7 +135,23 @@ def test_coarse_search_fails(tmp_path):
     assert comparator_post.main(tmp_path) == 1
 
 
-@pytest.mark.parametrize("name", ["search.txt", "decision_rise.txt", "decision_fall.txt"])
+@pytest.mark.parametrize("rise, fall", [
+    (LSB / 2, -LSB / 2),
+    (SHARE * LSB, -SHARE * LSB),
+    (-SHARE * LSB / 2, SHARE * LSB / 2),
+    (SHARE * LSB / 2, -SHARE * LSB / 4),
+    (SHARE * LSB / 4, -SHARE * LSB / 2),
+])
+def test_overdrive_not_half_an_input_lsb_fails(tmp_path, rise, fall):
+    # unreferred, doubled, swapped, and one side halved in both orders
+    bench(tmp_path, trip=0.0)
+    found = write_search(tmp_path, 0.0)
+    write_overdrive(tmp_path, found + rise, found + fall)
+    assert comparator_post.main(tmp_path) == 1
+
+
+@pytest.mark.parametrize("name", ["search.txt", "decision_rise.txt", "decision_fall.txt",
+                                  "share.txt", "overdrive.txt"])
 def test_missing_file_fails(tmp_path, name):
     bench(tmp_path)
     (tmp_path / name).unlink()
@@ -129,6 +163,11 @@ def test_missing_file_fails(tmp_path, name):
     ("search.txt", ""),
     ("decision_rise.txt", "0 0 0\n1e-9 nan 1e-9\n"),
     ("decision_fall.txt", "garbage\n"),
+    ("share.txt", "share x\n"),
+    ("share.txt", "share 0.13\n"),
+    ("overdrive.txt", "edge vd\nrise 0.0007\n"),
+    ("overdrive.txt", "edge vd\nrise 0.0007\nrise -0.0007\n"),
+    ("overdrive.txt", "rise 0.0007\nfall -0.0007\n"),
 ])
 def test_garbled_file_fails(tmp_path, name, text):
     bench(tmp_path)

@@ -57,3 +57,25 @@ def test_read_named_missing_column_fails(tmp_path):
 def test_read_named_missing_file_fails(tmp_path):
     with pytest.raises(waves.InputError):
         waves.read_named(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# Sampled share of the top plates
+# ------------------------------------------------------------------------------
+
+def test_share_known_value(tmp_path):
+    assert waves.read_share(write(tmp_path / "share.txt", "share 0.87108\n")) == pytest.approx(0.87108)
+
+
+@pytest.mark.parametrize("text", [
+    "", "share\n", "share 0.8 0.9\n", "ratio 0.87\n", "share abc\n", "share nan\n",
+    "share 0.87\nshare 0.88\n", "share 0.13\n", "share 1.2\n", "share -0.87\n",
+])
+def test_share_garbled_or_implausible_fails(tmp_path, text):
+    with pytest.raises(waves.InputError):
+        waves.read_share(write(tmp_path / "share.txt", text))
+
+
+def test_share_missing_file_fails(tmp_path):
+    with pytest.raises(waves.InputError):
+        waves.read_share(tmp_path / "share.txt")
