@@ -9,6 +9,7 @@ import concurrent.futures
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -28,6 +29,7 @@ BENCHES = {
 
 ROW_LINE = re.compile(r"^row (\S+), (not measured|(?:met|missed|measured)(?: on the (schematic))?): (.*)$")
 ROW_VALUE = re.compile(r"^(\S+)\s*(.*?) \((.*?)\) at (\S+)")
+SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of (.*); runs in ")
 
 
 class CrossingError(Exception):
@@ -104,7 +106,7 @@ def run_all():
 
 def parse_log(text, bench, corner):
     """Figures and rows that signoff sim printed for one bench at one corner."""
-    result = {"figures": {}, "rows": {}, "fault": ""}
+    result = {"figures": {}, "rows": {}, "fault": "", "schematic": set()}
     # the bench line may carry its conditions, as in 'adc tt shift=32.0: ...'
     head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)$")
     for line in text.splitlines():
@@ -115,6 +117,9 @@ def parse_log(text, bench, corner):
                 result["figures"].update({name: float(value) for name, value in pairs})
             except ValueError:
                 result["fault"] = body
+            continue
+        if match := SCHEMATIC_LINE.match(line):
+            result["schematic"] = {name.strip() for name in match[1].split(",")}
             continue
         match = ROW_LINE.match(line)
         if not match:
@@ -175,8 +180,17 @@ def row_cell(entry):
 
 def document(corners, runs, settings):
     names = [corner["name"] for corner in corners]
-    netlists = {entry["netlist"] for run in runs.values() for entry in run["rows"].values() if "netlist" in entry}
-    source = " and ".join(sorted(netlists)) or "no"
+    blocks = {cell for cell, _ in BENCHES.values()}
+    schematic = blocks & set().union(*(run["schematic"] for run in runs.values()))
+    netlists = []
+    if blocks - schematic:
+        netlists.append("Blocks simulated from their extracted layout: " + ", ".join(sorted(blocks - schematic)) + ".")
+    if schematic:
+        netlists.append("Blocks simulated as schematics with estimated wire loads: " + ", ".join(sorted(schematic)) + ".")
+    opening = textwrap.wrap(
+        "The CI corners pair slow devices with the low supply and cold, and fast devices with the high "
+        "supply and hot. The crossings below are the other combinations that the specification's ranges "
+        "allow. Each block's shortest bench was run once at each of them, outside CI. " + " ".join(netlists), 76)
     commands = [" ".join(command(bench, "CORNER")) for bench in BENCHES]
 
     text = [
@@ -190,11 +204,7 @@ def document(corners, runs, settings):
         "Corner crossings",
         "================",
         "",
-        "The CI corners pair slow devices with the low supply and cold, and fast",
-        "devices with the high supply and hot. The crossings below are the other",
-        "combinations that the specification's ranges allow. Each block's shortest",
-        "bench was run once at each of them, outside CI. Every figure is a",
-        f"{source} figure, with estimated wire loads where a block has no layout.",
+        *opening,
         "",
         "1 Corners",
         "=========",

@@ -93,7 +93,7 @@ def test_every_row_met(sampler_only):
     text, missed = crossings.document(CORNERS, runs, {})
     assert not missed
     assert "Every binding row was met at every crossing." in text
-    assert "schematic figure" in text
+    assert "as schematics with estimated wire loads: sar_bootstrap." in " ".join(text.split())
 
 
 @pytest.mark.parametrize("bad", [0, 1])
@@ -113,3 +113,24 @@ def test_stretch_miss_does_not_count(sampler_only):
     text, missed = crossings.document(CORNERS, runs_of(logs), {"sampler_linearity": {"stretch": True}})
     assert not missed
     assert "at most 0.5 LSB, stretch" in text
+
+
+# ------------------------------------------------------------------------------
+# Netlists named in the table
+# ------------------------------------------------------------------------------
+
+def test_schematic_blocks_named(sampler_only):
+    runs = runs_of({corner["name"]: sampler_log(corner["name"]) for corner in CORNERS})
+    assert runs[("sampler", "ss_1p32v_m40c")]["schematic"] == {"sg13g2_buf_4", "sar_bootstrap"}
+    text, missed = crossings.document(CORNERS, runs, {})
+    opening = " ".join(text.split())
+    assert "as schematics with estimated wire loads: sar_bootstrap." in opening
+    assert "extracted layout" not in opening
+
+
+def test_drawn_block_named(sampler_only):
+    logs = {corner["name"]: sampler_log(corner["name"]).replace(", sar_bootstrap;", ";") for corner in CORNERS}
+    text, missed = crossings.document(CORNERS, runs_of(logs), {})
+    opening = " ".join(text.split())
+    assert "from their extracted layout: sar_bootstrap." in opening
+    assert "as schematics" not in opening
