@@ -51,9 +51,11 @@ crossings: venv cosim
 
 test: venv cosim layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sar_core.toml | tee $(BUILD)/signoff_core.log
 	signoff run signoff/sar_adc.toml | tee $(BUILD)/signoff.log
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
+	@tail -n 1 $(BUILD)/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # ------------------------------------------------------------------------------

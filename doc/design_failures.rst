@@ -143,7 +143,10 @@ operating points over nine draws then all converged.
 ================================
 
 Vectors created in the control block after the first analysis vanished with
-that analysis's plot. They are now created before the first analysis.
+that analysis's plot. They are now created before the first analysis. The
+same fault came back when the comparator bench gained the .ac run of the
+top-plate share ahead of its bisection (``RHS "step + 1" invalid``), and was
+mended the same way.
 
 16 Measurement tests run alone
 ==============================
@@ -232,3 +235,22 @@ the plates broke M5.e; both are mended. The DAC schematic now carries the
 array's mean wiring of 0.287 fF per unit from top to bottom plate, because its
 units will be drawn the same way. The cost is bottom-plate load, which rose
 from about 48 to about 123 fF for each injection driver.
+
+25 Crossing table without figures
+=================================
+
+The first ``scripts/crossings.py doc`` stopped with "the log holds no figure
+line", because ``signoff sim`` prints the whole-circuit bench's line with its
+conditions (``adc CORNER shift=32.0: ...``). The reader now accepts
+conditions after the corner, and a test holds it.
+
+26 Injected step at the slow corner
+===================================
+
+With the balanced array and the DAC's per-unit wiring, S = 32 read 31 codes at
+tt and 30 at ss (both cap corners wcs) in the whole-circuit bench, at the edge
+of the 2-code limit. The step of a group goes with its own coupling minus the
+cross term to the other side's bottom plates, 0.207 fF per unit, while a DAC
+unit carries 0.287 fF, so the step sat about 3 % low. The injection units are
+now 1.17 um squares, centred on the 1.15 um grid, which puts the step back:
+S = 32 reads 32 codes at tt and at ss.

@@ -166,3 +166,28 @@ injected step, with that step at S, 2 codes above and 2 codes below.
        while the input sits in its own window, so a slow or held input keeps
        the scale error of an off-S step. The model cases follow with the
        model.
+   * - R13
+     - ``tb/adc.spice`` saved no dout, and its script rebuilt the codes from
+       the comparator decisions, so a bit-order slip in the d_cosim wrapper
+       would have passed every function row.
+     - moderate
+     - The bench brings dout, dout_valid and over_range out through dac
+       bridges, runs until the word of the last sample (6.7 us), and takes the
+       function, offset and gain figures from dout.
+     - Rows ``review_r13_dout_mismatch`` (words more than half a code from the
+       decisions read with design weights, or flags that disagree) and
+       ``review_r13_first_valid``, both held to 0 at every corner for S = 16
+       and 32. In a copy of the project with dout bits 2 and 3 swapped in the
+       wrapper, the first row read 1 at tt with every function row still
+       met.
+   * - R14
+     - The comparator benches divided by 1.76 mV at the comparator, but an
+       input code arrives there scaled by the sampled share of the top-plate
+       capacitance, about 0.87, so the noise read about 13 % low.
+     - minor
+     - The benches measure the share with an .ac run of the whole converter
+       netlist (``tb/top_plate_share.spice``) at the corner and refer noise,
+       offset and the 0.5 LSB overdrive to the input through it.
+     - Benches ``comparator`` and ``comparator_noise`` print
+       ``top_plate_share``, and ``scripts/comparator_post.py`` fails unless
+       both decision runs sit half an input LSB from the trip point.

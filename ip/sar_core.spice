@@ -77,10 +77,12 @@ Xout_n       comp  qb    vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 * Injection network
 * ------------------------------------------------------------------------------
 
-Xinj_px      inp   bot_px  cap_cmim  w=1.15u  l=1.15u  m=16
-Xinj_py      inp   bot_py  cap_cmim  w=1.15u  l=1.15u  m=16
-Xinj_nx      inn   bot_nx  cap_cmim  w=1.15u  l=1.15u  m=16
-Xinj_ny      inn   bot_ny  cap_cmim  w=1.15u  l=1.15u  m=16
+* 1.17 um units: the drawn array's coupling to the other side's bottom plates
+* takes about 3 % off the step against the DAC's 1.15 um units
+Xinj_px      inp   bot_px  cap_cmim  w=1.17u  l=1.17u  m=16
+Xinj_py      inp   bot_py  cap_cmim  w=1.17u  l=1.17u  m=16
+Xinj_nx      inn   bot_nx  cap_cmim  w=1.17u  l=1.17u  m=16
+Xinj_ny      inn   bot_ny  cap_cmim  w=1.17u  l=1.17u  m=16
 
 * drivers settle 35 fF in well under a nanosecond
 Xdrv_px_p    bot_px  inj_p1  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1

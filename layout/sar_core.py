@@ -344,22 +344,34 @@ riser("tail", 0.0, Y_EXIT, TRACKS[("cn", "tail")][0], ["cn"])
 
 cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{MIM}u", "l": f"{MIM}u"})
 
+# Injection units are 20 nm wider than the grid unit. The cross coupling to
+# the other side's bottom plates takes about 3 % off the differential step,
+# and the larger plate puts it back. They sit centred on the 1.15 um grid.
+INJ_MIM  = 1.17
+cmim_inj = layout.create_cell("cmim", "SG13_dev", {"w": f"{INJ_MIM}u", "l": f"{INJ_MIM}u"})
 
-def cap_array(x0, y0, columns, rows, wall=None):
+
+def cap_array(x0, y0, columns, rows, wall=None, active=None):
     """Units with two comb top plates; rows lists 'L' or 'R' for each active row.
 
     The outer columns carry the spines and are dummies shorted to them. The
     outer rows are dummies on their own bars, to be tied to vss at the via
     heights returned. Every dummy has its bottom plate tied to its top plate.
     With wall set, a vss wall on Metal5 and Metal4 stands inside each spine,
-    its Metal4 reaching down to the height wall.
+    its Metal4 reaching down to the height wall. With active set, the units
+    inside the dummy ring are that unit, centred on the grid.
     """
     last = len(rows) + 1
     right = x0 + (columns + 1) * UNIT
     top_row = y0 + last * UNIT
     for column in range(columns + 2):
         for row in range(last + 1):
-            place(cmim, db.Trans(nm(x0 + column * UNIT), nm(y0 + row * UNIT)))
+            inside = 1 <= column <= columns and 1 <= row <= len(rows)
+            if active and inside:
+                shift = (MIM - INJ_MIM) / 2
+                place(active, db.Trans(nm(x0 + column * UNIT + shift), nm(y0 + row * UNIT + shift)))
+            else:
+                place(cmim, db.Trans(nm(x0 + column * UNIT), nm(y0 + row * UNIT)))
 
     # spines
     for mim_x, side in ((x0, -1), (right, 1)):
@@ -406,7 +418,7 @@ def cap_array(x0, y0, columns, rows, wall=None):
 # Rows P N N P N P P N have both centroids in the middle, and a half turn
 # maps P rows onto N rows, so the two combs see the same parasitics.
 ROWS = "LRRLRLLR"
-dummy_heights = cap_array(X_INJ, Y_INJ, 8, ROWS, wall=min(BUSES.values()) - 0.3)
+dummy_heights = cap_array(X_INJ, Y_INJ, 8, ROWS, wall=min(BUSES.values()) - 0.3, active=cmim_inj)
 
 # X and Y units of the P rows, columns 1 to 8. Every row and every column
 # holds as many X as Y units, so both groups are centred on the array and
