@@ -9,7 +9,7 @@ import sys
 
 import numpy
 
-from waves import LSB_V, InputError, crossings, read_share
+from waves import LSB_V, InputError, crossings, read_fields, read_share
 
 SEARCH_FILE = "search.txt"
 RISE_FILE = "decision_rise.txt"
@@ -72,12 +72,7 @@ def trip_point(steps):
 
 def read_overdrive(path):
     """The differences of the two decision runs, as the bench wrote them."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error})")
-
+    lines = read_fields(path)
     if not lines or lines[0] != ["edge", "vd"]:
         raise MeasurementError(f"{path}: no header")
     found = {}

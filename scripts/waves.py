@@ -12,13 +12,18 @@ class InputError(Exception):
     pass
 
 
-def read_named(path, required=(), min_rows=2):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_fields(path):
+    """Fields of every line of a text file that is not blank."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            return [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}")
+
+
+def read_named(path, required=(), min_rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = read_fields(path)
     if len(lines) < min_rows + 1:
         raise InputError(f"{path}: fewer than {min_rows} data rows")
 
@@ -58,11 +63,7 @@ SHARE_RANGE = (0.5, 1.0)
 
 def read_share(path):
     """Sampled share of the top plates, from the line 'share VALUE' that a bench writes."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
+    lines = read_fields(path)
     if len(lines) != 1 or len(lines[0]) != 2 or lines[0][0] != "share":
         raise InputError(f"{path}: expected one line 'share VALUE'")
     try:
