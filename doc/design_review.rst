@@ -36,7 +36,8 @@ belongs to a part not built yet names that part, and the part stands in
      - A 1.14 um unit is 1.2996 um2, under the 1.30 um2 of rule MIM.f.
      - serious
      - 1.15 um units in every array and injection capacitor.
-     - DRC of the drawn core (core layout not built yet).
+     - DRC of the drawn core in ``signoff/sar_core.toml``, whose injection
+       and integration units are 1.15 um or larger: 0 errors.
    * - R3
      - Injection on the edge that opens the switch leaks 1 to 10 % of the step
        back to the source, signal-dependently.
