@@ -56,6 +56,12 @@ def crossing_corners():
     return corners
 
 
+def drawn_cells():
+    """Cells that the sign-off configuration simulates from their layout."""
+    cells = load_toml("signoff/sar_adc.toml").get("cell", [])
+    return {cell["name"] for cell in cells if cell.get("layout")}
+
+
 def row_settings():
     """Every [[spec]] row of the configuration and of what it includes, by name."""
     rows, todo, seen = {}, [CONFIG], set()
@@ -119,7 +125,9 @@ def parse_log(text, bench, corner):
                 result["fault"] = body
             continue
         if match := SCHEMATIC_LINE.match(line):
-            result["schematic"] = {name.strip() for name in match[1].split(",")}
+            # a long list ends in 'and N more', which names nothing
+            names = re.sub(r" and \d+ more$", "", match[1])
+            result["schematic"] = {name.strip() for name in re.split(r", | and ", names)}
             continue
         match = ROW_LINE.match(line)
         if not match:
@@ -181,10 +189,14 @@ def row_cell(entry):
 def document(corners, runs, settings):
     names = [corner["name"] for corner in corners]
     blocks = {cell for cell, _ in BENCHES.values()}
-    schematic = blocks & set().union(*(run["schematic"] for run in runs.values()))
+    drawn = drawn_cells() & blocks
+    listed = set().union(*(run["schematic"] for run in runs.values()))
+    if drawn & listed:
+        raise CrossingError(f"{', '.join(sorted(drawn & listed))} has a layout but ran as a schematic")
+    schematic = blocks - drawn
     netlists = []
-    if blocks - schematic:
-        netlists.append("Blocks simulated from their extracted layout: " + ", ".join(sorted(blocks - schematic)) + ".")
+    if drawn:
+        netlists.append("Blocks simulated from their extracted layout: " + ", ".join(sorted(drawn)) + ".")
     if schematic:
         netlists.append("Blocks simulated as schematics with estimated wire loads: " + ", ".join(sorted(schematic)) + ".")
     opening = textwrap.wrap(

@@ -119,7 +119,8 @@ def test_stretch_miss_does_not_count(sampler_only):
 # Netlists named in the table
 # ------------------------------------------------------------------------------
 
-def test_schematic_blocks_named(sampler_only):
+def test_schematic_blocks_named(sampler_only, monkeypatch):
+    monkeypatch.setattr(crossings, "drawn_cells", lambda: {"sar_core"})
     runs = runs_of({corner["name"]: sampler_log(corner["name"]) for corner in CORNERS})
     assert runs[("sampler", "ss_1p32v_m40c")]["schematic"] == {"sg13g2_buf_4", "sar_bootstrap"}
     text, missed = crossings.document(CORNERS, runs, {})
@@ -128,9 +129,24 @@ def test_schematic_blocks_named(sampler_only):
     assert "extracted layout" not in opening
 
 
-def test_drawn_block_named(sampler_only):
+def test_drawn_block_named(sampler_only, monkeypatch):
+    monkeypatch.setattr(crossings, "drawn_cells", lambda: {"sar_bootstrap"})
     logs = {corner["name"]: sampler_log(corner["name"]).replace(", sar_bootstrap;", ";") for corner in CORNERS}
     text, missed = crossings.document(CORNERS, runs_of(logs), {})
     opening = " ".join(text.split())
     assert "from their extracted layout: sar_bootstrap." in opening
     assert "as schematics" not in opening
+
+
+def test_drawn_block_run_as_schematic_fails(sampler_only, monkeypatch):
+    monkeypatch.setattr(crossings, "drawn_cells", lambda: {"sar_bootstrap"})
+    runs = runs_of({corner["name"]: sampler_log(corner["name"]) for corner in CORNERS})
+    with pytest.raises(crossings.CrossingError):
+        crossings.document(CORNERS, runs, {})
+
+
+def test_shortened_schematic_list():
+    text = sampler_log("ss_1p32v_m40c").replace(
+        "sg13g2_buf_4, sar_bootstrap;", "sg13g2_buf_4, sg13g2_inv_1, sar_bootstrap and 1 more;")
+    result = crossings.parse_log(text, "sampler", "ss_1p32v_m40c")
+    assert result["schematic"] == {"sg13g2_buf_4", "sg13g2_inv_1", "sar_bootstrap"}
