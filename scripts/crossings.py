@@ -100,6 +100,12 @@ def run_one(bench, corner):
 
 def run_all():
     jobs = [(bench, corner["name"]) for bench in BENCHES for corner in crossing_corners()]
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                               capture_output=True, text=True)
+    if described.returncode != 0:
+        raise CrossingError(f"git describe failed: {described.stderr.strip()}")
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+    (ROOT / OUT / "commit.txt").write_text(described.stdout)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for bench, corner, code in pool.map(lambda job: run_one(*job), jobs):
             print(f"{bench} at {corner}: signoff sim exit {code}")
@@ -186,7 +192,7 @@ def row_cell(entry):
     return text + " (missed)" * (entry["status"] == "missed")
 
 
-def document(corners, runs, settings):
+def document(corners, runs, settings, commit=""):
     names = [corner["name"] for corner in corners]
     blocks = {cell for cell, _ in BENCHES.values()}
     drawn = drawn_cells() & blocks
@@ -236,6 +242,7 @@ def document(corners, runs, settings):
         "Each bench was run once at each crossing by ``python3 scripts/crossings.py",
         "run``, two at a time, with the commands below. Mismatch rows were left out",
         "(``--samples 0``), and the whole-circuit bench ran with S = 32 alone.",
+        *([f"The runs were made on commit {commit}."] if commit else []),
         "",
         "The bench that holds each block is given in the following table.",
         "",
@@ -316,7 +323,13 @@ def document(corners, runs, settings):
 def write_doc():
     corners = crossing_corners()
     runs = read_runs([corner["name"] for corner in corners])
-    text, missed = document(corners, runs, row_settings())
+    try:
+        commit = (ROOT / OUT / "commit.txt").read_text().strip()
+    except OSError as error:
+        raise CrossingError(f"{OUT / 'commit.txt'}: {error.strerror}")
+    if not commit:
+        raise CrossingError(f"{OUT / 'commit.txt'} is empty")
+    text, missed = document(corners, runs, row_settings(), commit)
     (ROOT / DOC).write_text(text)
     print(f"wrote {DOC}" + ", with misses" * missed)
     return int(missed)

@@ -150,3 +150,17 @@ def test_shortened_schematic_list():
         "sg13g2_buf_4, sar_bootstrap;", "sg13g2_buf_4, sg13g2_inv_1, sar_bootstrap and 1 more;")
     result = crossings.parse_log(text, "sampler", "ss_1p32v_m40c")
     assert result["schematic"] == {"sg13g2_buf_4", "sg13g2_inv_1", "sar_bootstrap"}
+
+
+def test_commit_named(sampler_only):
+    runs = runs_of({corner["name"]: sampler_log(corner["name"]) for corner in CORNERS})
+    text, missed = crossings.document(CORNERS, runs, {}, "abc1234")
+    assert "The runs were made on commit abc1234." in text
+
+
+def test_missing_commit_record_fails(tmp_path, monkeypatch, sampler_only):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "crossing_corners", lambda: CORNERS)
+    monkeypatch.setattr(crossings, "read_runs", lambda names: {})
+    with pytest.raises(crossings.CrossingError):
+        crossings.write_doc()

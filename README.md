@@ -100,8 +100,12 @@ and integrates it over 1/(2 T_int), with T_int from a transient of the same
 bench. The latch's own noise is not in the figure.
 
 The block benches were also run once at the corner crossings that the
-specification's ranges allow, outside CI, by `make crossings`. Their table is
-`doc/crossings.rst`.
+specification's ranges allow, outside CI, by `make crossings` on commit
+aa6fcdb, with the core extracted. Every binding row was met at all six
+crossings, the worst being a decision time of 3.90 ns at ss, 1.08 V, 85 C and
+an injected shift of 1 LSB at ss, 1.32 V, -40 C. While the run went on, the
+comparator's post script took its file reader from `scripts/waves.py`, which
+left its measurement unchanged. The table is `doc/crossings.rst`.
 
 ## 3 Commands
 
