@@ -138,7 +138,8 @@ The project needs the tools below. The Python packages are installed into
 | ngspice 45, with XSPICE d_cosim | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
 | Verilator (through `ngspice vlnggen`) | the controller library for co-simulation |
-| Icarus Verilog | the controller testbench and reset test |
+| Verilator (`--binary --timing`) | the controller testbench, whose cases run 200000 samples |
+| Icarus Verilog | the controller reset test, which keeps unknowns |
 | Yosys with read_slang | lint of the controller (`make lint`) |
 | Python 3 with numpy and pytest | measurements and their tests |
 | KLayout's Python module, with the kit's PCells | the layout script `layout/sar_core.py` |
