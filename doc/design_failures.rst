@@ -9,8 +9,12 @@ Design failures
 Each note below records a design or bench that did not work when it was first
 simulated, its cause and the fix taken. Notes are kept in the order met. Their
 figures are schematic figures from runs made while designing, with ``signoff
-sim`` or with copies of the bench decks at the corner named, except those of
-notes 4 to 6, which come from the controller testbench on the RTL.
+sim`` or with copies of the bench decks at the corner named, except where a
+note says otherwise. Notes 4 to 6 and 18 to 19 come from the controller
+testbench on the RTL, note 17 from a Python copy of its arithmetic, notes 23
+and 24 from the core's extraction (``signoff extract``), and notes 26 and 27
+from ``signoff sim`` runs in which the core is extracted and the other blocks
+are schematics.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -234,7 +238,10 @@ wall first left unjoined floated without an LVS error, and a wall 0.21 um from
 the plates broke M5.e; both are mended. The DAC schematic now carries the
 array's mean wiring of 0.287 fF per unit from top to bottom plate, because its
 units will be drawn the same way. The cost is bottom-plate load, which rose
-from about 48 to about 123 fF for each injection driver.
+from about 48 to about 123 fF for each injection driver. The DAC schematic's
+bottom-plate loads to vss (1 to 8 fF a bit) were not raised to match, so the
+line coupling that a DAC drawn this way would add to its drivers, about 7.7 fF
+a unit by the same extraction, is not simulated.
 
 25 Crossing table without figures
 =================================
@@ -242,7 +249,11 @@ from about 48 to about 123 fF for each injection driver.
 The first ``scripts/crossings.py doc`` stopped with "the log holds no figure
 line", because ``signoff sim`` prints the whole-circuit bench's line with its
 conditions (``adc CORNER shift=32.0: ...``). The reader now accepts
-conditions after the corner, and a test holds it.
+conditions after the corner, and a test holds it. Its first list of the
+blocks run as schematics split the log's list at commas, which shortens long
+lists to "... and 1 more", so sar_dac would have been named as extracted. The
+drawn blocks now come from the configuration, and a drawn block that a log
+names as a schematic fails the table.
 
 26 Injected step at the slow corner
 ===================================
@@ -254,3 +265,17 @@ cross term to the other side's bottom plates, 0.207 fF per unit, while a DAC
 unit carries 0.287 fF, so the step sat about 3 % low. The injection units are
 now 1.17 um squares, centred on the 1.15 um grid, which puts the step back:
 S = 32 reads 32 codes at tt and at ss.
+
+27 Offset spread of the drawn pair
+==================================
+
+In the clean-clone run of commit aa6fcdb the comparator offset spread read
+9.0 mV sigma at the input over eight samples (-8.4 to +14.2 mV), where a
+``signoff sim`` run of the comparator bench at tt on the schematic, before the
+core was drawn, gave 4.4 mV. The kit's MOS models draw width and length
+mismatch as absolute values for each instance, and the drawn pair is eight
+2 um instances where the schematic has one 8 um device, which is the likely
+cause. It was not confirmed by a separate run, and there is no fix yet. The
+offset has no limit, but a 3-sigma offset takes about 15 codes of range, so
+the range at +-0.89 V with mismatch stands in ``signoff/pending`` as
+``offset_range``.

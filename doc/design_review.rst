@@ -157,8 +157,9 @@ injected step, with that step at S, 2 codes above and 2 codes below.
      - serious
      - The gate is removed. W7 to W10 follow the calibrated scale at their
        design ratio, which treats the cause of R11.
-     - Six cases of ``tb/sar_ctrl_tb.sv`` at three steps, all at full length:
-       tone near 49 kHz 0.107, 0.103 and 0.164; 100 Hz sine 0.107, 1.146 and
+     - Six cases of ``tb/sar_ctrl_tb.sv`` at three steps, the tone, sine and
+       ramp over 200000 samples, the mid-scale constant over 20000 and R11's
+       inputs over 10000 after the tone: tone near 49 kHz 0.107, 0.103 and 0.164; 100 Hz sine 0.107, 1.146 and
        2.172; ramp over 200000 samples 0.795, 27.157 and 32.634; constant
        20 mV from mid-scale from reset 1.112, 28.506 and 34.052; R11's
        constant and two-level inputs as in R11. The eight figures above
@@ -178,7 +179,8 @@ injected step, with that step at S, 2 codes above and 2 codes below.
      - Rows ``review_r13_dout_mismatch`` (words more than half a code from the
        decisions read with design weights, or flags that disagree) and
        ``review_r13_first_valid``, both held to 0 at every corner for S = 16
-       and 32. In a copy of the project with dout bits 2 and 3 swapped in the
+       and 32. In a copy of the project before the core was drawn, with dout
+       bits 2 and 3 swapped in the
        wrapper, the first row read 1 at tt with every function row still
        met.
    * - R14

@@ -84,7 +84,9 @@ Xinj_py      inp   bot_py  cap_cmim  w=1.17u  l=1.17u  m=16
 Xinj_nx      inn   bot_nx  cap_cmim  w=1.17u  l=1.17u  m=16
 Xinj_ny      inn   bot_ny  cap_cmim  w=1.17u  l=1.17u  m=16
 
-* drivers settle 35 fF in well under a nanosecond
+* The drawn core loads each driver with about 123 fF, mostly coupling between
+* the bottom-plate lines. It settles before the next decision, as the
+* injected shift of the whole-circuit bench (0 LSB at every corner) shows.
 Xdrv_px_p    bot_px  inj_p1  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 Xdrv_px_n    bot_px  inj_p1  vrefl  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 Xdrv_py_p    bot_py  inj_p0  vrefh  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1

@@ -107,8 +107,8 @@ Xtg_p        bot11b    tg_b      vin       vdd      sg13_lv_pmos  w=2.0u  l=0.13
 
 * Each drawn unit carries 0.287 fF from its top-plate finger to its bottom
 * plate and lines, the mean per unit of the extracted injection array in
-* sar_core, which uses the same unit and pitch. Both sides of every weight
-* and of the injected step then scale alike.
+* sar_core when it was drawn with 1.15 um units on the same 3.4 um pitch.
+* Both sides of every weight and of the injected step then scale alike.
 Xu_bot11a    top       bot11a   cparasitic    c=102f
 Xu_bot11b    top       bot11b   cparasitic    c=42.8f
 Xu_bot10     top       bot10    cparasitic    c=78.6f

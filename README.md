@@ -76,8 +76,9 @@ with an .ac run of the whole converter netlist. The planted faults are caught:
 the injection unit wired to the wrong input fails LVS, the unbootstrapped
 switch fails sampler_linearity and the LMS sign slip fails controller_bench.
 
-The offset spread rose from 4.4 mV on the schematic to 9.0 mV on the extracted
-core, over eight samples (offsets from -8.4 to +14.2 mV). The kit's MOS models
+The offset spread rose from 4.4 mV, in a `signoff sim` run of the comparator
+bench at tt on the schematic before the core was drawn, to 9.0 mV on the
+extracted core in the run above, over eight samples (offsets from -8.4 to +14.2 mV). The kit's MOS models
 draw their width and length mismatch as absolute values for each instance, so
 the eight 2 um units of the drawn pair scatter more than the one 8 um device
 of the schematic. The cause was not confirmed by a separate run. The range
