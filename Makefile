@@ -9,13 +9,13 @@ COSIM := rtl/sar_ctrl_cosim.v
 # Port order that the d_cosim node lists rely on
 COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
 
-.PHONY: all venv cosim logic lint test-logic test convert crossings layout layout-image clean
+.PHONY: all venv cosim logic lint test-logic test convert crossings layout layout-image model clean
 
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: cosim logic
+all: cosim logic model
 
 # ------------------------------------------------------------------------------
 # Python for the measurements and their tests
@@ -49,7 +49,7 @@ crossings: venv cosim
 # Full check
 # ------------------------------------------------------------------------------
 
-test: venv cosim layout
+test: venv cosim layout model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sar_core.toml | tee $(BUILD)/signoff_core.log
 	signoff run signoff/sar_adc.toml | tee $(BUILD)/signoff.log
@@ -98,6 +98,24 @@ $(BUILD)/sar_ctrl_cosim.so: $(COSIM) $(RTL)
 logic:
 	@sh scripts/logic_bench.sh
 
+# ------------------------------------------------------------------------------
+# Real-number model of the converter with the controller
+# ------------------------------------------------------------------------------
+
+MODEL    := model/sar_adc_model.sv
+MODEL_TB := tb/model_tb.sv
+
+model: $(BUILD)/model/model_tb
+
+# A failed build removes the old binary, so no bench runs a stale model.
+$(BUILD)/model/model_tb: $(RTL) $(MODEL) $(MODEL_TB)
+	rm -rf $@ $(BUILD)/model/obj
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing --timescale 1ns/1ps --build-jobs 2 --top-module model_tb \
+	    --Mdir $(BUILD)/model/obj -o model_tb $(RTL) $(MODEL) $(MODEL_TB) \
+	    > $(BUILD)/model/build.log 2>&1 || { cat $(BUILD)/model/build.log; exit 1; }
+	cp $(BUILD)/model/obj/model_tb $@
+
 lint:
 	verilator --lint-only $(RTL)
 	verilator --lint-only --top-module sar_ctrl_cosim $(COSIM) $(RTL)
@@ -107,4 +125,4 @@ test-logic: cosim
 	python3 -m pytest -q tests/test_logic_cosim.py
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/sar_ctrl_cosim.so
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/sar_ctrl_cosim.so $(BUILD)/model

@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_bench.py  converter model at fixed seeds, and its review cases
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+BINARY = ROOT / "build" / "model" / "model_tb"
+SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "model" / "sar_adc_model.sv", ROOT / "tb" / "model_tb.sv"]
+CHARACTERISE = ROOT / "scripts" / "model_characterise.py"
+
+SEEDS = (1, 2, 3, 4)
+REVIEW_SEED = 1
+TONE_BIN = 401
+RECORD_LENGTH = 8192
+PARALLEL = 2
+
+REVIEW_CASES = ["r5", "r6_plus2", "r6_minus2", "r10"] + [
+    f"{stem}_{step}"
+    for stem in ("r11_constant", "r11_two_level", "r12_sine_100hz", "r12_ramp", "r12_constant_midscale")
+    for step in ("s_exact", "s_plus2", "s_minus2")
+]
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading the runs
+# ------------------------------------------------------------------------------
+
+def parse_figures(text, required=()):
+    """Every 'name = number' line of a run; a required name left out fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{name}: '{value}' is not a number")
+        if not math.isfinite(number):
+            raise BenchError(f"{name}: {value} is not finite")
+        if name in figures:
+            raise BenchError(f"{name} printed twice")
+        figures[name] = number
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise BenchError(f"no line for {', '.join(missing)}")
+    return figures
+
+
+def worst(values, lowest):
+    """Lowest or highest of the per-seed figures."""
+    if not values:
+        raise BenchError("no figures to pick from")
+    return min(values) if lowest else max(values)
+
+
+def listed_miss_lines(text):
+    return [line for line in text.splitlines() if line.startswith("listed_miss ")]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def check_binary(binary):
+    if not binary.is_file():
+        raise BenchError(f"{binary} is missing, build it with make model")
+    built = binary.stat().st_mtime
+    stale = [source.name for source in SOURCES if source.stat().st_mtime > built]
+    if stale:
+        raise BenchError(f"{binary} is older than {', '.join(stale)}, rebuild it with make model")
+
+
+def run_model(binary, params, work, name, arguments):
+    """One model run; its output is kept in WORK/NAME.log."""
+    command = [str(binary), f"+params={params}", *arguments]
+    result = subprocess.run(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (work / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-5:])
+        raise BenchError(f"{name}: the model exited with {result.returncode}\n{tail}")
+    return result.stdout
+
+
+def characterise(work):
+    params = work / "model.params"
+    if params.exists():
+        params.unlink()
+    result = subprocess.run([sys.executable, str(CHARACTERISE), str(params)], cwd=work)
+    if result.returncode != 0:
+        raise BenchError(f"model_characterise.py exited with {result.returncode}")
+    if not params.is_file():
+        raise BenchError(f"model_characterise.py wrote no {params}")
+    return params
+
+
+def seed_runs(binary, params, work, seed):
+    """sndr and weight figures of one seed"""
+    codes = work / f"codes_seed{seed}.txt"
+    if codes.exists():
+        codes.unlink()
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        record = pool.submit(run_model, binary, params, work, f"sndr_seed{seed}",
+                             ["+case=sndr", f"+seed={seed}", f"+codes={codes}"])
+        weights = pool.submit(run_model, binary, params, work, f"weights_seed{seed}",
+                              ["+case=weights", f"+seed={seed}"])
+        record_text = record.result()
+        weights_text = weights.result()
+
+    parse_figures(record_text, ("record_samples", "over_range_samples"))
+    try:
+        figures = spectrum.analyse(spectrum.read_codes(codes, RECORD_LENGTH), TONE_BIN)
+    except spectrum.SpectrumError as error:
+        raise BenchError(f"seed {seed}: {error}")
+    weight = parse_figures(weights_text, ("weight_error_lsb",))["weight_error_lsb"]
+    return figures["sndr_db"], figures["sfdr_db"], weight
+
+
+def seeds_bench(binary, params, work, seeds=SEEDS):
+    """Figure lines of the seeds and their worst"""
+    results = {seed: seed_runs(binary, params, work, seed) for seed in seeds}
+    lines = []
+    for seed, (sndr, sfdr, weight) in results.items():
+        lines.append(f"sndr_db_seed{seed} = {sndr:.3f}")
+        lines.append(f"sfdr_db_seed{seed} = {sfdr:.3f}")
+        lines.append(f"weight_error_lsb_seed{seed} = {weight:.4f}")
+    lines.append(f"sndr_db = {worst([result[0] for result in results.values()], lowest=True):.3f}")
+    lines.append(f"sfdr_db = {worst([result[1] for result in results.values()], lowest=True):.3f}")
+    lines.append(f"weight_error_lsb = {worst([result[2] for result in results.values()], lowest=False):.4f}")
+    return lines
+
+
+def review_case(binary, params, work, name):
+    text = run_model(binary, params, work, name, [f"+case={name}", f"+seed={REVIEW_SEED}"])
+    figures = parse_figures(text, (f"{name}_worst_lsb", "listed_misses"))
+    return figures[f"{name}_worst_lsb"], int(figures["listed_misses"]), listed_miss_lines(text)
+
+
+def cases_bench(binary, params, work, cases=REVIEW_CASES):
+    """Figure lines of the review cases, and the listed miss lines"""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        runs = {name: pool.submit(review_case, binary, params, work, name) for name in cases}
+        results = {name: run.result() for name, run in runs.items()}
+    lines = [f"{name}_worst_lsb = {worst_lsb:.4f}" for name, (worst_lsb, _, _) in results.items()]
+    lines.append(f"listed_misses = {sum(misses for _, misses, _ in results.values())}")
+    details = [line for _, _, found in results.values() for line in found]
+    return lines, details
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="converter model at fixed seeds")
+    parser.add_argument("--params", help="parameter file; without it the blocks are characterised first")
+    parser.add_argument("--cases", action="store_true", help="run the review cases at one seed")
+    args = parser.parse_args(argv)
+
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_bench")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        check_binary(BINARY)
+        if args.params:
+            params = Path(args.params).resolve()
+            if not params.is_file():
+                raise BenchError(f"{params}: no such parameter file")
+        else:
+            params = characterise(work)
+
+        if args.cases:
+            lines, details = cases_bench(BINARY, params, work)
+            for line in details:
+                print(line, file=sys.stderr)
+        else:
+            lines = seeds_bench(BINARY, params, work)
+    except BenchError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,524 @@
+// ------------------------------------------------------------------------------
+// model_tb.sv  controller driving the real-number converter model
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module model_tb;
+
+  localparam real CLOCK_PERIOD   = 31.25;                       // ns, 32 MHz
+  localparam real SETTLE         = 5.0;                         // ns after an edge
+  localparam real COMMON_MODE    = 0.6;                         // V
+  localparam real PI             = 3.14159265358979;
+  localparam real TONE_AMPLITUDE = 0.9 * 0.8913;                // V, -1 dBFS
+  localparam real TONE_STEP      = 2.0 * PI * 401.0 / 8192.0;   // 48.95 kHz
+  localparam real SINE_STEP      = 2.0 * PI * 100.0e-6;         // 100 Hz at 1 MS/s
+  localparam real MIDSCALE_LEVEL = 0.02;                        // V
+  localparam real SWEEP_SPAN     = 0.88;                        // V, either side of zero
+  localparam real WEIGHT_LIMIT   = 0.5;                         // code
+  localparam real MEAN_LIMIT     = 0.05;                        // code
+
+  localparam int RECORDS          = 8192;
+  localparam int LONG_SAMPLES     = 200000;
+  localparam int MIDSCALE_SAMPLES = 20000;
+  localparam int HELD_SAMPLES     = 10000;
+  localparam int SWEEP_LEVELS     = 4096;
+  localparam int LEVELS_CONVERGE  = 20000;
+
+  // W0 settles on the tone with a time constant of about 27000 samples, so
+  // the sndr record waits the 200000 samples of the weight row. With the
+  // injected step 2 codes off S, W0 starts about 30 codes off and ends within
+  // 0.1 code after them.
+  localparam int SNDR_CONVERGE    = 200000;
+
+  // ----------------------------------------------------------------------------
+  // Devices under test
+  // ----------------------------------------------------------------------------
+
+  logic        clk;
+  logic        rst_n;
+  logic        shift_sel;
+  logic        cal_en;
+  logic        comp;
+  logic        sample;
+  logic        atten;
+  logic        comp_clk;
+  logic [11:0] dac_p;
+  logic [11:0] dac_n;
+  logic [1:0]  inj_p;
+  logic [1:0]  inj_n;
+  logic [11:0] dout;
+  logic        dout_valid;
+  logic        over_range;
+  logic [3:0]  w_addr;
+  logic [19:0] w_wdata;
+  logic        w_we;
+  logic [19:0] w_rdata;
+  real         vin_p;
+  real         vin_n;
+
+  sar_ctrl      dut (.*);
+  sar_adc_model adc (.*);
+
+  initial clk = 1'b0;
+  always #(CLOCK_PERIOD / 2.0) clk = ~clk;
+
+  // ----------------------------------------------------------------------------
+  // Bench state
+  // ----------------------------------------------------------------------------
+
+  string case_name;
+  int    shift;
+  real   step_codes;
+  int    converge;
+  int    samples;
+  string levels_text;
+  string codes_path;
+
+  int    cycle;
+  int    sample_id;
+  int    slot;
+  int    next_tag;
+  int    record_tag [RECORDS];
+
+  int    tag_code  [RECORDS];
+  bit    tag_seen  [RECORDS];
+  bit    tag_valid [RECORDS];
+  bit    tag_over  [RECORDS];
+
+  int    weight [12];
+  real   code_volts;
+  int    listed_misses;
+
+  // ----------------------------------------------------------------------------
+  // Cycle count and output capture
+  // ----------------------------------------------------------------------------
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      cycle = 31;
+    else begin
+      cycle = (cycle + 1) % 32;
+      if (cycle == 0) begin
+        sample_id++;
+        slot             = sample_id % RECORDS;
+        record_tag[slot] = next_tag;
+      end
+    end
+  end
+
+  // dout of the previous sample is loaded on the edge that starts cycle 13
+  always @(posedge clk) begin
+    int id;
+    int tag;
+    #(SETTLE);
+    if (rst_n && cycle == 13 && sample_id > 0) begin
+      id  = (sample_id - 1) % RECORDS;
+      tag = record_tag[id];
+      if (tag >= 0) begin
+        tag_code[tag]  = int'($signed(dout));
+        tag_seen[tag]  = 1'b1;
+        tag_valid[tag] = dout_valid;
+        tag_over[tag]  = over_range;
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Stimulus
+  // ----------------------------------------------------------------------------
+
+  localparam int TONE      = 0;
+  localparam int SINE      = 1;
+  localparam int RAMP      = 2;
+  localparam int MIDSCALE  = 3;
+  localparam int HELD      = 4;
+  localparam int TWO_LEVEL = 5;
+
+  // 66.25 and 194.25 codes each sit a quarter code below a threshold in both
+  // conversions on design weights
+  function automatic real case_level(input int kind, input int index, input int count);
+    case (kind)
+      TONE:     return TONE_AMPLITUDE * $sin(TONE_STEP * index);
+      SINE:     return TONE_AMPLITUDE * $sin(SINE_STEP * index);
+      RAMP:     return -0.9 + 1.8 * index / (count - 1.0);
+      MIDSCALE: return MIDSCALE_LEVEL;
+      HELD:     return 66.25 * code_volts;
+      default:  return ((index % 2) != 0 ? 194.25 : 66.25) * code_volts;
+    endcase
+  endfunction
+
+  // Inputs for the next sample change in the low phase of cycle 31
+  task automatic convert(input real value, input bit calibrate, input int tag = -1);
+    do @(negedge clk); while (cycle != 31);
+    vin_p    = COMMON_MODE + value / 2.0;
+    vin_n    = COMMON_MODE - value / 2.0;
+    cal_en   = calibrate;
+    next_tag = tag;
+  endtask
+
+  task automatic wait_samples(input int count);
+    repeat (count) begin
+      do @(negedge clk); while (cycle != 31);
+    end
+  endtask
+
+  task automatic reset_controller;
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+  endtask
+
+  task automatic run(input int kind, input int count, input bit calibrate);
+    for (int i = 0; i < count; i++)
+      convert(case_level(kind, i, count), calibrate);
+  endtask
+
+  // One sample with calibration off, then the last update has landed
+  task automatic freeze;
+    convert(0.0, 1'b0);
+    wait_samples(2);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Weights
+  // ----------------------------------------------------------------------------
+
+  // Updates end with cycle 23
+  task automatic read_weights;
+    do @(negedge clk); while (cycle != 24);
+    for (int step = 0; step < 12; step++) begin
+      w_addr = 4'(step);
+      #0.5;
+      weight[step] = int'(w_rdata);
+    end
+  endtask
+
+  // W_true,k = S delta_k / delta_inj at S = 32, as built with this seed
+  function automatic real true_weight(input int step);
+    real array_change;
+    real injection_change;
+    injection_change = 0.0;
+    for (int side = 0; side < 2; side++)
+      injection_change += adc.coupling(adc.X, side) + adc.coupling(adc.Y, side);
+    array_change = 0.0;
+    for (int side = 0; side < 2; side++)
+      if (step == 0)
+        array_change += adc.coupling(0, side) + adc.coupling(1, side);
+      else
+        array_change += adc.coupling(step + 1, side);
+    return 32.0 * array_change / injection_change;
+  endfunction
+
+  function automatic real weight_error(input int step);
+    return weight[step] / 1024.0 - true_weight(step);
+  endfunction
+
+  function automatic real largest_weight_error;
+    real worst;
+    real error;
+    worst = 0.0;
+    for (int step = 0; step < 12; step++) begin
+      error = weight_error(step);
+      if (error < 0.0)
+        error = -error;
+      if (error > worst)
+        worst = error;
+    end
+    return worst;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Scale of the input
+  // ----------------------------------------------------------------------------
+
+  // Input gain to the top plates once the split part leaves the input
+  function automatic real input_gain;
+    return adc.sampler_gain - 0.5 * (adc.coupling(adc.SPLIT, 0) + adc.coupling(adc.SPLIT, 1));
+  endfunction
+
+  // One code at the top plates, the injected step over 32
+  function automatic real code_at_top;
+    real injection_change;
+    injection_change = 0.0;
+    for (int side = 0; side < 2; side++)
+      injection_change += adc.coupling(adc.X, side) + adc.coupling(adc.Y, side);
+    return injection_change * (adc.vrefh_v - adc.vrefl_v) / 32.0;
+  endfunction
+
+  function automatic real ideal_code(input real value);
+    return (input_gain() * value + adc.sampler_offset_v - adc.comparator_offset_v) / code_at_top();
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Results
+  // ----------------------------------------------------------------------------
+
+  task automatic review_result(input string name, input real worst, input real limit);
+    $display("%s_worst_lsb = %.4f", name, worst);
+    if (worst > limit) begin
+      listed_misses++;
+      $display("listed_miss %s worst = %.4f", name, worst);
+    end
+  endtask
+
+  task automatic show_weight_errors(input string prefix);
+    for (int step = 0; step < 12; step++)
+      $display("%sweight_error_%0d = %.4f", prefix, step, weight_error(step));
+  endtask
+
+  task automatic check_w11(input string name);
+    if (weight[11] != 1024)
+      $fatal(1, "%s: W11 moved to %0d", name, weight[11]);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Cases
+  // ----------------------------------------------------------------------------
+
+  // Calibrates from reset and records a coherent record with calibration on,
+  // as the converter runs in the field
+  task automatic case_sndr;
+    int handle;
+    int over;
+
+    if (codes_path == "")
+      $fatal(1, "case sndr needs +codes=FILE");
+    reset_controller();
+    for (int i = 0; i < converge + RECORDS; i++)
+      convert(case_level(TONE, i, 0), 1'b1, (i >= converge) ? i - converge : -1);
+    wait_samples(3);
+
+    handle = $fopen(codes_path, "w");
+    if (handle == 0)
+      $fatal(1, "%s: cannot write the record", codes_path);
+    over = 0;
+    for (int tag = 0; tag < RECORDS; tag++) begin
+      if (!tag_seen[tag] || !tag_valid[tag])
+        $fatal(1, "record sample %0d has no valid output", tag);
+      if (tag_over[tag])
+        over++;
+      $fdisplay(handle, "%0d", tag_code[tag]);
+    end
+    $fclose(handle);
+
+    $display("converge_samples = %0d", converge);
+    $display("record_samples = %0d", RECORDS);
+    $display("over_range_samples = %0d", over);
+  endtask
+
+  task automatic case_weights;
+    reset_controller();
+    run(TONE, samples, 1'b1);
+    read_weights();
+    for (int step = 0; step < 12; step++)
+      $display("weight_%0d = %0d", step, weight[step]);
+    show_weight_errors("");
+    $display("weight_error_lsb = %.4f", largest_weight_error());
+  endtask
+
+  // A queue inside an automatic task crashes Icarus 13, so this one is static.
+  real levels [$];
+
+  task automatic case_levels;
+    string field;
+    int    start;
+
+    // comma-separated volts
+    if (levels_text == "")
+      $fatal(1, "case levels needs +levels=a,b,c");
+    start = 0;
+    for (int i = 0; i <= levels_text.len(); i++)
+      if (i == levels_text.len() || levels_text[i] == ",") begin
+        field = "";
+        if (i > start)
+          field = levels_text.substr(start, i - 1);
+        if (!adc.is_number(field))
+          $fatal(1, "+levels: '%s' is not a number", field);
+        levels.push_back(field.atoreal());
+        start = i + 1;
+      end
+    if (levels.size() > RECORDS)
+      $fatal(1, "+levels: more than %0d levels", RECORDS);
+
+    reset_controller();
+    run(TONE, converge, 1'b1);
+    freeze();
+    read_weights();
+    for (int step = 0; step < 12; step++)
+      $display("weight_%0d = %0d", step, weight[step]);
+
+    foreach (levels[k])
+      convert(levels[k], 1'b0, k);
+    wait_samples(3);
+    foreach (levels[k]) begin
+      if (!tag_seen[k] || !tag_valid[k])
+        $fatal(1, "level %0d has no valid output", k);
+      $display("code_%0d = %0d", k, tag_code[k]);
+    end
+  endtask
+
+  // Tone with the injected step at S or 2 codes off, every weight's error
+  task automatic case_tone(input string name);
+    reset_controller();
+    run(TONE, LONG_SAMPLES, 1'b1);
+    read_weights();
+    check_w11(name);
+    show_weight_errors({name, "_"});
+    review_result(name, largest_weight_error(), WEIGHT_LIMIT);
+  endtask
+
+  // Mean output error over the span on design values, noise and mismatch off
+  task automatic case_mean_error(input string name);
+    real level;
+    real error;
+
+    adc.set_noise(1'b0);
+    adc.set_mismatch(1'b0);
+    reset_controller();
+    run(TONE, LONG_SAMPLES, 1'b1);
+    freeze();
+    for (int k = 0; k < SWEEP_LEVELS; k++)
+      convert(-SWEEP_SPAN + 2.0 * SWEEP_SPAN * (k + 0.5) / SWEEP_LEVELS, 1'b0, k);
+    wait_samples(3);
+
+    error = 0.0;
+    for (int k = 0; k < SWEEP_LEVELS; k++) begin
+      if (!tag_seen[k] || !tag_valid[k])
+        $fatal(1, "sweep level %0d has no valid output", k);
+      level  = -SWEEP_SPAN + 2.0 * SWEEP_SPAN * (k + 0.5) / SWEEP_LEVELS;
+      error += tag_code[k] / 2.0 - ideal_code(level);
+    end
+    error /= SWEEP_LEVELS;
+
+    $display("%s_mean_error_lsb = %.4f", name, error);
+    $display("%s_reconstruction_half_codes = %.3f", name, dut.RECONSTRUCTION - 2.0 * error);
+    review_result(name, (error < 0.0) ? -error : error, MEAN_LIMIT);
+  endtask
+
+  // R11 inputs after convergence on the tone, R12 inputs from reset
+  task automatic case_slow_input(input string name, input int kind, input int count, input bit from_tone);
+    reset_controller();
+    if (from_tone)
+      run(TONE, LONG_SAMPLES, 1'b1);
+    run(kind, count, 1'b1);
+    read_weights();
+    check_w11(name);
+    review_result(name, largest_weight_error(), WEIGHT_LIMIT);
+  endtask
+
+  // Icarus 13 compares strings in a case statement wrongly, so these are if chains
+  function automatic real step_of(input string suffix);
+    if (suffix == "s_exact")
+      return 0.0;
+    if (suffix == "s_plus2")
+      return 2.0;
+    if (suffix == "s_minus2")
+      return -2.0;
+    return 1.0e9;
+  endfunction
+
+  // Review cases by name, the off-step ones named by their suffix
+  task automatic case_review(input string name);
+    string stem;
+    string suffix;
+    int    cut;
+
+    if (name == "r5" || name == "r6_plus2" || name == "r6_minus2") begin
+      adc.set_injection_scale((shift + ((name == "r5") ? 0.0 : (name == "r6_plus2") ? 2.0 : -2.0)) / shift);
+      case_tone(name);
+      return;
+    end
+    if (name == "r10") begin
+      case_mean_error(name);
+      return;
+    end
+
+    cut = -1;
+    for (int i = name.len() - 1; i >= 2 && cut < 0; i--)
+      if (name.substr(i - 2, i) == "_s_")
+        cut = i - 2;
+    if (cut < 1)
+      $fatal(1, "unknown case %s", name);
+    stem   = name.substr(0, cut - 1);
+    suffix = name.substr(cut + 1, name.len() - 1);
+    if (step_of(suffix) > 1.0e6)
+      $fatal(1, "unknown case %s", name);
+    adc.set_injection_scale((shift + step_of(suffix)) / shift);
+
+    if (stem == "r11_constant")
+      case_slow_input(name, HELD, HELD_SAMPLES, 1'b1);
+    else if (stem == "r11_two_level")
+      case_slow_input(name, TWO_LEVEL, HELD_SAMPLES, 1'b1);
+    else if (stem == "r12_sine_100hz")
+      case_slow_input(name, SINE, LONG_SAMPLES, 1'b0);
+    else if (stem == "r12_ramp")
+      case_slow_input(name, RAMP, LONG_SAMPLES, 1'b0);
+    else if (stem == "r12_constant_midscale")
+      case_slow_input(name, MIDSCALE, MIDSCALE_SAMPLES, 1'b0);
+    else
+      $fatal(1, "unknown case %s", name);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Sequence
+  // ----------------------------------------------------------------------------
+
+  initial begin
+    rst_n         = 1'b0;
+    cal_en        = 1'b1;
+    w_addr        = 4'd0;
+    w_wdata       = 20'd0;
+    w_we          = 1'b0;
+    vin_p         = COMMON_MODE;
+    vin_n         = COMMON_MODE;
+    cycle         = 31;
+    sample_id     = 0;
+    slot          = 0;
+    next_tag      = -1;
+    listed_misses = 0;
+    for (int i = 0; i < RECORDS; i++) begin
+      record_tag[i] = -1;
+      tag_seen[i]   = 1'b0;
+    end
+
+    // Plusargs
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "+case=NAME is required");
+    shift = 32;
+    void'($value$plusargs("shift=%d", shift));
+    if (shift != 32 && shift != 16)
+      $fatal(1, "+shift=%0d, expected 32 or 16", shift);
+    step_codes = 0.0;
+    void'($value$plusargs("step_codes=%f", step_codes));
+    converge = (case_name == "sndr") ? SNDR_CONVERGE : LEVELS_CONVERGE;
+    void'($value$plusargs("converge=%d", converge));
+    samples = LONG_SAMPLES;
+    void'($value$plusargs("samples=%d", samples));
+    if (converge < 0 || samples < 1)
+      $fatal(1, "+converge and +samples must be positive");
+    levels_text = "";
+    void'($value$plusargs("levels=%s", levels_text));
+    codes_path = "";
+    void'($value$plusargs("codes=%s", codes_path));
+    shift_sel = shift == 32;
+
+    // Model parameters in place; the code is that of the step at S
+    wait (adc.ready);
+    code_volts = code_at_top() / input_gain();
+    adc.set_injection_scale((shift + step_codes) / shift);
+
+    if (case_name == "sndr")
+      case_sndr();
+    else if (case_name == "weights")
+      case_weights();
+    else if (case_name == "levels")
+      case_levels();
+    else begin
+      case_review(case_name);
+      $display("listed_misses = %0d", listed_misses);
+    end
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py  tests of the model bench's reading and worst-picking
+# ------------------------------------------------------------------------------
+
+import stat
+import sys
+import textwrap
+
+import pytest
+
+import model_bench
+
+# ------------------------------------------------------------------------------
+# Figure lines
+# ------------------------------------------------------------------------------
+
+RUN_TEXT = """\
+weight_0 = 515072
+weight_error_lsb = 0.0519
+listed_miss r12_ramp_s_plus2 worst = 0.8000
+- tb/model_tb.sv:509: Verilog $finish
+"""
+
+
+def test_parse_figures_reads_name_number_lines():
+    figures = model_bench.parse_figures(RUN_TEXT, ("weight_error_lsb",))
+    assert figures == {"weight_0": 515072.0, "weight_error_lsb": 0.0519}
+
+
+def test_parse_figures_missing_line_fails():
+    with pytest.raises(model_bench.BenchError, match="sndr_db"):
+        model_bench.parse_figures(RUN_TEXT, ("weight_error_lsb", "sndr_db"))
+
+
+@pytest.mark.parametrize("text", ["weight_error_lsb = abc\n", "weight_error_lsb = nan\n",
+                                  "weight_error_lsb = 1\nweight_error_lsb = 2\n"])
+def test_parse_figures_garbled_fails(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_figures(text, ("weight_error_lsb",))
+
+
+def test_listed_miss_lines():
+    assert model_bench.listed_miss_lines(RUN_TEXT) == ["listed_miss r12_ramp_s_plus2 worst = 0.8000"]
+
+
+@pytest.mark.parametrize("values", [[57.5, 61.2], [61.2, 57.5]])
+def test_worst_lowest_in_both_orders(values):
+    assert model_bench.worst(values, lowest=True) == 57.5
+
+
+@pytest.mark.parametrize("values", [[0.12, 0.48], [0.48, 0.12]])
+def test_worst_highest_in_both_orders(values):
+    assert model_bench.worst(values, lowest=False) == 0.48
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst([], lowest=True)
+
+
+# ------------------------------------------------------------------------------
+# Whole bench on a stand-in model
+# ------------------------------------------------------------------------------
+
+# Prints what model_tb prints. The record of seed NOISY_SEED carries more
+# noise, and seed HEAVY_SEED has the largest weight error.
+STAND_IN = """\
+    import re
+    import sys
+
+    import numpy as np
+
+    arguments = dict(re.match(r"\\+(\\w+)=(.*)", item).groups() for item in sys.argv[1:])
+    seed = int(arguments["seed"])
+    case = arguments["case"]
+    if case == "sndr":
+        phase = 2 * np.pi * 401 * np.arange(8192) / 8192
+        sigma = 6.0 if seed == NOISY_SEED else 1.0
+        codes = np.round(900 * np.sin(phase) + np.random.default_rng(seed).normal(0, sigma, 8192))
+        with open(arguments["codes"], "w") as handle:
+            handle.write("".join(f"{int(code)}\\n" for code in codes))
+        print("record_samples = 8192")
+        if not DROP_LINE:
+            print("over_range_samples = 0")
+    elif case == "weights":
+        print(f"weight_error_lsb = {0.3 if seed == HEAVY_SEED else 0.1}")
+    else:
+        worst = 0.9 if case.endswith("s_plus2") else 0.05
+        print(f"{case}_worst_lsb = {worst}")
+        if worst > 0.5:
+            print(f"listed_miss {case} worst = {worst}")
+        print(f"listed_misses = {int(worst > 0.5)}")
+    sys.exit(EXIT)
+"""
+
+
+def stand_in(tmp_path, noisy_seed=1, heavy_seed=4, drop_line=False, exit_code=0):
+    path = tmp_path / "model_tb"
+    body = textwrap.dedent(STAND_IN)
+    for name, value in (("NOISY_SEED", noisy_seed), ("HEAVY_SEED", heavy_seed),
+                        ("DROP_LINE", drop_line), ("EXIT", exit_code)):
+        body = body.replace(name, repr(value))
+    path.write_text(f"#!{sys.executable}\n{body}")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    params = tmp_path / "model.params"
+    params.write_text("# stand-in\n")
+    return path, params
+
+
+def figures_of(lines):
+    return model_bench.parse_figures("\n".join(lines))
+
+
+@pytest.mark.parametrize("noisy_seed, heavy_seed", [(1, 4), (4, 1)])
+def test_seeds_bench_picks_the_worst_seed(tmp_path, noisy_seed, heavy_seed):
+    binary, params = stand_in(tmp_path, noisy_seed, heavy_seed)
+    figures = figures_of(model_bench.seeds_bench(binary, params, tmp_path))
+    assert figures["sndr_db"] == figures[f"sndr_db_seed{noisy_seed}"]
+    others = [figures[f"sndr_db_seed{seed}"] for seed in model_bench.SEEDS if seed != noisy_seed]
+    assert figures["sndr_db"] < min(others) - 10
+    assert figures["weight_error_lsb"] == pytest.approx(0.3)
+    assert figures[f"weight_error_lsb_seed{heavy_seed}"] == pytest.approx(0.3)
+    assert "sfdr_db" in figures
+
+
+def test_seeds_bench_fails_on_a_missing_line(tmp_path):
+    binary, params = stand_in(tmp_path, drop_line=True)
+    with pytest.raises(model_bench.BenchError, match="over_range_samples"):
+        model_bench.seeds_bench(binary, params, tmp_path)
+
+
+def test_seeds_bench_fails_when_the_model_fails(tmp_path):
+    binary, params = stand_in(tmp_path, exit_code=1)
+    with pytest.raises(model_bench.BenchError, match="exited"):
+        model_bench.seeds_bench(binary, params, tmp_path)
+
+
+def test_cases_bench_counts_listed_misses(tmp_path):
+    binary, params = stand_in(tmp_path)
+    cases = ["r5", "r12_ramp_s_plus2", "r12_sine_100hz_s_plus2"]
+    lines, details = model_bench.cases_bench(binary, params, tmp_path, cases)
+    figures = figures_of(lines)
+    assert figures["listed_misses"] == 2
+    assert figures["r5_worst_lsb"] == pytest.approx(0.05)
+    assert figures["r12_ramp_s_plus2_worst_lsb"] == pytest.approx(0.9)
+    assert details == ["listed_miss r12_ramp_s_plus2 worst = 0.9",
+                       "listed_miss r12_sine_100hz_s_plus2 worst = 0.9"]
+
+
+def test_command_fails_without_the_model(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model_bench, "BINARY", tmp_path / "absent")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    params = tmp_path / "model.params"
+    params.write_text("# stand-in\n")
+    assert model_bench.main(["--params", str(params)]) == 1
+    assert capsys.readouterr().out == ""
