@@ -22,6 +22,13 @@ verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 --top-module sar_
 iverilog -g2012 -o "$work/sar_ctrl_reset_tb.vvp" "$root/rtl/sar_ctrl.sv" "$root/tb/sar_ctrl_reset_tb.sv"
 vvp -n "$work/sar_ctrl_reset_tb.vvp" > "$work/sar_ctrl_reset_tb.log"
 
+# Self-checking bench of the controller with the converter model, in Icarus.
+# It has no corner, so the model takes the design estimate of its parameters.
+iverilog -g2012 -o "$work/model_logic_tb.vvp" \
+    "$root/rtl/sar_ctrl.sv" "$root/model/sar_adc_model.sv" "$root/tb/model_tb.sv"
+vvp -n "$work/model_logic_tb.vvp" +case=logic +params="$root/model/design.params" \
+    > "$work/model_logic_tb.log"
+
 # A bench that crashes prints no figure, and grep then fails the run
 grep '^FAIL' "$work/sar_ctrl_tb.log" >&2 || true
 grep '^controller_failures = ' "$work/sar_ctrl_tb.log"
@@ -34,6 +41,9 @@ grep '^listed_misses = ' "$work/sar_ctrl_tb.log"
 if ! grep '^bench stopped' "$work/sar_ctrl_tb.log" >&2; then
     grep -E '^r1[12]_[a-z0-9_]+_worst_lsb = ' "$work/sar_ctrl_tb.log"
 fi
+
+grep '^FAIL' "$work/model_logic_tb.log" >&2 || true
+grep '^failures = ' "$work/model_logic_tb.log"
 
 grep '^reset_unknowns = ' "$work/sar_ctrl_reset_tb.log"
 grep '^reset_sample_high = ' "$work/sar_ctrl_reset_tb.log"

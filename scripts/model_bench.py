@@ -25,11 +25,23 @@ TONE_BIN = 401
 RECORD_LENGTH = 8192
 PARALLEL = 2
 
-REVIEW_CASES = ["r5", "r6_plus2", "r6_minus2", "r10"] + [
+REVIEW_CASES = ["r5", "r6_plus2", "r6_minus2", "r10", "r1_offset_plus", "r1_offset_minus"] + [
     f"{stem}_{step}"
     for stem in ("r11_constant", "r11_two_level", "r12_sine_100hz", "r12_ramp", "r12_constant_midscale")
     for step in ("s_exact", "s_plus2", "s_minus2")
 ]
+
+# The range cases count conversions at an end code; the others print a worst error
+CASE_FIGURE = {"r1_offset_plus": "end_code_conversions", "r1_offset_minus": "end_code_conversions"}
+
+# Known misses, kept in as listed misses. Each of W0 to W6 adapts only while the
+# input sits in its own window, so a slow or held input keeps the scale error
+# of an injected step that is 2 codes off S.
+LISTED_MISSES = {
+    "r12_sine_100hz_s_plus2", "r12_sine_100hz_s_minus2",
+    "r12_ramp_s_plus2", "r12_ramp_s_minus2",
+    "r12_constant_midscale_s_plus2", "r12_constant_midscale_s_minus2",
+}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -70,10 +82,6 @@ def worst(values, lowest):
     if not values:
         raise BenchError("no figures to pick from")
     return min(values) if lowest else max(values)
-
-
-def listed_miss_lines(text):
-    return [line for line in text.splitlines() if line.startswith("listed_miss ")]
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +129,7 @@ def seed_runs(binary, params, work, seed):
         record = pool.submit(run_model, binary, params, work, f"sndr_seed{seed}",
                              ["+case=sndr", f"+seed={seed}", f"+codes={codes}"])
         weights = pool.submit(run_model, binary, params, work, f"weights_seed{seed}",
-                              ["+case=weights", f"+seed={seed}"])
+                              ["+case=weights", f"+seed={seed}", f"+trace=trace_seed{seed}.txt"])
         record_text = record.result()
         weights_text = weights.result()
 
@@ -149,19 +157,34 @@ def seeds_bench(binary, params, work, seeds=SEEDS):
 
 
 def review_case(binary, params, work, name):
+    """Figure of one review case and whether the run counted it a miss"""
     text = run_model(binary, params, work, name, [f"+case={name}", f"+seed={REVIEW_SEED}"])
-    figures = parse_figures(text, (f"{name}_worst_lsb", "listed_misses"))
-    return figures[f"{name}_worst_lsb"], int(figures["listed_misses"]), listed_miss_lines(text)
+    figure = f"{name}_{CASE_FIGURE.get(name, 'worst_lsb')}"
+    figures = parse_figures(text, (figure, "misses"))
+    return figure, figures[figure], figures["misses"] > 0
 
 
-def cases_bench(binary, params, work, cases=REVIEW_CASES):
-    """Figure lines of the review cases, and the listed miss lines"""
+def cases_bench(binary, params, work, cases=REVIEW_CASES, listed=LISTED_MISSES):
+    """Figure lines of the review cases, and a line on each miss"""
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         runs = {name: pool.submit(review_case, binary, params, work, name) for name in cases}
         results = {name: run.result() for name, run in runs.items()}
-    lines = [f"{name}_worst_lsb = {worst_lsb:.4f}" for name, (worst_lsb, _, _) in results.items()]
-    lines.append(f"listed_misses = {sum(misses for _, misses, _ in results.values())}")
-    details = [line for _, _, found in results.values() for line in found]
+
+    lines = [f"{figure} = {value:.4f}" for figure, value, _ in results.values()]
+    details = []
+    failures = 0
+    listed_misses = 0
+    for name, (figure, value, missed) in results.items():
+        if missed and name in listed:
+            listed_misses += 1
+            details.append(f"listed_miss {figure} = {value:.4f}")
+        elif missed:
+            failures += 1
+            details.append(f"FAIL {figure} = {value:.4f}")
+        elif name in listed:
+            details.append(f"listed case {name} is now within its limit")
+    lines.append(f"failures = {failures}")
+    lines.append(f"listed_misses = {listed_misses}")
     return lines, details
 
 

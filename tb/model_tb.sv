@@ -74,6 +74,7 @@ module model_tb;
   int    samples;
   string levels_text;
   string codes_path;
+  string trace_path;
 
   int    cycle;
   int    sample_id;
@@ -88,7 +89,7 @@ module model_tb;
 
   int    weight [12];
   real   code_volts;
-  int    listed_misses;
+  int    misses;
 
   // ----------------------------------------------------------------------------
   // Cycle count and output capture
@@ -254,11 +255,12 @@ module model_tb;
   // Results
   // ----------------------------------------------------------------------------
 
-  task automatic review_result(input string name, input real worst, input real limit);
-    $display("%s_worst_lsb = %.4f", name, worst);
+  // A case outside its limit is a miss; the bench decides which misses are listed
+  task automatic review_result(input string name, input string figure, input real worst, input real limit);
+    $display("%s_%s = %.4f", name, figure, worst);
     if (worst > limit) begin
-      listed_misses++;
-      $display("listed_miss %s worst = %.4f", name, worst);
+      misses++;
+      $display("miss %s %s = %.4f", name, figure, worst);
     end
   endtask
 
@@ -307,9 +309,36 @@ module model_tb;
     $display("over_range_samples = %0d", over);
   endtask
 
+  // The trace reads the controller's registers directly, so that the port
+  // never disturbs the loop that it records
+  localparam int TRACE_STEP = 1000;
+
   task automatic case_weights;
+    int handle;
+
+    handle = 0;
+    if (trace_path != "") begin
+      handle = $fopen(trace_path, "w");
+      if (handle == 0)
+        $fatal(1, "%s: cannot write the trace", trace_path);
+      $fwrite(handle, "sample");
+      for (int step = 0; step < 12; step++)
+        $fwrite(handle, " weight_error_%0d", step);
+      $fwrite(handle, "\n");
+    end
+
     reset_controller();
-    run(TONE, samples, 1'b1);
+    for (int i = 0; i < samples; i++) begin
+      if (handle != 0 && i % TRACE_STEP == 0) begin
+        $fwrite(handle, "%0d", i);
+        for (int step = 0; step < 12; step++)
+          $fwrite(handle, " %.4f", dut.weight[step] / 1024.0 - true_weight(step));
+        $fwrite(handle, "\n");
+      end
+      convert(case_level(TONE, i, samples), 1'b1);
+    end
+    if (handle != 0)
+      $fclose(handle);
     read_weights();
     for (int step = 0; step < 12; step++)
       $display("weight_%0d = %0d", step, weight[step]);
@@ -365,7 +394,7 @@ module model_tb;
     read_weights();
     check_w11(name);
     show_weight_errors({name, "_"});
-    review_result(name, largest_weight_error(), WEIGHT_LIMIT);
+    review_result(name, "worst_lsb", largest_weight_error(), WEIGHT_LIMIT);
   endtask
 
   // Mean output error over the span on design values, noise and mismatch off
@@ -393,7 +422,7 @@ module model_tb;
 
     $display("%s_mean_error_lsb = %.4f", name, error);
     $display("%s_reconstruction_half_codes = %.3f", name, dut.RECONSTRUCTION - 2.0 * error);
-    review_result(name, (error < 0.0) ? -error : error, MEAN_LIMIT);
+    review_result(name, "worst_lsb", (error < 0.0) ? -error : error, MEAN_LIMIT);
   endtask
 
   // R11 inputs after convergence on the tone, R12 inputs from reset
@@ -404,7 +433,33 @@ module model_tb;
     run(kind, count, 1'b1);
     read_weights();
     check_w11(name);
-    review_result(name, largest_weight_error(), WEIGHT_LIMIT);
+    review_result(name, "worst_lsb", largest_weight_error(), WEIGHT_LIMIT);
+  endtask
+
+  // Range of review R1 with the comparator offset at three times the 9.0 mV
+  // sigma of the extracted core, referred to the top plates
+  localparam real OFFSET_3SIGMA = 0.027;    // V at the input
+  localparam real RANGE_LEVEL   = 0.89;     // V
+  localparam int  RANGE_SAMPLES = 64;
+
+  task automatic case_offset_range(input string name, input real sign);
+    int ends;
+
+    adc.comparator_offset_v = adc.comparator_offset_v + sign * OFFSET_3SIGMA * input_gain();
+    reset_controller();
+    run(TONE, LEVELS_CONVERGE, 1'b1);
+    for (int k = 0; k < RANGE_SAMPLES; k++)
+      convert((k % 2 != 0) ? -RANGE_LEVEL : RANGE_LEVEL, 1'b1, k);
+    wait_samples(3);
+
+    ends = 0;
+    for (int k = 0; k < RANGE_SAMPLES; k++) begin
+      if (!tag_seen[k] || !tag_valid[k])
+        $fatal(1, "range sample %0d has no valid output", k);
+      if (tag_over[k])
+        ends++;
+    end
+    review_result(name, "end_code_conversions", ends, 0.0);
   endtask
 
   // Icarus 13 compares strings in a case statement wrongly, so these are if chains
@@ -431,6 +486,10 @@ module model_tb;
     end
     if (name == "r10") begin
       case_mean_error(name);
+      return;
+    end
+    if (name == "r1_offset_plus" || name == "r1_offset_minus") begin
+      case_offset_range(name, (name == "r1_offset_plus") ? 1.0 : -1.0);
       return;
     end
 
@@ -461,6 +520,157 @@ module model_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  // Self-checking case of the logic bench
+  // ----------------------------------------------------------------------------
+
+  int failures;
+  int checks;
+
+  task automatic expect_true(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      if (failures <= 40)
+        $display("FAIL at %.1f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // Flags of the next output word, loaded on the edge that starts cycle 13
+  task automatic next_output(output bit valid, output bit over);
+    do @(posedge clk); while (cycle != 13);
+    #(SETTLE);
+    valid = dout_valid;
+    over  = over_range;
+  endtask
+
+  // Inputs and mode pins for the next sample, output tagged for the checks
+  task automatic convert_mode(input real value, input bit shift_pin, input bit calibrate, input int tag);
+    do @(negedge clk); while (cycle != 31);
+    vin_p     = COMMON_MODE + value / 2.0;
+    vin_n     = COMMON_MODE - value / 2.0;
+    shift_sel = shift_pin;
+    cal_en    = calibrate;
+    next_tag  = tag;
+  endtask
+
+  task automatic clear_tags;
+    for (int i = 0; i < RECORDS; i++)
+      tag_seen[i] = 1'b0;
+  endtask
+
+  task automatic expect_codes(input string what, input int count, input real first, input real step);
+    real level;
+    real error;
+    for (int k = 0; k < count; k++) begin
+      level = first + step * k;
+      expect_true(tag_seen[k] && tag_valid[k], $sformatf("%s %.3f V: no valid output", what, level));
+      error = tag_code[k] / 2.0 - ideal_code(level);
+      expect_true(error <= 1.0 && error >= -1.0 && !tag_over[k],
+                  $sformatf("%s %.3f V: code %.1f against %.2f", what, level, tag_code[k] / 2.0,
+                            ideal_code(level)));
+    end
+  endtask
+
+  task automatic write_port(input int address, input int value);
+    @(negedge clk);
+    w_addr  = 4'(address);
+    w_wdata = 20'(value);
+    w_we    = 1'b1;
+    @(negedge clk);
+    w_we    = 1'b0;
+  endtask
+
+  // Known answers, flags, mode changes and the weight port, noise off so
+  // that every code has one right answer
+  localparam int  LOGIC_CALIBRATION = 1500;
+  localparam int  LOGIC_LEVELS      = 17;
+  localparam real LOGIC_FIRST       = -0.86;
+  localparam real LOGIC_STEP        = 0.1075;
+
+  task automatic case_logic;
+    bit valid;
+    bit over;
+    int saved [12];
+    int pattern;
+
+    failures = 0;
+    checks   = 0;
+    adc.set_noise(1'b0);
+
+    // dout_valid stays low until the first sample after reset has been
+    // converted, and that sample's own word is flagged not valid
+    reset_controller();
+    expect_true(dout_valid === 1'b0, "dout_valid high in reset");
+    next_output(valid, over);
+    expect_true(valid === 1'b0, "dout_valid high before any sample was converted");
+    next_output(valid, over);
+    expect_true(valid === 1'b0, "first sample after reset flagged valid");
+    next_output(valid, over);
+    expect_true(valid === 1'b1, "second sample after reset not flagged valid");
+
+    // Known inputs after calibration on the tone
+    run(TONE, LOGIC_CALIBRATION, 1'b1);
+    freeze();
+    clear_tags();
+    for (int k = 0; k < LOGIC_LEVELS; k++)
+      convert_mode(LOGIC_FIRST + LOGIC_STEP * k, 1'b1, 1'b0, k);
+    wait_samples(3);
+    expect_codes("S = 32", LOGIC_LEVELS, LOGIC_FIRST, LOGIC_STEP);
+
+    // over_range at both ends and not inside the span
+    clear_tags();
+    convert_mode(1.0, 1'b1, 1'b0, 0);
+    convert_mode(-1.0, 1'b1, 1'b0, 1);
+    convert_mode(0.86, 1'b1, 1'b0, 2);
+    convert_mode(-0.86, 1'b1, 1'b0, 3);
+    wait_samples(3);
+    expect_true(tag_seen[0] && tag_over[0], "+1.0 V not flagged over_range");
+    expect_true(tag_seen[1] && tag_over[1], "-1.0 V not flagged over_range");
+    expect_true(tag_seen[2] && !tag_over[2], "+0.86 V flagged over_range");
+    expect_true(tag_seen[3] && !tag_over[3], "-0.86 V flagged over_range");
+
+    // shift_sel and cal_en changed from sample to sample
+    read_weights();
+    for (int step = 0; step < 12; step++)
+      saved[step] = weight[step];
+    clear_tags();
+    for (int k = 0; k < LOGIC_LEVELS; k++)
+      convert_mode(LOGIC_FIRST + LOGIC_STEP * k, k[0], k[1], k);
+    freeze();
+    expect_codes("mode changes", LOGIC_LEVELS, LOGIC_FIRST, LOGIC_STEP);
+    read_weights();
+    for (int step = 0; step < 12; step++)
+      expect_true(weight[step] - saved[step] <= 256 && saved[step] - weight[step] <= 256,
+                  $sformatf("W%0d moved from %0d to %0d while the modes changed", step, saved[step],
+                            weight[step]));
+    shift_sel = 1'b1;
+
+    // Every weight written and read back, calibration off
+    for (int step = 0; step < 12; step++) begin
+      pattern = (step * 40503 + 12345) % 1048576;
+      write_port(step, pattern);
+      w_addr = 4'(step);
+      #0.5;
+      expect_true(w_rdata === 20'(pattern), $sformatf("W%0d read %0d after writing %0d", step,
+                                                    w_rdata, pattern));
+    end
+    for (int address = 12; address < 16; address++) begin
+      write_port(address, 1048575);
+      w_addr = 4'(address);
+      #0.5;
+      expect_true(w_rdata === 20'd0, $sformatf("address %0d reads %0d", address, w_rdata));
+    end
+    for (int step = 0; step < 12; step++)
+      write_port(step, saved[step]);
+    read_weights();
+    for (int step = 0; step < 12; step++)
+      expect_true(weight[step] == saved[step], $sformatf("W%0d not restored", step));
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Sequence
   // ----------------------------------------------------------------------------
 
@@ -476,7 +686,7 @@ module model_tb;
     sample_id     = 0;
     slot          = 0;
     next_tag      = -1;
-    listed_misses = 0;
+    misses        = 0;
     for (int i = 0; i < RECORDS; i++) begin
       record_tag[i] = -1;
       tag_seen[i]   = 1'b0;
@@ -501,6 +711,8 @@ module model_tb;
     void'($value$plusargs("levels=%s", levels_text));
     codes_path = "";
     void'($value$plusargs("codes=%s", codes_path));
+    trace_path = "";
+    void'($value$plusargs("trace=%s", trace_path));
     shift_sel = shift == 32;
 
     // Model parameters in place; the code is that of the step at S
@@ -514,9 +726,11 @@ module model_tb;
       case_weights();
     else if (case_name == "levels")
       case_levels();
+    else if (case_name == "logic")
+      case_logic();
     else begin
       case_review(case_name);
-      $display("listed_misses = %0d", listed_misses);
+      $display("misses = %0d", misses);
     end
     $finish;
   end

@@ -12,7 +12,7 @@ from model_bench import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build" / "model" / "model_tb"
-DESIGN = ROOT / "tests" / "cases" / "model_design.params"
+DESIGN = ROOT / "model" / "design.params"
 SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "model" / "sar_adc_model.sv", ROOT / "tb" / "model_tb.sv"]
 
 DESIGN_WEIGHTS = [503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1]

@@ -17,7 +17,7 @@ import model_bench
 RUN_TEXT = """\
 weight_0 = 515072
 weight_error_lsb = 0.0519
-listed_miss r12_ramp_s_plus2 worst = 0.8000
+miss r12_ramp_s_plus2 worst_lsb = 0.8000
 - tb/model_tb.sv:509: Verilog $finish
 """
 
@@ -37,10 +37,6 @@ def test_parse_figures_missing_line_fails():
 def test_parse_figures_garbled_fails(text):
     with pytest.raises(model_bench.BenchError):
         model_bench.parse_figures(text, ("weight_error_lsb",))
-
-
-def test_listed_miss_lines():
-    assert model_bench.listed_miss_lines(RUN_TEXT) == ["listed_miss r12_ramp_s_plus2 worst = 0.8000"]
 
 
 @pytest.mark.parametrize("values", [[57.5, 61.2], [61.2, 57.5]])
@@ -88,8 +84,8 @@ STAND_IN = """\
         worst = 0.9 if case.endswith("s_plus2") else 0.05
         print(f"{case}_worst_lsb = {worst}")
         if worst > 0.5:
-            print(f"listed_miss {case} worst = {worst}")
-        print(f"listed_misses = {int(worst > 0.5)}")
+            print(f"miss {case} worst_lsb = {worst}")
+        print(f"misses = {int(worst > 0.5)}")
     sys.exit(EXIT)
 """
 
@@ -141,10 +137,23 @@ def test_cases_bench_counts_listed_misses(tmp_path):
     lines, details = model_bench.cases_bench(binary, params, tmp_path, cases)
     figures = figures_of(lines)
     assert figures["listed_misses"] == 2
+    assert figures["failures"] == 0
     assert figures["r5_worst_lsb"] == pytest.approx(0.05)
     assert figures["r12_ramp_s_plus2_worst_lsb"] == pytest.approx(0.9)
-    assert details == ["listed_miss r12_ramp_s_plus2 worst = 0.9",
-                       "listed_miss r12_sine_100hz_s_plus2 worst = 0.9"]
+    assert details == ["listed_miss r12_ramp_s_plus2_worst_lsb = 0.9000",
+                       "listed_miss r12_sine_100hz_s_plus2_worst_lsb = 0.9000"]
+
+
+def test_cases_bench_fails_a_miss_that_is_not_listed(tmp_path):
+    binary, params = stand_in(tmp_path)
+    cases = ["r11_constant_s_plus2", "r12_ramp_s_plus2", "r12_ramp_s_exact"]
+    lines, details = model_bench.cases_bench(binary, params, tmp_path, cases,
+                                             listed={"r12_ramp_s_plus2", "r12_ramp_s_exact"})
+    figures = figures_of(lines)
+    assert figures["failures"] == 1
+    assert figures["listed_misses"] == 1
+    assert "FAIL r11_constant_s_plus2_worst_lsb = 0.9000" in details
+    assert "listed case r12_ramp_s_exact is now within its limit" in details
 
 
 def test_command_fails_without_the_model(tmp_path, monkeypatch, capsys):
