@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# datasheet.py  characteristics table and plots of the datasheet
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+import spectrum
+from waves import InputError, read_named
+
+CORNERS = ["tt_1p20v_27c", "ss_1p08v_m40c", "ff_1p32v_85c"]
+
+BEGIN = ".. begin generated characteristics"
+END = ".. end generated characteristics"
+
+# Netlist of each bench's figure. sar_core is extracted in every bench that
+# holds it; the switches and arrays are schematics with estimated wire loads.
+SOURCE = {
+    "model":            "model, blocks simulated at the corner",
+    "agreement":        "model against extracted core",
+    "adc":              "extracted core",
+    "comparator":       "extracted core",
+    "comparator_noise": "extracted core",
+    "sampler":          "schematic switch",
+    "model_cases":      "model, blocks simulated at the corner",
+    "logic":            "RTL",
+    "flow":             "routed controller",
+}
+
+
+# ------------------------------------------------------------------------------
+# Configuration and figures
+# ------------------------------------------------------------------------------
+
+def load_rows(config):
+    """Every [[spec]] row of a configuration and its included limits, in order."""
+    rows = []
+    seen = set()
+
+    def visit(path):
+        if path in seen:
+            raise InputError(f"{path}: included twice")
+        seen.add(path)
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except OSError as error:
+            raise InputError(f"{path}: {error.strerror}")
+        except tomllib.TOMLDecodeError as error:
+            raise InputError(f"{path}: {error}")
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            visit(name)
+        rows.extend(data.get("spec", []))
+
+    visit(config)
+    for row in rows:
+        if "name" not in row or "figure" not in row:
+            raise InputError(f"{config}: a row has no name or figure")
+    return rows
+
+
+def read_values(path):
+    """Values of a sign-off run by row, each as (where, value, netlist)."""
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+                raise InputError(f"{path}: unexpected columns {reader.fieldnames}")
+            for number, record in enumerate(reader, start=2):
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise InputError(f"{path}: line {number} has no number")
+                values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}")
+    return values
+
+
+def corner_of(where):
+    match = re.match(r"([a-z]{2}_[0-9a-z]+_[0-9a-z]+c)\b", where)
+    if not match or match.group(1) not in CORNERS:
+        raise InputError(f"no corner in '{where}'")
+    return match.group(1)
+
+
+def worst(row, values):
+    """The worst value of a row: highest under a max, lowest over a min, else largest magnitude."""
+    if "max" in row:
+        return max(values)
+    if "min" in row:
+        return min(values)
+    return max(values, key=abs)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f">= {row['min']:g}{unit}"
+    if "max" in row:
+        return f"<= {row['max']:g}{unit}"
+    return "reported"
+
+
+def number_text(value):
+    if value == int(value) and abs(value) < 1e6:
+        return f"{int(value)}"
+    return f"{value:.4g}"
+
+
+def characteristics(rows, values):
+    """Table lines: row, limit, tt, ss, ff, source."""
+    table = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        found = values.get(row["name"], [])
+        cells = []
+        for corner in CORNERS:
+            at_corner = [value for where, value, _ in found if corner_of(where) == corner]
+            if at_corner:
+                cells.append(number_text(worst(row, at_corner)))
+            elif found or row.get("corners"):
+                cells.append("-")
+            else:
+                cells.append("open")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row.get("samples"):
+            name += f", {row['samples']} samples"
+        if bench not in SOURCE:
+            raise InputError(f"row {row['name']}: no source known for bench {bench}")
+        table.append([name, limit_text(row)] + cells + [f"{SOURCE[bench]}, bench ``{bench}``"])
+    return table
+
+
+def rst_table(table, run):
+    lines = [
+        BEGIN,
+        "",
+        f".. Generated by scripts/datasheet.py from {run}. Do not edit by hand.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 26 12 10 10 10 32",
+        "",
+    ]
+    for record in [["Row", "Limit", "tt", "ss", "ff", "Source"]] + table:
+        lines.append(f"   * - {record[0]}")
+        lines.extend(f"     - {cell}" for cell in record[1:])
+    lines += ["", END]
+    return "\n".join(lines)
+
+
+def replace_section(text, section):
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise InputError("the datasheet needs exactly one pair of generated-section markers")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + section + tail
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+TONE_BIN = 401
+RECORD_LENGTH = 8192
+SEEDS = (1, 2, 3, 4)
+
+
+def read_params(path):
+    """Parameter file of the model as a dict of numbers."""
+    params = {}
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}")
+    for number, line in enumerate(lines, start=1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        fields = [field.strip() for field in text.split("=")]
+        if len(fields) != 2 or not fields[0]:
+            raise InputError(f"{path}: line {number} is not 'name = value'")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError:
+            raise InputError(f"{path}: line {number} has no number")
+    return params
+
+
+def decision_table(params):
+    """Overdrive (V) and decision time (s) of the characterised comparator."""
+    if "decision_points" not in params:
+        raise InputError("no decision_points in the parameters")
+    count = int(params["decision_points"])
+    try:
+        overdrive = np.array([params[f"decision_{k}_overdrive_v"] for k in range(count)])
+        time = np.array([params[f"decision_{k}_time_s"] for k in range(count)])
+    except KeyError as error:
+        raise InputError(f"decision table: no {error.args[0]}")
+    return overdrive, time
+
+
+def worst_record(folder):
+    """Seed, SNDR and codes of the seed with the lowest SNDR in a model run folder."""
+    records = []
+    for seed in SEEDS:
+        path = os.path.join(folder, f"codes_seed{seed}.txt")
+        try:
+            codes = spectrum.read_codes(path, RECORD_LENGTH)
+            sndr = spectrum.analyse(codes, TONE_BIN)["sndr_db"]
+        except spectrum.SpectrumError as error:
+            raise InputError(str(error))
+        records.append((sndr, seed, codes))
+    sndr, seed, codes = min(records, key=lambda record: record[0])
+    return seed, sndr, codes
+
+
+def worst_corner(values):
+    """Corner with the lowest SNDR on the model."""
+    found = [(value, corner_of(where)) for where, value, _ in values.get("sndr", [])]
+    if not found:
+        raise InputError("the run holds no sndr figure")
+    return min(found)[1]
+
+
+def save(figure, path, run):
+    figure.savefig(path, dpi=100, metadata={"Comment": f"Generated by scripts/datasheet.py from {run}"})
+
+
+def plots_command(arguments):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = arguments.run_folder
+    values = read_values(os.path.join(folder, "spec", "values.csv"))
+    corner = worst_corner(values)
+    model_folder = os.path.join(folder, "spec", "model", corner)
+    seed, sndr, codes = worst_record(model_folder)
+
+    # Spectrum of the worst record
+    power = spectrum.one_sided_power(codes)
+    decibels = 10 * np.log10(np.maximum(power / power[TONE_BIN], 1e-20))
+    frequency = np.arange(power.size) / RECORD_LENGTH * 1e3
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    axes.plot(frequency[1:], decibels[1:], linewidth=0.6)
+    axes.set_xlabel("Frequency (kHz)")
+    axes.set_ylabel("Power (dBc)")
+    axes.set_ylim(-130, 5)
+    axes.set_title(f"Model, {corner}, seed {seed}: SNDR {sndr:.1f} dB")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, os.path.join(arguments.out, "datasheet_spectrum.png"), arguments.run)
+    plt.close(figure)
+
+    # Weight convergence of the same seed
+    trace = read_named(os.path.join(model_folder, f"trace_seed{seed}.txt"),
+                       required=["sample"] + [f"weight_error_{k}" for k in range(12)])
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for step in range(7):
+        axes.plot(trace["sample"] / 1e3, trace[f"weight_error_{step}"], linewidth=0.8, label=f"W{step}")
+    axes.axhline(0.5, color="grey", linewidth=0.6, linestyle="--")
+    axes.axhline(-0.5, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("Samples (thousands)")
+    axes.set_ylabel("Weight error (codes)")
+    axes.set_title(f"Model, {corner}, seed {seed}: -1 dBFS tone, S = 32")
+    axes.legend(ncol=4, fontsize="small")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, os.path.join(arguments.out, "datasheet_weights.png"), arguments.run)
+    plt.close(figure)
+
+    # Decision time against overdrive at each corner
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for name in CORNERS:
+        overdrive, time = decision_table(read_params(os.path.join(folder, "spec", "model", name, "model.params")))
+        axes.semilogx(overdrive * 1e3, time * 1e9, marker="o", markersize=3, label=name)
+    axes.set_xlabel("Overdrive at the comparator inputs (mV)")
+    axes.set_ylabel("Decision time (ns)")
+    axes.set_title("Extracted core, characterised by the model bench")
+    axes.legend(fontsize="small")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    save(figure, os.path.join(arguments.out, "datasheet_decision_time.png"), arguments.run)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def table_command(arguments):
+    rows, values = [], {}
+    for config, run_folder in zip(arguments.config, arguments.run_folder):
+        rows += load_rows(config)
+        for name, found in read_values(os.path.join(run_folder, "spec", "values.csv")).items():
+            values.setdefault(name, []).extend(found)
+    section = rst_table(characteristics(rows, values), arguments.run)
+    try:
+        with open(arguments.datasheet) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise InputError(f"{arguments.datasheet}: {error.strerror}")
+    with open(arguments.datasheet, "w") as handle:
+        handle.write(replace_section(text, section))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+    table = commands.add_parser("table")
+    table.add_argument("--config", action="append", required=True)
+    table.add_argument("--run-folder", action="append", required=True)
+    table.add_argument("--run", required=True)
+    table.add_argument("datasheet")
+    plots = commands.add_parser("plots")
+    plots.add_argument("--run-folder", required=True)
+    plots.add_argument("--run", required=True)
+    plots.add_argument("--out", default="doc")
+    arguments = parser.parse_args()
+    if arguments.command == "table" and len(arguments.config) != len(arguments.run_folder):
+        parser.error("one --run-folder for each --config")
+    try:
+        if arguments.command == "table":
+            table_command(arguments)
+        else:
+            plots_command(arguments)
+    except InputError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
