@@ -1,0 +1,190 @@
+agreement bench, whole converter with weights written through the port
+* ------------------------------------------------------------------------------
+* agreement.spice  converter codes at -0.8, 0 and +0.8 V with given weights
+* ------------------------------------------------------------------------------
+
+.include $ROOT/ip/sar_adc.spice
+
+.param period = 31.25n
+.param edge   = 100p
+.param first  = 125n
+.param sample_time = 1u
+
+* Sample 0 is taken on the first clock edge after reset and discarded. The input
+* moves half-way through each sample, while the switch is open.
+.param move = 'first + sample_time / 2'
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+* analog supply, and a separate one for the buffers from the logic
+Vdd      vdd      0  {vdd}
+Vdig     vdig     0  {vdd}
+
+* bench references with their board decoupling
+Vrefh    refh_src 0  {vrefh}
+Rrefh    refh_src vrefh 2
+Crefh    vrefh    0  1n
+Vrefl    refl_src 0  {vrefl}
+Rrefl    refl_src vrefl 2
+Crefl    vrefl    0  1n
+
+* ------------------------------------------------------------------------------
+* Differential input, 50 ohm each side
+* ------------------------------------------------------------------------------
+
+Vinp  vinp_src 0 PWL(0 'vcm - 0.4'
++     'move + 1u'          'vcm - 0.4'    'move + 1u + edge' 'vcm'
++     'move + 2u'          'vcm'          'move + 2u + edge' 'vcm + 0.4')
+Vinn  vinn_src 0 PWL(0 'vcm + 0.4'
++     'move + 1u'          'vcm + 0.4'    'move + 1u + edge' 'vcm'
++     'move + 2u'          'vcm'          'move + 2u + edge' 'vcm - 0.4')
+Rinp  vinp_src vinp 50
+Rinn  vinn_src vinn 50
+
+* ------------------------------------------------------------------------------
+* Clock, reset and mode pins
+* ------------------------------------------------------------------------------
+
+Vclk   clk_src 0 PULSE(0 {vdd} 0 'edge' 'edge' 'period / 2 - edge' 'period')
+Rclk   clk_src clk_pad 50
+Xclk   clk_in clk_pad vdig 0 sg13g2_buf_4
+
+* reset ends in a low phase, so cycle 0 starts on the edge at 125 ns
+Vrst   rst_src   0 PWL(0 0 115n 0 '115n + edge' {vdd})
+
+* S of 32 codes, weight loop frozen
+Vshift shift_src 0 {vdd}
+Vcal   cal_src   0 0
+
+* figure for the measurement script
+Vs     shift_ref 0 32
+
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
+
+.model controller d_cosim simulation="$ROOT/build/sar_ctrl_cosim.so"
+.model to_logic   adc_bridge in_low='vdd / 2 - 0.01' in_high='vdd / 2 + 0.01'
++                 rise_delay=10p fall_delay=10p
+.model to_volts   dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+Ain  [clk_in rst_src shift_src cal_src comp_logic] [clk rst_n shift_sel cal_en comp_d]
++    to_logic
+
+* The weights are written during sample 0 and read back before sample 1. The
+* bench script writes the port sequence to this file.
+.model weight_port d_source(input_file="agreement_weights.txt")
+Aweights [w_addr3 w_addr2 w_addr1 w_addr0
++         w_wdata19 w_wdata18 w_wdata17 w_wdata16 w_wdata15 w_wdata14 w_wdata13 w_wdata12 w_wdata11 w_wdata10
++         w_wdata9 w_wdata8 w_wdata7 w_wdata6 w_wdata5 w_wdata4 w_wdata3 w_wdata2 w_wdata1 w_wdata0 w_we]
++         weight_port
+
+Actrl [clk rst_n shift_sel cal_en comp_d w_addr3 w_addr2 w_addr1 w_addr0
++      w_wdata19 w_wdata18 w_wdata17 w_wdata16 w_wdata15 w_wdata14 w_wdata13 w_wdata12 w_wdata11 w_wdata10
++      w_wdata9 w_wdata8 w_wdata7 w_wdata6 w_wdata5 w_wdata4 w_wdata3 w_wdata2 w_wdata1 w_wdata0 w_we]
++     [dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++      sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
++      n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0
++      r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]
++     controller
+
+* output word, flags and the weight read back, for the measurement
+Aword [dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++     [word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
++      word1 word0]
++     to_volts
+Aread [r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]
++     [read19 read18 read17 read16 read15 read14 read13 read12 read11 read10
++      read9 read8 read7 read6 read5 read4 read3 read2 read1 read0]
++     to_volts
+
+Aout [sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
++     n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0]
++    [sample_l atten_l comp_clk_l p11_l p10_l p9_l p8_l p7_l p6_l p5_l p4_l p3_l p2_l p1_l p0_l
++     n11_l n10_l n9_l n8_l n7_l n6_l n5_l n4_l n3_l n2_l n1_l n0_l ip1_l ip0_l in1_l in0_l]
++    to_volts
+
+* ------------------------------------------------------------------------------
+* Buffers from the logic to the analog pins
+* ------------------------------------------------------------------------------
+
+Xb_sample   sample   sample_l   vdig 0 sg13g2_buf_4
+Xb_atten    atten    atten_l    vdig 0 sg13g2_buf_4
+Xb_clk      comp_clk comp_clk_l vdig 0 sg13g2_buf_4
+Xb_p11      dac_p11  p11_l      vdig 0 sg13g2_buf_4
+Xb_p10      dac_p10  p10_l      vdig 0 sg13g2_buf_4
+Xb_p9       dac_p9   p9_l       vdig 0 sg13g2_buf_4
+Xb_p8       dac_p8   p8_l       vdig 0 sg13g2_buf_4
+Xb_p7       dac_p7   p7_l       vdig 0 sg13g2_buf_4
+Xb_p6       dac_p6   p6_l       vdig 0 sg13g2_buf_4
+Xb_p5       dac_p5   p5_l       vdig 0 sg13g2_buf_4
+Xb_p4       dac_p4   p4_l       vdig 0 sg13g2_buf_4
+Xb_p3       dac_p3   p3_l       vdig 0 sg13g2_buf_4
+Xb_p2       dac_p2   p2_l       vdig 0 sg13g2_buf_4
+Xb_p1       dac_p1   p1_l       vdig 0 sg13g2_buf_4
+Xb_p0       dac_p0   p0_l       vdig 0 sg13g2_buf_4
+Xb_n11      dac_n11  n11_l      vdig 0 sg13g2_buf_4
+Xb_n10      dac_n10  n10_l      vdig 0 sg13g2_buf_4
+Xb_n9       dac_n9   n9_l       vdig 0 sg13g2_buf_4
+Xb_n8       dac_n8   n8_l       vdig 0 sg13g2_buf_4
+Xb_n7       dac_n7   n7_l       vdig 0 sg13g2_buf_4
+Xb_n6       dac_n6   n6_l       vdig 0 sg13g2_buf_4
+Xb_n5       dac_n5   n5_l       vdig 0 sg13g2_buf_4
+Xb_n4       dac_n4   n4_l       vdig 0 sg13g2_buf_4
+Xb_n3       dac_n3   n3_l       vdig 0 sg13g2_buf_4
+Xb_n2       dac_n2   n2_l       vdig 0 sg13g2_buf_4
+Xb_n1       dac_n1   n1_l       vdig 0 sg13g2_buf_4
+Xb_n0       dac_n0   n0_l       vdig 0 sg13g2_buf_4
+Xb_ip1      inj_p1   ip1_l      vdig 0 sg13g2_buf_4
+Xb_ip0      inj_p0   ip0_l      vdig 0 sg13g2_buf_4
+Xb_in1      inj_n1   in1_l      vdig 0 sg13g2_buf_4
+Xb_in0      inj_n0   in0_l      vdig 0 sg13g2_buf_4
+
+* comparator output into the controller's input stage
+Xb_comp     comp_logic comp     vdig 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+
+Xadc vinp vinn sample atten comp_clk
++    dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
++    dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
++    inj_p1 inj_p0 inj_n1 inj_n0 comp vrefh vrefl vdd 0 sar_adc
+
+* Top plates float while reset holds the switch open, and the output latch has
+* no decided state at the operating point.
+.ic v(xadc.top_p)={vcm} v(xadc.top_n)={vcm}
+.ic v(xadc.xcore.q)=0 v(xadc.xcore.qb)={vdd}
+
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref
++    word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
++    word1 word0
++    read19 read18 read17 read16 read15 read14 read13 read12 read11 read10
++    read9 read8 read7 read6 read5 read4 read3 read2 read1 read0
+
+* The word of sample 3 is loaded 13 cycles into sample 4 and read two cycles
+* later, at 4.59 us.
+tran 1n 4625n
+
+let vin_diff = v(vinp_src) - v(vinn_src)
+let top_diff = v(xadc.top_p) - v(xadc.top_n)
+let shift = v(shift_ref)
+set wr_singlescale
+set wr_vecnames
+wrdata agreement_wave.txt comp_clk comp sample vin_diff top_diff shift
++      word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
++      word1 word0
++      read19 read18 read17 read16 read15 read14 read13 read12 read11 read10
++      read9 read8 read7 read6 read5 read4 read3 read2 read1 read0
+.endc
+
+.end
