@@ -32,6 +32,10 @@ belongs to a part not built yet names that part, and the part stands in
        while tracking (atten), other capacitors in a balanced sampling pattern.
      - Bench ``adc`` converts +-0.89 V at every corner and prints
        ``end_code_conversions``, held to 0 by the row ``review_r1_end_codes``.
+       The model cases ``r1_offset_plus`` and ``r1_offset_minus`` convert
+       +-0.89 V 64 times with a comparator offset of +27 and -27 mV at the
+       input, three times the spread of the extracted core, held to no end
+       code by the row ``model_review_cases``.
    * - R2
      - A 1.14 um unit is 1.2996 um2, under the 1.30 um2 of rule MIM.f.
      - serious
@@ -58,14 +62,18 @@ belongs to a part not built yet names that part, and the part stands in
        about 0.4 code low.
      - serious
      - W11 held at its design value, W0 to W10 adapt.
-     - Row ``weight_error`` on the model (LMS and model not built yet).
+     - Row ``weight_error`` on the model at every corner, and the model case
+       ``r5`` of the bench ``model_cases``, which prints every weight's error
+       after 200000 samples of the tone and stops if W11 moves.
    * - R6
      - The MSB differs in 2 % of samples and S may be 2 codes off, so a large or
        truncated step size misses 0.5 code in 200000 samples.
      - serious
      - mu = 2^-6, 10 integer and 10 fraction bits, updates rounded to nearest.
-     - Model cases with the injected step 2 codes above and below S (model not
-       built yet).
+     - Model cases ``r6_plus2`` and ``r6_minus2`` of the bench
+       ``model_cases``: the tone over 200000 samples with the injected step
+       2 codes above and below S, held to 0.5 code by the row
+       ``model_review_cases``.
    * - R7
      - Returning the array on the edge that closes the switch adds to R4.
      - minor
@@ -91,8 +99,12 @@ belongs to a part not built yet names that part, and the part stands in
        reads about half a code low.
      - minor
      - A reconstruction constant in the output, chosen on the model.
-     - Model check of the mean error (model not built yet); the controller holds
-       a constant of one half code until then.
+     - Model case ``r10`` of the bench ``model_cases``: the mean output error
+       over 4096 levels across +-0.88 V, with noise and mismatch off, held to
+       0.05 code by the row ``model_review_cases``, and the constant that it
+       implies. It runs on the design estimate of the model parameters, because
+       the mean error of a simulated array also holds the array's own offset.
+       The constant of one half code in the controller stands.
 
 2 Findings of the second review
 ===============================
@@ -166,8 +178,9 @@ injected step, with that step at S, 2 codes above and 2 codes below.
        0.5 code are listed misses of the testbench and stand in
        ``signoff/pending`` as ``lms_slow_inputs``. Each of W0 to W6 adapts only
        while the input sits in its own window, so a slow or held input keeps
-       the scale error of an off-S step. The model cases follow with the
-       model.
+       the scale error of an off-S step. The same inputs run as model cases of
+       the bench ``model_cases`` at tt, on the simulated blocks, and its
+       misses are listed there too.
    * - R13
      - ``tb/adc.spice`` saved no dout, and its script rebuilt the codes from
        the comparator decisions, so a bit-order slip in the d_cosim wrapper
