@@ -9,7 +9,7 @@ COSIM := rtl/sar_ctrl_cosim.v
 # Port order that the d_cosim node lists rely on
 COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
 
-.PHONY: all venv cosim logic lint test-logic test convert crossings layout layout-image clean
+.PHONY: all venv cosim logic lint test-logic test convert crossings layout layout-image flow clean
 
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
@@ -92,6 +92,14 @@ $(BUILD)/sar_ctrl_cosim.so: $(COSIM) $(RTL)
 	mv $@.new $@
 
 # ------------------------------------------------------------------------------
+# Controller through the stock flow
+# ------------------------------------------------------------------------------
+
+# about 6 minutes on 2 cores, run in build/flow
+flow:
+	python3 flow/run.py
+
+# ------------------------------------------------------------------------------
 # Controller benches
 # ------------------------------------------------------------------------------
 
@@ -107,4 +115,4 @@ test-logic: cosim
 	python3 -m pytest -q tests/test_logic_cosim.py
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/sar_ctrl_cosim.so
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/sar_ctrl_cosim.so
