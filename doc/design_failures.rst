@@ -331,3 +331,36 @@ that reset loads, about 1.5 codes on W0, and a slow input cannot move W0 to
 W6 out of their own windows. This is the cause already listed as
 ``lms_slow_inputs``. Both cases are kept as listed misses of the bench, and
 the tone, which the weight_error row holds, converges to 0.11 code.
+
+32 Reset of the comparator clock gate in the flow
+=================================================
+
+Synthesis maps the enable latch of the comparator clock gate, whose reset
+clears it, to a plain latch opened by nand(clk, rst_n). The timer then took
+rst_n for a clock gate and reported a hold violation of -14.7 ns, and the
+flow's hold repair put 46 delay buffers on rst_n and still ended at -11.8 ns.
+A set_disable_inferred_clock_gating in the SDC was dropped when the flow
+rewrote the SDC between its steps. The SDC now sets a hold false path from
+rst_n to that gate, with the reason beside it: asserting reset only opens the
+latch onto a zero, and reset release is still timed at the latch input and as
+recovery at the registers.
+
+33 Untimed comparator clock gate
+================================
+
+comp_clk drives only a pin of the macro, so the timer inferred no gating check
+at the gate, and a late enable could have cut a strobe. Two data checks at the
+gate now hold the latch output still while clk is high. As zero-cycle checks
+they first gave a false -15 ns setup, and a multicycle of 1 for setup and -1
+for hold puts them on the right edges. The glitch margin is 0.296 ns at the
+fast corner.
+
+34 Detailed routing of the controller
+=====================================
+
+The first flow setup left 2460 violations after the first pass of the
+detailed router and was still running after 15 minutes. Area-oriented
+synthesis (4729 cells instead of 5837), a placement density of 0.45 with one
+free site beside each cell, global routing kept mostly off Metal2 and tracks
+on the cells' grid (pin access 70 s instead of 479 s) bring the router to zero
+violations in four passes and 219 s on two cores.
