@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 import comparator_noise_post as noise_post
+import comparator_post
 from waves import InputError, crossings, read_fields, read_named
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -320,8 +321,6 @@ def sampler_line(points):
 COMPARATOR_COLUMNS = ("time", "clk", "comp", "inp", "inn")
 # the input difference is read this long before the decision edge
 DIFFERENCE_LEAD_S = 0.5e-9
-# bracket left by the trip point search
-TRIP_RESOLUTION_V = 20e-6
 
 
 def read_comparator_run(path):
@@ -354,16 +353,11 @@ def search_point(waves):
 
 
 def trip_point(points):
-    lows = [difference for difference, high in points if not high]
-    highs = [difference for difference, high in points if high]
-    if not lows or not highs:
-        raise InputError("the search never saw both decisions")
-    below, above = max(lows), min(highs)
-    if below >= above:
-        raise InputError(f"decisions not monotonic: low at {below:.6g} V, high at {above:.6g} V")
-    if above - below > TRIP_RESOLUTION_V:
-        raise InputError(f"search bracket {above - below:.3g} V wider than {TRIP_RESOLUTION_V:.3g} V")
-    return (below + above) / 2
+    """Trip point of a search, as the comparator bench takes it."""
+    try:
+        return comparator_post.trip_point(points)
+    except comparator_post.MeasurementError as error:
+        raise InputError(str(error))
 
 
 def decision_run(waves, comp_rises):

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import model_characterise as mc
+from tables import write_table
 from waves import InputError
 
 SUPPLY = 1.2
@@ -23,15 +24,6 @@ SHARES = {"11a": 0.303, "11b": 0.1275, "10": 0.2344, "9": 0.1275, "8": 0.0693, "
 # P controls in the sampling pattern 1001 0110 1010, injection X +1 and Y -1
 PATTERN = {f"dac_p{bit}": int(level) for bit, level in zip(range(11, -1, -1), "100101101010")}
 PATTERN.update({"inj_p1": 0, "inj_p0": 1})
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def ramp(time, centre, start, end):

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tables import write_table
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "sampler_cells.spice"
 
@@ -25,15 +27,6 @@ SHAPE = LEVELS**2 - np.mean(LEVELS**2)
 # ------------------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------------------
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
 
 def make_run(directory, levels=LEVELS, slope=0.87, bow_lsb=0.0, shape=None, switch=None):
     """Staircase input, tracking top plates, then a held value for each level.
