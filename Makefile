@@ -9,7 +9,7 @@ COSIM := rtl/sar_ctrl_cosim.v
 # Port order that the d_cosim node lists rely on
 COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
 
-.PHONY: all venv cosim logic lint test-logic test convert crossings layout layout-image model flow clean
+.PHONY: all venv cosim logic lint test-logic test convert crossings layout layout-image model flow datasheet clean
 
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
@@ -57,6 +57,19 @@ test: venv cosim layout model
 	@cat signoff/pending
 	@tail -n 1 $(BUILD)/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# Rewrites the characteristics table of doc/datasheet.rst and its plots from
+# the last full sign-off run; RUN names that run in the generated text.
+RUN ?= the last sign-off run in $(BUILD)/signoff
+
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py table --config signoff/sar_core.toml --run-folder $(BUILD)/signoff/sar_core \
+	    --config signoff/sar_adc.toml --run-folder $(BUILD)/signoff/sar_adc --run "$(RUN)" doc/datasheet.rst
+	$(PYTHON) scripts/datasheet.py plots --run-folder $(BUILD)/signoff/sar_adc --run "$(RUN)" --out doc
 
 # ------------------------------------------------------------------------------
 # Drawn comparator core
