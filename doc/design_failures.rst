@@ -14,7 +14,9 @@ note says otherwise. Notes 4 to 6 and 18 to 19 come from the controller
 testbench on the RTL, note 17 from a Python copy of its arithmetic, notes 23
 and 24 from the core's extraction (``signoff extract``), and notes 26 and 27
 from ``signoff sim`` runs in which the core is extracted and the other blocks
-are schematics.
+are schematics. Notes 28 to 31 come from ``signoff sim`` runs of the model
+benches at the corner named, with the core extracted, and notes 32 to 34 from
+runs of the controller's flow (``flow/run.py``).
 
 1 Operating point of the whole-circuit bench
 ============================================

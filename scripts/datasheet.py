@@ -134,7 +134,8 @@ def characteristics(rows, values):
                 cells.append("-")
             else:
                 cells.append("open")
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        bounded = "min" in row or "max" in row
+        name = row["name"] + (" (stretch)" if row.get("stretch") and bounded else "")
         if row.get("samples"):
             name += f", {row['samples']} samples"
         if bench not in SOURCE:

@@ -1,0 +1,625 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  datasheet of the kaito-sar converter macro
+.. ----------------------------------------------------------------------------
+
+=========================================
+kaito-sar 10-bit 1 MS/s SAR ADC datasheet
+=========================================
+
+1 Description
+=============
+
+kaito-sar is a 10-bit, 1 MS/s fully differential successive-approximation ADC
+hard macro in IHP SG13G2, built from sg13_lv transistors and cap_cmim
+capacitors. It digitises the monitor channel of an optical transceiver. Each
+sample is held on two capacitor arrays of redundant radix-1.84 weights and
+converted twice, with a comparator shift of S = 16 or 32 codes injected before
+the second conversion. An LMS loop in the controller trims the twelve digital
+weights in the background until the two results differ by exactly S (offset
+double conversion), so no calibration phase or test signal is needed. The
+output is the mean of both conversions, kept to half a code.
+
+The table below gives the main operating conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Parameter
+     - Value
+   * - Resolution
+     - 10 bits, output in half codes (12 bits)
+   * - Sample rate
+     - 1 MS/s from a 32 MHz clock, 32 cycles a sample
+   * - Full scale
+     - +-0.9 V differential about 0.6 V, references 0.15 and 1.05 V
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Weights
+     - 503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1 units of 2.17 fF
+
+2 Block diagram and pins
+========================
+
+The signal path is shown below. Each side has a bootstrapped switch
+(``sar_bootstrap``) and an array of 1103 units (``sar_dac``) whose MSB is split
+into 354 and 149 units. During tracking the 149-unit part is joined to the
+input of its side, which scales the input by (Ct - 149 Cu) / Ct and keeps
+full scale inside the span of the array. The comparator core (``sar_core``)
+holds a double-tail comparator with an SR output latch and the injection
+network, two 16-unit capacitors (X and Y) on each input. The controller
+(``sar_ctrl``) sequences both conversions, forms the output and runs the LMS
+loop.
+
+::
+
+    vinp ─┬─[sar_bootstrap]──── top_p ─┬─[sar_dac P]◄── dac_p[11:0], atten
+          └──────────────────── vin ───┘      │
+                                          [sar_core]─── comp ──► sar_ctrl ──► dout[11:0]
+          ┌──────────────────── vin ───┐      │  ▲ comp_clk, inj_p[1:0], inj_n[1:0]
+    vinn ─┴─[sar_bootstrap]──── top_n ─┴─[sar_dac N]◄── dac_n[11:0], atten
+                  ▲ sample                        vrefh 1.05 V, vrefl 0.15 V
+
+The pins of the macro are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 52
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - analog in
+     - differential input, sampled on the top plates
+   * - vrefh, vrefl
+     - analog in
+     - references, 1.05 and 0.15 V, feeding the array and injection drivers
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - clk
+     - in
+     - 32 MHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, low active; loads the design weights
+   * - shift_sel
+     - in
+     - injected shift, 1 for S = 32 and 0 for S = 16, taken at a sample boundary
+   * - cal_en
+     - in
+     - 1 lets the LMS loop update the weights, taken at a sample boundary
+   * - dout[11:0]
+     - out
+     - output in two's complement half codes
+   * - dout_valid
+     - out
+     - dout holds a converted sample; low for the first sample after reset
+   * - over_range
+     - out
+     - either conversion of the sample ended at an end code
+   * - w_addr[3:0], w_wdata[19:0], w_we
+     - in
+     - weight port, written on the rising clock edge
+   * - w_rdata[19:0]
+     - out
+     - weight port read data
+
+3 Operation
+===========
+
+3.1 Timing of one sample
+------------------------
+
+A sample takes 32 clock cycles. The comparator evaluates while comp_clk is
+high, the controller takes the decision on the falling edge and sets the next
+trial, and the array settles while the clock is low (15.6 ns). The events of
+one sample are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 40
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0 to 5
+     - switch closed, the top plates track the input (187.5 ns)
+     -
+   * - 6
+     - sample low, the switch opens
+     - atten low, array to the first trial, injection to conversion 1
+   * - 7 to 18
+     - decisions 0 to 11 of conversion 1
+     - decision taken, next trial; after decision 11 the array returns to the
+       first trial and the injection moves to conversion 2
+   * - 19
+     - spare settling cycle, no strobe
+     -
+   * - 20 to 31
+     - decisions 0 to 11 of conversion 2
+     - decision taken, next trial; after decision 11 the array and injection
+       return to the sampling pattern and atten rises
+
+The output word and the weight update of a sample are formed serially, one
+weight a cycle, during the next sample. dout, dout_valid and over_range change
+on the rising edge of cycle 12 of the following sample, so the latency is
+about 1.4 us.
+
+3.2 Two conversions and the output
+----------------------------------
+
+Every trial sets its own bit and a fixed centring set of lower bits, so that
+a decision error of either sign within the redundancy of steps 0 to 6 is
+corrected later. With calibrated weights W, a conversion reads
+d = sum of W_k b_k over its twelve bits b_k. Conversion 1 is taken with the
+injection at -16 codes and conversion 2 at +16 codes (S = 32) or 0 codes
+(S = 16), so d+ - d- equals S when the weights are right.
+
+The output is dout = d+ + d- - sum of W, plus 8 codes for S = 16 and half a
+code of reconstruction constant, in half codes. A sample whose conversion
+ends at an end code (all bits equal) is flagged over_range and does not
+update the weights.
+
+3.3 Calibration and modes
+-------------------------
+
+With cal_en high every valid sample that is not over range updates W0 to W6
+by W_k = W_k - 2^-6 eps (b+_k - b-_k), with eps = d+ - d- - S, rounded to
+nearest in 10 fraction bits. W7 to W10 follow their design share of W0 to W6
+(7, 4, 2 and 1 over 1088), because steps 7 to 11 have no redundancy left and
+a noise flip there would enter eps and (b+ - b-) together. W11 is held at its
+design value. shift_sel and cal_en are taken at a sample boundary and travel
+with the sample, so a change never applies the new S to an old sample.
+
+3.4 Weight port
+---------------
+
+The weights are read and written through the port below. A write takes
+w_wdata into the weight at w_addr on the rising clock edge while w_we is
+high, and wins over an update of the same weight. Reads are combinational.
+Weights should be written with cal_en low, to avoid an update between two
+writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 46
+
+   * - w_addr
+     - Weight
+     - Reset value
+     - Format
+   * - 0
+     - W0
+     - 503 x 1024
+     - unsigned, 10 integer and 10 fraction bits, in codes
+   * - 1 to 6
+     - W1 to W6
+     - 274, 149, 81, 44, 24, 13 x 1024
+     - as W0, updated by the LMS loop
+   * - 7 to 10
+     - W7 to W10
+     - 7, 4, 2, 1 x 1024
+     - as W0, set from W0 to W6 after each update
+   * - 11
+     - W11
+     - 1 x 1024
+     - as W0, never updated
+   * - 12 to 15
+     - none
+     - reads 0
+     - writes are ignored
+
+4 Electrical characteristics
+============================
+
+The table below gives every row of the two sign-off configurations
+(``signoff/sar_core.toml`` and ``signoff/sar_adc.toml``) with its limit and
+its worst figure at each corner, from the run named in it. The corners are tt
+(1.20 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C). A dash marks a
+corner at which the row is not held, and a row with samples gives the worst of
+its fixed-seed mismatch samples at tt. The source names where the figure comes
+from: the model runs on parameters that its bench simulates at the corner,
+sar_core is the extracted layout in every bench that holds it, and the
+switches and arrays are schematics with estimated wire loads.
+
+.. begin generated characteristics
+
+.. Generated by scripts/datasheet.py from the clean-clone run of bash .ci/run on commit 85f65fb. Do not edit by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 10 10 32
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - core_decision_time
+     - <= 10 ns
+     - 2.643
+     - 3.154
+     - 2.464
+     - extracted core, bench ``comparator``
+   * - sndr
+     - >= 57 dB
+     - 60.93
+     - 62.66
+     - 61.29
+     - model, blocks simulated at the corner, bench ``model``
+   * - sfdr (stretch)
+     - >= 74 dB
+     - 74.32
+     - 76.74
+     - 76.44
+     - model, blocks simulated at the corner, bench ``model``
+   * - weight_error
+     - <= 0.5 LSB
+     - 0.1097
+     - 0.1309
+     - 0.1423
+     - model, blocks simulated at the corner, bench ``model``
+   * - model_agreement
+     - <= 1 LSB
+     - 0
+     - 0.5
+     - 0
+     - model against extracted core, bench ``agreement``
+   * - comparator_noise
+     - <= 0.3 LSB rms
+     - 0.101
+     - 0.0806
+     - 0.1175
+     - extracted core, bench ``comparator_noise``
+   * - comparator_noise_stretch (stretch)
+     - <= 0.2 LSB rms
+     - 0.101
+     - 0.0806
+     - 0.1175
+     - extracted core, bench ``comparator_noise``
+   * - decision_time
+     - <= 10 ns
+     - 2.642
+     - 3.152
+     - 2.463
+     - extracted core, bench ``comparator``
+   * - offset_sigma, 8 samples
+     - reported
+     - 9.008
+     - -
+     - -
+     - extracted core, bench ``comparator``
+   * - sampler_linearity
+     - <= 0.5 LSB
+     - 0.0017
+     - 0.0263
+     - 0.001
+     - schematic switch, bench ``sampler``
+   * - sampler_linearity_mismatch, 8 samples
+     - <= 0.5 LSB
+     - 0.0018
+     - -
+     - -
+     - schematic switch, bench ``sampler``
+   * - injected_shift
+     - <= 2 LSB
+     - 0
+     - 0
+     - 0
+     - extracted core, bench ``adc``
+   * - function_typical
+     - <= 1 LSB
+     - 0
+     - -
+     - -
+     - extracted core, bench ``adc``
+   * - function
+     - <= 1 LSB
+     - 0
+     - 0
+     - 0
+     - extracted core, bench ``adc``
+   * - supply_current
+     - <= 60 uA
+     - 23.69
+     - -
+     - -
+     - extracted core, bench ``adc``
+   * - offset
+     - reported
+     - 0
+     - 0
+     - 0
+     - extracted core, bench ``adc``
+   * - gain_error
+     - reported
+     - -0.4639
+     - -0.6836
+     - -0.2441
+     - extracted core, bench ``adc``
+   * - logic_bench
+     - <= 0
+     - 0
+     - -
+     - -
+     - RTL, bench ``logic``
+   * - logic_reset
+     - <= 0
+     - 0
+     - -
+     - -
+     - RTL, bench ``logic``
+   * - setup_slack
+     - >= 0 ns
+     - 0.5726
+     - -
+     - -
+     - routed controller, bench ``flow``
+   * - hold_slack
+     - >= 0 ns
+     - 0.1278
+     - -
+     - -
+     - routed controller, bench ``flow``
+   * - route_violations
+     - <= 0
+     - 0
+     - -
+     - -
+     - routed controller, bench ``flow``
+   * - controller_bench
+     - <= 0
+     - 0
+     - -
+     - -
+     - RTL, bench ``logic``
+   * - model_review_cases
+     - <= 0
+     - 0
+     - -
+     - -
+     - model, blocks simulated at the corner, bench ``model_cases``
+   * - review_r1_end_codes
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - extracted core, bench ``adc``
+   * - review_r13_dout_mismatch
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - extracted core, bench ``adc``
+   * - review_r13_first_valid
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - extracted core, bench ``adc``
+   * - decision_time_mismatch, 8 samples
+     - <= 10 ns
+     - 2.726
+     - -
+     - -
+     - extracted core, bench ``comparator``
+   * - comparator_noise_mismatch, 8 samples
+     - <= 0.3 LSB rms
+     - 0.102
+     - -
+     - -
+     - extracted core, bench ``comparator_noise``
+   * - review_r4_oxide
+     - <= 1.65 V
+     - 1.311
+     - 1.203
+     - 1.412
+     - schematic switch, bench ``sampler``
+   * - review_r4_channel
+     - <= 1.5 V
+     - 1.286
+     - 1.203
+     - 1.424
+     - schematic switch, bench ``sampler``
+
+.. end generated characteristics
+
+The table and the plots of sections 5 and 6 are written by
+``scripts/datasheet.py`` (``make datasheet``) from the folders that this run
+left in ``build/signoff``. The layout picture of section 7 is drawn by
+``layout/sar_core_image.py`` (``make layout-image``) from the GDS that
+``make layout`` writes.
+
+5 Calibration
+=============
+
+The weights are calibrated in the background on the signal itself. With the
+-1 dBFS tone near 49 kHz and S = 32, W0 settles within about 60000
+samples, and every weight ends within 0.15 code of the array's
+true weight, scaled to the injected step, after 200000 samples (0.142 code at
+worst, at ff, over four mismatch seeds). The plot below shows the errors of
+W0 to W6 for the seed with the lowest SNDR of the run of section 4. W7 to W10
+follow W0 to W6 at their design ratio and W11 is held.
+
+.. image:: datasheet_weights.png
+   :alt: weight errors against samples
+
+The weights of the same seed after 200000 samples are listed below, in
+codes, against the true weights of its array. The true weights sit about
+0.3 % above the design values, because the injected step of the drawn core is
+15.95 array units at tt rather than 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 14
+
+   * - Weight
+     - Design
+     - Calibrated
+     - True
+     - Error
+   * - W0
+     - 503
+     - 504.094
+     - 504.145
+     - -0.051
+   * - W1
+     - 274
+     - 274.707
+     - 274.684
+     - 0.023
+   * - W2
+     - 149
+     - 149.235
+     - 149.298
+     - -0.063
+   * - W3
+     - 81
+     - 81.159
+     - 81.156
+     - 0.003
+   * - W4
+     - 44
+     - 44.084
+     - 44.131
+     - -0.047
+   * - W5
+     - 24
+     - 24.097
+     - 24.034
+     - 0.062
+   * - W6
+     - 13
+     - 13.057
+     - 13.021
+     - 0.035
+   * - W7
+     - 7
+     - 7.014
+     - 7.025
+     - -0.012
+   * - W8
+     - 4
+     - 4.008
+     - 4.018
+     - -0.010
+   * - W9
+     - 2
+     - 2.004
+     - 2.013
+     - -0.009
+   * - W10
+     - 1
+     - 1.002
+     - 1.005
+     - -0.003
+   * - W11
+     - 1
+     - 1.000
+     - 1.007
+     - -0.007
+
+The calibrated weights are not whole numbers, so the output rounding to half
+a code leaves a fixed error pattern of about a quarter code. This pattern, not
+the comparator or kT/C noise, sets the SFDR, which lies between 74.3 and
+79.7 dB over the corners and seeds. The spectrum below is the record with the
+lowest SNDR of the run, seed 4 at tt (60.9 dB).
+
+.. image:: datasheet_spectrum.png
+   :alt: output spectrum of the model
+
+The loop needs the input to visit the window of every bit. A slow or held
+input from reset, such as a ramp over 200000 samples or a constant near
+mid-scale, leaves W0 to W6 near the design weights that reset loads, so the
+weights then carry whatever scale error the injected step has against the
+design (section 9).
+
+6 Comparator
+============
+
+The comparator is a double-tail dynamic latch with an SR output latch, on an
+input pair of eight 2 um units. It decides within 3.2 ns at 0.5 LSB of
+overdrive at every corner, against the 15.6 ns high phase of the clock. A
+decision that is not finished when the clock falls leaves the SR latch as it
+was, and the model treats it so. The plot shows the decision time against the
+overdrive at the comparator inputs, as characterised on the extracted core by
+the model bench of the run of section 4.
+
+.. image:: datasheet_decision_time.png
+   :alt: decision time against overdrive
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the benches take the input-referred
+density of the preamplifier from ``.noise`` at its integration operating
+point and integrate it over 1/(2 T_int). The latch's own noise is not in the
+figure.
+
+7 Drawn core
+============
+
+The comparator core is drawn by ``layout/sar_core.py``. It measures 37.5 by
+109.9 um (4121 um2) and passes the kit's DRC and an LVS match. The input pair
+is split into eight 2 um units in the order A B B A B A A B with a dummy at
+each end, the latch devices are mirrored about the centre line, and the four
+16-unit injection capacitors share one 8 by 8 array with a dummy ring, in
+which X and Y units alternate in every row and column. The injection units are
+1.17 um squares, so that their step matches 16 array units once the drawn
+coupling is counted. The picture is drawn by ``make layout-image``.
+
+.. image:: sar_core_layout.png
+   :alt: layout of the comparator core
+
+The switches, arrays and controller are not drawn. Their figures come from
+schematics with estimated wire loads.
+
+8 Controller implementation
+===========================
+
+The controller goes through the kit's stock OpenROAD flow (``flow/run.py``)
+at 32 MHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners and a 5 % early and late derate. The comparator clock gate carries
+two data checks that keep its enable still while the clock is high. The
+routed results of the run of section 4 are given below, timed on the flow's
+own parasitic extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - 0.573
+     - 0.178
+   * - fast
+     - 1.652
+     - 0.128
+
+The router leaves no violations. The worst setup path is a falling-edge
+register that drives a DAC control, which the constraints give 12.9 ns before
+the next rising edge for the array to settle. KLayout's DRC and LVS of the
+routed controller were not run, and both corners are timed on the one nominal
+extraction.
+
+9 Not yet met
+=============
+
+The open items stand in ``signoff/pending``. Every binding row of the
+specification is met in the run of section 4. What remains is listed below.
+
+* Slow or held inputs from reset with the injected step off the design scale.
+  A ramp over 200000 samples, a constant near mid-scale and a 100 Hz sine
+  leave the weights up to 34.8 codes off in the model cases at tt,
+  because each of W0 to W6 adapts only while the input sits in its own
+  window. The tone of the weight_error row converges.
+* The SFDR stretch row of 74 dB is met with 0.3 dB to spare at tt, so it
+  gives no margin for a larger capacitor mismatch.
+* The switches, arrays and controller are not drawn, so the converter has no
+  extracted figures beyond the comparator core.
+* Offset and gain error are untrimmed and reported only.

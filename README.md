@@ -36,77 +36,47 @@ Y units alternate in every row and column. The layout is shown in
 
 ## 2 Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit aa6fcdb,
-which runs `signoff run` on `signoff/sar_core.toml` and
-`signoff/sar_adc.toml` at the corners tt (1.20 V, 27 C), ss (1.08 V, -40 C)
-and ff (1.32 V, 85 C). Both configurations simulate the comparator core from
-its extracted layout (Magic, capacitance only). The switches and arrays are
-schematics with estimated wire loads, so a figure marked "extracted core"
-comes from a netlist in which only the core is extracted. The worst value over
-the corners is given, and the mismatch rows use eight fixed-seed samples at
-tt.
+The datasheet, `doc/datasheet.rst`, gives every row with its figure at each
+corner, its source and the run that made it (section 4), with the plots of the
+spectrum, the weight convergence, the comparator's decision time and the drawn
+core. The figures below come from the same run, `bash .ci/run` on a clean clone
+of commit 85f65fb, which ends both `signoff run signoff/sar_core.toml` and
+`signoff run signoff/sar_adc.toml` in `SIGNOFF PASS`, with every planted fault
+caught. The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V,
+85 C), and the worst value over them is given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Drawn core: DRC errors, LVS | 0, match | 0, match | | layout, `sar_core.toml` |
-| Core decision time at 0.5 LSB (core_decision_time) | at most 10 ns | 3.15 ns | ss | extracted core, bench comparator, `sar_core.toml` |
-| Mid-scale error, controller co-simulated (function_typical, function) | at most 1 LSB | 0 LSB | every corner, S = 16 and 32 | extracted core, bench adc |
-| Injected shift d+ - d- against S (injected_shift) | within 2 LSB | 0 LSB | every corner, S = 16 and 32 | extracted core, bench adc |
-| Supply plus reference current (supply_current) | at most 60 uA | 23.7 uA | tt, S = 32 | extracted core, bench adc |
-| Offset, untrimmed (offset) | reported | 0 LSB | every corner | extracted core, bench adc |
-| Gain error against 1.76 mV per code (gain_error) | reported | -0.68 % | ss | extracted core, bench adc |
-| Conversions of +-0.89 V at an end code (review R1) | 0 | 0 | every corner | extracted core, bench adc |
-| dout against the decisions, flags (review R13) | 0 | 0 | every corner | extracted core, bench adc |
-| dout_valid on the first sample (review R13) | 0 | 0 | every corner | extracted core, bench adc |
-| Sampled value against a best-fit line (sampler_linearity) | at most 0.5 LSB | 0.026 LSB | ss | schematic, bench sampler |
-| The same with device mismatch (sampler_linearity_mismatch) | at most 0.5 LSB | 0.0018 LSB | tt | schematic, bench sampler |
-| Switch gate oxide, full-scale step (review R4) | at most 1.65 V | 1.41 V | ff | schematic, bench sampler |
-| Switch channel, full-scale step (review R4) | at most 1.5 V | 1.42 V | ff | schematic, bench sampler |
-| Comparator decision time at 0.5 LSB (decision_time) | at most 10 ns | 3.15 ns | ss | extracted core, bench comparator |
-| The same with device mismatch (decision_time_mismatch) | at most 10 ns | 2.73 ns | tt | extracted core, bench comparator |
-| Comparator offset spread at the input (offset_sigma) | reported | 9.0 mV sigma | tt | extracted core, bench comparator |
-| Comparator noise, estimated from .noise (comparator_noise) | at most 0.3 LSB rms | 0.118 LSB rms | ff | extracted core, bench comparator_noise |
-| The same with device mismatch (comparator_noise_mismatch) | at most 0.3 LSB rms | 0.102 LSB rms | tt | extracted core, bench comparator_noise |
-| Controller reset test in Icarus (logic_reset) | 0 unknown bits | 0 | no corner | RTL, bench logic |
-| Controller testbench (controller_bench) | 0 failures | 0 | no corner | RTL, bench logic |
+| Calibrated SNDR, -1 dBFS near 49 kHz (sndr) | at least 57 dB | 60.9 dB | tt | model, bench model |
+| Calibrated SFDR (sfdr, stretch) | at least 74 dB | 74.3 dB | tt | model, bench model |
+| Weight error after 200000 samples (weight_error) | at most 0.5 LSB | 0.14 LSB | ff | model, bench model |
+| Model against transistors at -0.8, 0, +0.8 V (model_agreement) | at most 1 LSB | 0.5 LSB | ss | model and extracted core, bench agreement |
+| Comparator noise, estimated from .noise (comparator_noise) | at most 0.3 LSB rms | 0.118 LSB rms | ff | extracted core |
+| Comparator decision time at 0.5 LSB (decision_time) | at most 10 ns | 3.15 ns | ss | extracted core |
+| Injected shift against S (injected_shift) | within 2 LSB | 0 LSB | every corner | extracted core, bench adc |
+| Sampled value against a best-fit line (sampler_linearity) | at most 0.5 LSB | 0.026 LSB | ss | schematic switch |
+| Supply plus reference current (supply_current) | at most 60 uA | 23.7 uA | tt | extracted core, bench adc |
+| Self-checking bench around the model (logic_bench) | 0 failures | 0 | no corner | RTL and model, Icarus |
+| Setup and hold slack, slow and fast, 5 % derate (setup_slack, hold_slack) | at least 0 ns | 0.57 and 0.13 ns | slow, fast | routed controller |
+| Router violations (route_violations) | 0 | 0 | | routed controller |
 
-Comparator figures are referred to the converter input through the sampled
-share of the top-plate capacitance, 0.8725 at tt, which the benches measure
-with an .ac run of the whole converter netlist. The planted faults are caught:
-the injection unit wired to the wrong input fails LVS, the unbootstrapped
-switch fails sampler_linearity and the LMS sign slip fails controller_bench.
+The model takes its array shares, injected step, sampler gain and comparator
+offset, noise and decision time from block simulations that its bench makes at
+the same corner, with the comparator core extracted. The switches and arrays
+are schematics with estimated wire loads, and the arrays' capacitor mismatch
+is drawn by the model. Comparator noise is an estimate: ngspice has no
+periodic noise analysis and its devices are silent in transient, so the
+benches integrate the preamplifier's `.noise` density over 1/(2 T_int).
 
-The offset spread rose from 4.4 mV, in a `signoff sim` run of the comparator
-bench at tt on the schematic before the core was drawn, to 9.0 mV on the
-extracted core in the run above, over eight samples (offsets from -8.4 to +14.2 mV). The kit's MOS models
-draw their width and length mismatch as absolute values for each instance, so
-the eight 2 um units of the drawn pair scatter more than the one 8 um device
-of the schematic. The cause was not confirmed by a separate run. The range
-check of review R1 runs without mismatch, so whether +-0.89 V avoids the end
-codes with a 3-sigma offset was not simulated, and this stands in
-`signoff/pending`.
-
-The arrays are simulated without capacitor mismatch, because copies made with
-`m` share one draw. The array's capacitor mismatch stays with the real-number
-model. That model, and with it the calibrated SNDR, SFDR and weight error, the
-model's agreement with the transistors and the bench around it, is not built
-yet, nor is the controller's flow. They stand in `signoff/pending` with the
-other open items, and `signoff run signoff/sar_adc.toml` ends in `SIGNOFF
-OPEN`.
-
-The comparator noise is an estimate. ngspice has no periodic noise analysis and
-its devices are silent in transient, so the bench takes the input-referred
-density of the preamplifier from `.noise` at its integration operating point
-and integrates it over 1/(2 T_int), with T_int from a transient of the same
-bench. The latch's own noise is not in the figure.
-
-The block benches were also run once at the corner crossings that the
-specification's ranges allow, outside CI, by `make crossings` on commit
-aa6fcdb, with the core extracted. Every binding row was met at all six
-crossings, the worst being a decision time of 3.90 ns at ss, 1.08 V, 85 C and
-an injected shift of 1 LSB at ss, 1.32 V, -40 C. While the run went on, the
-comparator's post script took its file reader from `scripts/waves.py`, which
-left its measurement unchanged. The table is `doc/crossings.rst`.
+Two items stay open in `signoff/pending`. Slow or held inputs from reset (a
+ramp over 200000 samples, a constant near mid-scale, a 100 Hz sine) leave W0
+to W6 up to 35 codes off when the injected step is off the design scale,
+because each weight adapts only while the input sits in its own window. These
+are listed misses of the controller testbench and of the model's review cases.
+The whole CI took 61 minutes on 8 cores, against the 30 minutes that it aims
+at, because the six whole-circuit runs share the cores with the model,
+agreement and flow benches. The block benches were last run at the corner
+crossings on commit aa6fcdb (`make crossings`, `doc/crossings.rst`).
 
 ## 3 Commands
 
@@ -115,14 +85,28 @@ co-simulated, prints its codes at -0.8, 0, +0.8 and +-0.89 V (about 10 minutes):
 
     make convert
 
-The drawn core is written to `build/gds/sar_core.gds` by `make layout`, with
-the Python that `$PYTHON_EXE` names (it needs the klayout module). The block
-benches at the corner crossings run by `make crossings` (about an hour) and
-rewrite `doc/crossings.rst`.
+The real-number model is built by `make model` (Verilator). It runs on the
+design estimate of its parameters, without the block simulations of a corner,
+with
 
-The full check installs what it needs, builds the controller library, runs the
-measurement tests and the whole sign-off run, and prints the open items of
-`signoff/pending` (about 30 minutes on 8 cores):
+    python3 scripts/model_bench.py --params model/design.params
+    python3 scripts/model_bench.py --params model/design.params --cases
+
+which print the SNDR, SFDR and weight error of four seeds (about a minute) and
+the review cases (about two minutes).
+
+The controller goes through the kit's stock OpenROAD flow in `build/flow` with
+`make flow` (about 6 minutes on 2 cores). The drawn core is written to
+`build/gds/sar_core.gds` by `make layout`, with the Python that `$PYTHON_EXE`
+names (it needs the klayout module). The block benches at the corner crossings
+run by `make crossings` (about an hour) and rewrite `doc/crossings.rst`.
+`make datasheet RUN="..."` rewrites the characteristics table of
+`doc/datasheet.rst` and its plots from the last full sign-off run in
+`build/signoff`.
+
+The full check installs what it needs, builds the controller library and the
+model, runs the measurement tests and the whole sign-off run, and prints the
+open items of `signoff/pending` (about an hour on 8 cores):
 
     bash .ci/run
 
@@ -137,12 +121,13 @@ The project needs the tools below. The Python packages are installed into
 | Tool | Used for |
 |---|---|
 | ngspice 45, with XSPICE d_cosim | every bench |
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, standard cells and the flow's platform |
 | Verilator (through `ngspice vlnggen`) | the controller library for co-simulation |
-| Verilator (`--binary --timing`) | the controller testbench, whose cases run 200000 samples |
-| Icarus Verilog | the controller reset test, which keeps unknowns |
+| Verilator (`--binary --timing`) | the controller testbench and the real-number model, whose cases run 200000 samples |
+| Icarus Verilog | the controller reset test, which keeps unknowns, and the logic bench around the model |
 | Yosys with read_slang | lint of the controller (`make lint`) |
-| Python 3 with numpy and pytest | measurements and their tests |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD | the controller's flow (`flow/run.py`) |
+| Python 3 with numpy, matplotlib and pytest | measurements, the datasheet's table and plots, and their tests |
 | KLayout's Python module, with the kit's PCells | the layout script `layout/sar_core.py` |
 | KLayout, Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 | signoff | the project's sign-off |
@@ -163,8 +148,10 @@ The project is arranged as follows.
 | `ip/` | one SPICE subcircuit a block, and the analog top level `sar_adc.spice` |
 | `layout/` | the layout script of the comparator core and its image script |
 | `rtl/` | the controller `sar_ctrl.sv` and its co-simulation wrapper |
-| `tb/` | ngspice benches and the controller's SystemVerilog testbenches |
-| `scripts/` | measurements that read the bench output, and the logic bench script |
+| `model/` | the real-number model of the analog part and the design estimate of its parameters |
+| `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
+| `tb/` | ngspice benches and the SystemVerilog testbenches of the controller and the model |
+| `scripts/` | bench commands, measurements that read the bench output, and the datasheet generator |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, design failures, corner crossings and the layout image |
+| `doc/` | datasheet, design review table, design failures, corner crossings and the plots |
 | `tests/` | tests of the measurements, test cases and planted faults |
