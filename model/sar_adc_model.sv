@@ -325,7 +325,9 @@ module sar_adc_model (
     end
   endtask
 
-  // Units drawn side P then side N, groups in order, one unit after another
+  // Units drawn side P then side N, groups in order, one unit after another.
+  // The injection units are 1.17 um squares, but they take the 1.15 um
+  // array unit's sigma, which overstates their spread by about 2 %.
   task automatic draw_mismatch;
     real sum;
     for (int side = P; side <= N; side++)

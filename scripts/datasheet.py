@@ -12,6 +12,7 @@ import tomllib
 
 import numpy as np
 
+import model_characterise
 import spectrum
 from waves import InputError, read_named
 
@@ -180,25 +181,11 @@ SEEDS = (1, 2, 3, 4)
 
 
 def read_params(path):
-    """Parameter file of the model as a dict of numbers."""
-    params = {}
+    """Parameter file of the model, read as the characterisation writes it."""
     try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-    for number, line in enumerate(lines, start=1):
-        text = line.split("#")[0].strip()
-        if not text:
-            continue
-        fields = [field.strip() for field in text.split("=")]
-        if len(fields) != 2 or not fields[0]:
-            raise InputError(f"{path}: line {number} is not 'name = value'")
-        try:
-            params[fields[0]] = float(fields[1])
-        except ValueError:
-            raise InputError(f"{path}: line {number} has no number")
-    return params
+        return model_characterise.read_parameters(path)
+    except model_characterise.ParameterError as error:
+        raise InputError(str(error))
 
 
 def decision_table(params):

@@ -2,6 +2,8 @@
 # test_datasheet.py  tests of the datasheet table generator
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 import datasheet
@@ -93,26 +95,29 @@ def test_section_needs_one_pair_of_markers():
 # Plot inputs
 # ------------------------------------------------------------------------------
 
-def test_parameter_file_and_decision_table(tmp_path):
-    path = write(tmp_path, "model.params", "# comment\ndecision_points = 2\n"
-                 "decision_0_overdrive_v = 0.001   # smallest\ndecision_0_time_s = 3.1e-9\n"
-                 "decision_1_overdrive_v = 0.01\ndecision_1_time_s = 2.2e-9\n")
-    overdrive, time = datasheet.decision_table(datasheet.read_params(path))
-    assert list(overdrive) == [0.001, 0.01]
-    assert list(time) == [3.1e-9, 2.2e-9]
+DESIGN_PARAMS = Path(__file__).resolve().parents[1] / "model" / "design.params"
 
 
-@pytest.mark.parametrize("text", ["decision_points 2\n", "decision_points = two\n"])
-def test_garbled_parameter_file_fails(tmp_path, text):
+def test_parameter_file_and_decision_table():
+    overdrive, time = datasheet.decision_table(datasheet.read_params(DESIGN_PARAMS))
+    assert len(overdrive) == len(time) >= 3
+    assert all(later > earlier for earlier, later in zip(overdrive, overdrive[1:]))
+    assert 1e-9 < time[0] < 10e-9
+
+
+@pytest.mark.parametrize("edit", [("decision_points", "decision_points two"),
+                                  ("decision_points ", "decision_time ")])
+def test_garbled_parameter_file_fails(tmp_path, edit):
+    text = DESIGN_PARAMS.read_text().replace(*edit, 1)
     with pytest.raises(InputError):
         datasheet.read_params(write(tmp_path, "model.params", text))
 
 
 def test_short_decision_table_fails(tmp_path):
-    path = write(tmp_path, "model.params", "decision_points = 2\ndecision_0_overdrive_v = 0.001\n"
-                 "decision_0_time_s = 3e-9\n")
+    lines = [line for line in DESIGN_PARAMS.read_text().splitlines()
+             if not line.startswith("decision_2_time_s")]
     with pytest.raises(InputError):
-        datasheet.decision_table(datasheet.read_params(path))
+        datasheet.read_params(write(tmp_path, "model.params", "\n".join(lines) + "\n"))
 
 
 @pytest.mark.parametrize("order", [(58.2, 61.0), (61.0, 58.2)])
