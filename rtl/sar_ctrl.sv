@@ -7,6 +7,7 @@ module sar_ctrl (
     input  logic        rst_n,
     input  logic        shift_sel,
     input  logic        cal_en,
+    input  logic        cal_start,
     input  logic        comp,
     output logic        sample,
     output logic        atten,
@@ -18,6 +19,9 @@ module sar_ctrl (
     output logic [11:0] dout,
     output logic        dout_valid,
     output logic        over_range,
+    output logic [15:0] dout_fine,
+    output logic        cal_busy,
+    output logic        cal_short,
     input  logic [3:0]  w_addr,
     input  logic [19:0] w_wdata,
     input  logic        w_we,
@@ -81,6 +85,63 @@ module sar_ctrl (
   endfunction
 
   // ----------------------------------------------------------------------------
+  // Start-up calibration
+  // ----------------------------------------------------------------------------
+
+  // The held value and the plate jump are kept in D units, two to a code.
+  // A jump of 520 codes leaves every floating top plate inside the rails at
+  // 1.08 V, with room for the 149-unit part moving back to the input.
+  localparam logic [11:0] DITHER_BITS   = 12'b1111_1111_0000;  // 354-unit part, bits 10 to 4
+  localparam int          SPAN_LIMIT    = 1020;                // |x + dither| <= 510 codes
+  localparam int          JUMP_LIMIT    = 1040;                // plate jump <= 520 codes
+  localparam int          UPDATE_TARGET = 3072;
+  localparam int          COARSE_TARGET = 1024;
+  localparam int          COARSE_SHIFT  = 3;                   // mu = 2^-3 until COARSE_TARGET
+  localparam int          PHASE_BITS    = 18;                  // longest phase, 2^18 samples
+  localparam logic [15:0] RANDOM_SEED   = 16'hace1;
+
+  function automatic int step_units(input logic [3:0] step);
+    logic [19:0] weight_word;
+    weight_word = design_weight(step);
+    return int'(weight_word[FRACTION_BITS +: 10]);
+  endfunction
+
+  // D = sum of w s, s = +1 for a set bit
+  function automatic logic signed [13:0] trial_value(input logic [11:0] bits);
+    logic signed [13:0] value;
+    value = '0;
+    for (int k = 0; k < 12; k++)
+      value = bits[11 - k] ? value + 14'(step_units(4'(k))) : value - 14'(step_units(4'(k)));
+    return value;
+  endfunction
+
+  // Shift of the held value against the sampling pattern. The 149-unit part
+  // sits on the input while tracking, so bit 11 moves only its 354 units.
+  function automatic logic signed [13:0] dither_value(input logic [11:0] pattern);
+    logic signed [13:0] value;
+    int                 units;
+    value = '0;
+    for (int k = 0; k < 8; k++) begin
+      units = (k == 0) ? 354 : step_units(4'(k));
+      if (pattern[11 - k] != SAMPLING_PATTERN[11 - k])
+        value = pattern[11 - k] ? value + 14'(2 * units) : value - 14'(2 * units);
+    end
+    return value;
+  endfunction
+
+  function automatic logic signed [13:0] magnitude(input logic signed [13:0] value);
+    return (value < 0) ? -value : value;
+  endfunction
+
+  // xorshift16, full period
+  function automatic logic [15:0] next_random(input logic [15:0] value);
+    logic [15:0] mixed;
+    mixed = value ^ (value << 7);
+    mixed = mixed ^ (mixed >> 9);
+    return mixed ^ (mixed << 8);
+  endfunction
+
+  // ----------------------------------------------------------------------------
   // Cycle counter and sampling
   // ----------------------------------------------------------------------------
 
@@ -89,6 +150,9 @@ module sar_ctrl (
   logic       current_shift;
   logic       current_cal;
   logic       current_valid;
+  logic       current_phase;
+  logic       in_phase;
+  logic       phase_started;
 
   // Reset parks the counter on cycle 31, so the first edge after reset opens a
   // sample. sample stays low in reset to let the boost capacitor charge.
@@ -100,6 +164,7 @@ module sar_ctrl (
       current_shift <= 1'b0;
       current_cal   <= 1'b0;
       current_valid <= 1'b0;
+      current_phase <= 1'b0;
     end else begin
       cycle  <= cycle + 5'd1;
       sample <= (cycle == 5'd31) || (cycle < 5'd5);
@@ -109,6 +174,7 @@ module sar_ctrl (
         current_shift <= shift_sel;
         current_cal   <= cal_en;
         current_valid <= primed;
+        current_phase <= in_phase;
         primed        <= 1'b1;
       end
     end
@@ -153,11 +219,85 @@ module sar_ctrl (
   logic        finished_cal;
   logic        finished_valid;
   logic        finished_over;
+  logic        finished_phase;
 
   assign first_decision  = cycle >= 5'd7  && cycle <= 5'd18;
   assign second_decision = cycle >= 5'd20;
   assign step            = first_decision ? 4'(cycle - 5'd7) : 4'(cycle - 5'd20);
   assign final_bits      = {trial[11:1], comp};
+
+  // ----------------------------------------------------------------------------
+  // Sampling pattern of the next sample
+  // ----------------------------------------------------------------------------
+
+  // During the start-up phase a random pattern of the dithered bits replaces
+  // the sampling pattern. It is taken only when the held value stays inside
+  // the span, estimated from this sample's own last trial, and when the jump
+  // from that trial leaves the floating plates inside the rails. Otherwise
+  // the pattern is kept, or the sampling pattern is taken back.
+  logic [11:0]        pattern;
+  logic [11:0]        candidate;
+  logic [11:0]        next_pattern;
+  logic [15:0]        random;
+  logic               armed;
+  logic               start_request;
+  logic               phase_next;
+  logic               start_next;
+  logic               all_counted;
+  logic               phase_timeout;
+  logic               sample_over;
+  logic signed [13:0] last_value;
+  logic signed [13:0] held_estimate;
+  logic signed [13:0] candidate_held;
+  logic signed [13:0] candidate_jump;
+  logic               candidate_fits;
+  logic               pattern_fits;
+
+  assign candidate      = (SAMPLING_PATTERN & ~DITHER_BITS) | {random[7:0], 4'b0000};
+  assign last_value     = trial_value(trial) - (current_shift ? 14'sd32 : 14'sd0);
+  assign held_estimate  = last_value - dither_value(pattern);
+  assign candidate_held = held_estimate + dither_value(candidate);
+  assign candidate_jump = last_value - dither_value(candidate);
+  assign candidate_fits = magnitude(candidate_held) <= 14'(SPAN_LIMIT)
+                          && magnitude(candidate_jump) <= 14'(JUMP_LIMIT);
+  assign pattern_fits   = magnitude(last_value) <= 14'(SPAN_LIMIT);
+  assign sample_over    = (&first_bits) || !(|first_bits) || (&final_bits) || !(|final_bits);
+
+  // A start waits for a sample with cal_en high; reset arms one start only.
+  // The counter sits on cycle 31 in reset, so the decision also waits for
+  // the first sample (primed) to skip the falling edge right after reset.
+  assign start_next = current_cal && (armed || start_request || cal_start);
+  assign phase_next = start_next || (in_phase && current_cal && !all_counted && !phase_timeout);
+
+  always_comb begin
+    if (!phase_next || sample_over)
+      next_pattern = SAMPLING_PATTERN;
+    else if (candidate_fits)
+      next_pattern = candidate;
+    else if (pattern_fits)
+      next_pattern = pattern;
+    else
+      next_pattern = SAMPLING_PATTERN;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pattern       <= SAMPLING_PATTERN;
+      random        <= RANDOM_SEED;
+      armed         <= 1'b1;
+      start_request <= 1'b0;
+      in_phase      <= 1'b0;
+      phase_started <= 1'b0;
+    end else if (second_decision && step == 4'd11 && primed) begin
+      pattern       <= next_pattern;
+      random        <= next_random(random);
+      armed         <= 1'b0;
+      start_request <= (start_request || cal_start) && !start_next;
+      in_phase      <= phase_next;
+      phase_started <= start_next;
+    end else if (cal_start)
+      start_request <= 1'b1;
+  end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -172,6 +312,7 @@ module sar_ctrl (
       finished_cal   <= 1'b0;
       finished_valid <= 1'b0;
       finished_over  <= 1'b0;
+      finished_phase <= 1'b0;
     end else if (cycle == 5'd6) begin
       // Hold: first trial and injection of conversion 1
       atten  <= 1'b0;
@@ -193,8 +334,9 @@ module sar_ctrl (
       finished_shift <= current_shift;
       finished_cal   <= current_cal;
       finished_valid <= current_valid;
-      finished_over  <= (&first_bits) || !(|first_bits) || (&final_bits) || !(|final_bits);
-      trial          <= SAMPLING_PATTERN;
+      finished_over  <= sample_over;
+      finished_phase <= current_phase;
+      trial          <= next_pattern;
       atten          <= 1'b1;
       x_plus         <= 1'b1;
       y_plus         <= 1'b0;
@@ -234,6 +376,10 @@ module sar_ctrl (
   logic signed [19:0] update;
   logic               update_enable;
   logic [11:0]        output_code;
+  logic signed [25:0] fine_total;
+  logic               counting;
+  logic               coarse;
+  logic               all_coarse;
   logic               update_allowed;
   logic signed [21:0] adjusted;
   logic [19:0]        updated;
@@ -270,6 +416,9 @@ module sar_ctrl (
 
   assign output_code = total[FRACTION_BITS +: 12];
 
+  // Fine word: the unrounded mean to a sixteenth of a half code
+  assign fine_total = sum + $signed({10'd0, offset, 10'd32});
+
   assign update_allowed = finished_valid && finished_cal && !finished_over;
 
   // eps = d+ - d- - S
@@ -283,8 +432,10 @@ module sar_ctrl (
       update        <= '0;
       update_enable <= 1'b0;
       dout          <= '0;
+      dout_fine     <= '0;
       dout_valid    <= 1'b0;
       over_range    <= 1'b0;
+      counting      <= 1'b0;
     end else if (cycle == 5'd31) begin
       sum        <= '0;
       difference <= '0;
@@ -293,10 +444,67 @@ module sar_ctrl (
       difference <= difference + difference_term;
     end else if (cycle == 5'd12) begin
       dout          <= output_code;
-      dout_valid    <= finished_valid;
+      dout_fine     <= fine_total[6 +: 16];
+      dout_valid    <= finished_valid && !finished_phase;
       over_range    <= finished_over;
-      update        <= 20'((eps + 26'sd32) >>> MU_SHIFT);
+      update        <= coarse ? 20'((eps + 26'sd4) >>> COARSE_SHIFT) : 20'((eps + 26'sd32) >>> MU_SHIFT);
       update_enable <= update_allowed;
+      counting      <= update_allowed && finished_phase;
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Update counts and status of the start-up phase
+  // ----------------------------------------------------------------------------
+
+  // Only updates of dithered samples count. The phase ends once each of W0
+  // to W6 has had UPDATE_TARGET of them, or after 2^18 samples; cal_busy
+  // falls after the last dithered sample's updates, and cal_short then
+  // reports a weight left short.
+  logic [11:0]           update_count [7];
+  logic [PHASE_BITS-1:0] phase_samples;
+
+  always_comb begin
+    all_counted = 1'b1;
+    all_coarse  = 1'b1;
+    for (int k = 0; k < 7; k++) begin
+      if (update_count[k] != 12'(UPDATE_TARGET))
+        all_counted = 1'b0;
+      if (update_count[k] < 12'(COARSE_TARGET))
+        all_coarse = 1'b0;
+    end
+  end
+
+  // The scale error of W0 to W6 reaches eps only through S, so it settles
+  // with about 1000 updates of W0 at mu = 2^-6. The phase takes its first
+  // COARSE_TARGET updates of each weight at a larger step.
+  assign coarse = finished_phase && !all_coarse;
+
+  assign phase_timeout = &phase_samples;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < 7; k++)
+        update_count[k] <= '0;
+      phase_samples <= '0;
+      cal_busy      <= 1'b0;
+      cal_short     <= 1'b0;
+    end else if (cycle == 5'd31) begin
+      if (phase_started) begin
+        for (int k = 0; k < 7; k++)
+          update_count[k] <= '0;
+        phase_samples <= '0;
+        cal_short     <= 1'b0;
+      end else if (in_phase && !phase_timeout)
+        phase_samples <= phase_samples + 1'b1;
+      if (in_phase)
+        cal_busy <= 1'b1;
+    end else if (update_cycle) begin
+      if (counting && plus_bit != minus_bit && update_count[serial_step[2:0]] != 12'(UPDATE_TARGET))
+        update_count[serial_step[2:0]] <= update_count[serial_step[2:0]] + 12'd1;
+    end else if (cycle == 5'd24 && cal_busy && !current_phase) begin
+      cal_busy  <= 1'b0;
+      cal_short <= !all_counted;
     end
   end
 

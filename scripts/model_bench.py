@@ -25,27 +25,27 @@ TONE_BIN = 401
 RECORD_LENGTH = 8192
 PARALLEL = 2
 
+STARTUP_STEMS = (
+    "r11_constant", "r11_two_level", "r12_sine_100hz", "r12_ramp", "r12_constant_midscale",
+    "startup_held_m0p85", "startup_held_0", "startup_held_p0p02", "startup_held_p0p85",
+    "startup_held_m0p9_s32", "startup_held_p0p9_s32", "startup_held_m0p9_s16", "startup_held_p0p9_s16",
+)
+
 REVIEW_CASES = ["r5", "r6_plus2", "r6_minus2", "r10", "r1_offset_plus", "r1_offset_minus"] + [
-    f"{stem}_{step}"
-    for stem in ("r11_constant", "r11_two_level", "r12_sine_100hz", "r12_ramp", "r12_constant_midscale")
-    for step in ("s_exact", "s_plus2", "s_minus2")
+    f"{stem}_{step}" for stem in STARTUP_STEMS for step in ("s_exact", "s_plus2", "s_minus2")
 ]
 
 # The range cases count conversions at an end code; the others print a worst error
 CASE_FIGURE = {"r1_offset_plus": "end_code_conversions", "r1_offset_minus": "end_code_conversions"}
 
-# Known misses, kept in as listed misses. Each of W0 to W6 adapts only while the
-# input sits in its own window, so a slow or held input from reset keeps the
-# scale error between the design weights and the injected step. The step is
-# 2 codes off S in the _plus2 and _minus2 cases. In the _s_exact cases of the
-# ramp and the mid-scale constant it is the simulated step itself, which sits
-# about 0.3 % below the design's 16 units at tt and leaves W0 about 1.5 codes
-# from its true weight.
-LISTED_MISSES = {
-    "r12_sine_100hz_s_plus2", "r12_sine_100hz_s_minus2",
-    "r12_ramp_s_exact", "r12_ramp_s_plus2", "r12_ramp_s_minus2",
-    "r12_constant_midscale_s_exact", "r12_constant_midscale_s_plus2", "r12_constant_midscale_s_minus2",
-}
+# The start-up cases also print whether a weight was left short and the
+# fewest updates that any of W0 to W6 had in the phase
+STARTUP_FIGURES = ("cal_short", "fewest_updates")
+
+STARTUP_PREFIXES = ("r11_", "r12_", "startup_")
+
+# Known misses, kept in as listed misses
+LISTED_MISSES = set()
 
 # R10 sizes the reconstruction constant, which corrects the digital
 # reconstruction of an array of design ratios. On a simulated array the mean
@@ -173,8 +173,9 @@ def review_case(binary, params, work, name):
     params = CASE_PARAMS.get(name, params)
     text = run_model(binary, params, work, name, [f"+case={name}", f"+seed={REVIEW_SEED}"])
     figure = f"{name}_{CASE_FIGURE.get(name, 'worst_lsb')}"
-    figures = parse_figures(text, (figure, "misses"))
-    return figure, figures[figure], figures["misses"] > 0
+    extra = [f"{name}_{field}" for field in STARTUP_FIGURES] if name.startswith(STARTUP_PREFIXES) else []
+    figures = parse_figures(text, (figure, "misses", *extra))
+    return figure, figures[figure], figures["misses"] > 0, {key: figures[key] for key in extra}
 
 
 def cases_bench(binary, params, work, cases=REVIEW_CASES, listed=LISTED_MISSES):
@@ -183,11 +184,14 @@ def cases_bench(binary, params, work, cases=REVIEW_CASES, listed=LISTED_MISSES):
         runs = {name: pool.submit(review_case, binary, params, work, name) for name in cases}
         results = {name: run.result() for name, run in runs.items()}
 
-    lines = [f"{figure} = {value:.4f}" for figure, value, _ in results.values()]
+    lines = []
+    for figure, value, _, extra in results.values():
+        lines.append(f"{figure} = {value:.4f}")
+        lines.extend(f"{key} = {number:g}" for key, number in extra.items())
     details = []
     failures = 0
     listed_misses = 0
-    for name, (figure, value, missed) in results.items():
+    for name, (figure, value, missed, _) in results.items():
         if missed and name in listed:
             listed_misses += 1
             details.append(f"listed_miss {figure} = {value:.4f}")

@@ -24,6 +24,7 @@ module model_tb;
   localparam int HELD_SAMPLES     = 10000;
   localparam int SWEEP_LEVELS     = 4096;
   localparam int LEVELS_CONVERGE  = 20000;
+  localparam int PHASE_LIMIT      = 262144;                     // longest start-up phase
 
   // W0 settles on the tone with a time constant of about 27000 samples, so
   // the sndr record waits the 200000 samples of the weight row. With the
@@ -39,6 +40,7 @@ module model_tb;
   logic        rst_n;
   logic        shift_sel;
   logic        cal_en;
+  logic        cal_start;
   logic        comp;
   logic        sample;
   logic        atten;
@@ -50,6 +52,9 @@ module model_tb;
   logic [11:0] dout;
   logic        dout_valid;
   logic        over_range;
+  logic [15:0] dout_fine;
+  logic        cal_busy;
+  logic        cal_short;
   logic [3:0]  w_addr;
   logic [19:0] w_wdata;
   logic        w_we;
@@ -425,17 +430,6 @@ module model_tb;
     review_result(name, "worst_lsb", (error < 0.0) ? -error : error, MEAN_LIMIT);
   endtask
 
-  // R11 inputs after convergence on the tone, R12 inputs from reset
-  task automatic case_slow_input(input string name, input int kind, input int count, input bit from_tone);
-    reset_controller();
-    if (from_tone)
-      run(TONE, LONG_SAMPLES, 1'b1);
-    run(kind, count, 1'b1);
-    read_weights();
-    check_w11(name);
-    review_result(name, "worst_lsb", largest_weight_error(), WEIGHT_LIMIT);
-  endtask
-
   // Range of review R1 with the comparator offset at three times the 9.0 mV
   // sigma of the extracted core, referred to the top plates
   localparam real OFFSET_3SIGMA = 0.027;    // V at the input
@@ -448,6 +442,8 @@ module model_tb;
     adc.comparator_offset_v = adc.comparator_offset_v + sign * OFFSET_3SIGMA * input_gain();
     reset_controller();
     run(TONE, LEVELS_CONVERGE, 1'b1);
+    for (int i = 0; cal_busy && i < PHASE_LIMIT; i++)
+      convert(case_level(TONE, i, 0), 1'b1);
     for (int k = 0; k < RANGE_SAMPLES; k++)
       convert((k % 2 != 0) ? -RANGE_LEVEL : RANGE_LEVEL, 1'b1, k);
     wait_samples(3);
@@ -460,6 +456,83 @@ module model_tb;
         ends++;
     end
     review_result(name, "end_code_conversions", ends, 0.0);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Start-up cases
+  // ----------------------------------------------------------------------------
+
+  // From reset through the start-up phase. A slow input runs its own length
+  // and is held at its last level until the phase has ended; the weights are
+  // read AFTER_PHASE samples later. The R11 and mid-scale inputs go on for
+  // their own length after the phase, as the background loop meets them.
+  localparam int AFTER_PHASE = 4;
+  localparam int START_SAMPLES = 3;       // cal_busy rises with the second sample
+  localparam int HELD_AT     = 6;
+
+  int  phase_over;
+  bit  watching;
+
+  // over_range of every dithered sample, read where dout is loaded
+  always @(posedge clk) begin
+    #(SETTLE);
+    if (watching && rst_n && cycle == 13 && cal_busy && over_range)
+      phase_over++;
+  end
+
+  function automatic real startup_level(input int kind, input real level, input int index, input int count);
+    if (kind == HELD_AT)
+      return level;
+    if (kind == RAMP || kind == SINE)
+      return case_level(kind, (index < count) ? index : count - 1, count);
+    return case_level(kind, index, count);
+  endfunction
+
+  task automatic case_startup(input string name, input int kind, input real level, input int count,
+                              input int after, input bit reachable);
+    int  index;
+    int  phase_samples;
+    int  fewest;
+    int  updates;
+    real worst;
+
+    phase_over    = 0;
+    phase_samples = 0;
+    watching      = 1'b1;
+    reset_controller();
+    index = 0;
+    while (index < count || index < START_SAMPLES || (cal_busy && index < PHASE_LIMIT + count)) begin
+      convert(startup_level(kind, level, index, count), 1'b1);
+      index++;
+      if (cal_busy)
+        phase_samples = index;
+    end
+    for (int i = 0; i < after; i++)
+      convert(startup_level(kind, level, index + i, count + after), 1'b1);
+    watching = 1'b0;
+    read_weights();
+    check_w11(name);
+
+    fewest = 1 << 30;
+    for (int step = 0; step < 7; step++) begin
+      updates = int'(dut.update_count[step]);
+      $display("%s_updates_%0d = %0d", name, step, updates);
+      if (updates < fewest)
+        fewest = updates;
+    end
+    show_weight_errors({name, "_"});
+    worst = largest_weight_error();
+    $display("%s_phase_samples = %0d", name, phase_samples);
+    $display("%s_over_range_samples = %0d", name, phase_over);
+    $display("%s_fewest_updates = %0d", name, fewest);
+    $display("%s_cal_short = %0d", name, cal_short);
+    $display("%s_worst_lsb = %.4f", name, worst);
+
+    // A weight left short must be reported; where W0 is in reach it must not be
+    if ((worst > WEIGHT_LIMIT && !cal_short) || (reachable && cal_short)) begin
+      misses++;
+      $display("miss %s worst_lsb = %.4f cal_short = %0d", name, worst, cal_short);
+    end
   endtask
 
   // Icarus 13 compares strings in a case statement wrongly, so these are if chains
@@ -505,16 +578,35 @@ module model_tb;
       $fatal(1, "unknown case %s", name);
     adc.set_injection_scale((shift + step_of(suffix)) / shift);
 
+    // ±0.9 V at S = 16 take their own shift
+    if (stem == "startup_held_m0p9_s16" || stem == "startup_held_p0p9_s16") begin
+      shift     = 16;
+      shift_sel = 1'b0;
+      adc.set_injection_scale((shift + step_of(suffix)) / shift);
+    end
+
     if (stem == "r11_constant")
-      case_slow_input(name, HELD, HELD_SAMPLES, 1'b1);
+      case_startup(name, HELD, 0.0, 1, HELD_SAMPLES, 1'b1);
     else if (stem == "r11_two_level")
-      case_slow_input(name, TWO_LEVEL, HELD_SAMPLES, 1'b1);
+      case_startup(name, TWO_LEVEL, 0.0, 1, HELD_SAMPLES, 1'b1);
     else if (stem == "r12_sine_100hz")
-      case_slow_input(name, SINE, LONG_SAMPLES, 1'b0);
+      case_startup(name, SINE, 0.0, LONG_SAMPLES, AFTER_PHASE, 1'b1);
     else if (stem == "r12_ramp")
-      case_slow_input(name, RAMP, LONG_SAMPLES, 1'b0);
+      case_startup(name, RAMP, 0.0, LONG_SAMPLES, AFTER_PHASE, 1'b1);
     else if (stem == "r12_constant_midscale")
-      case_slow_input(name, MIDSCALE, MIDSCALE_SAMPLES, 1'b0);
+      case_startup(name, MIDSCALE, 0.0, 1, MIDSCALE_SAMPLES, 1'b1);
+    else if (stem == "startup_held_m0p85")
+      case_startup(name, HELD_AT, -0.85, 1, AFTER_PHASE, 1'b0);
+    else if (stem == "startup_held_0")
+      case_startup(name, HELD_AT, 0.0, 1, AFTER_PHASE, 1'b1);
+    else if (stem == "startup_held_p0p02")
+      case_startup(name, HELD_AT, 0.02, 1, AFTER_PHASE, 1'b1);
+    else if (stem == "startup_held_p0p85")
+      case_startup(name, HELD_AT, 0.85, 1, AFTER_PHASE, 1'b0);
+    else if (stem == "startup_held_m0p9_s32" || stem == "startup_held_m0p9_s16")
+      case_startup(name, HELD_AT, -0.9, 1, AFTER_PHASE, 1'b0);
+    else if (stem == "startup_held_p0p9_s32" || stem == "startup_held_p0p9_s16")
+      case_startup(name, HELD_AT, 0.9, 1, AFTER_PHASE, 1'b0);
     else
       $fatal(1, "unknown case %s", name);
   endtask
@@ -597,6 +689,9 @@ module model_tb;
     checks   = 0;
     adc.set_noise(1'b0);
 
+    // cal_en low at the first sample after reset, so no start-up phase runs
+    cal_en = 1'b0;
+
     // dout_valid stays low until the first sample after reset has been
     // converted, and that sample's own word is flagged not valid
     reset_controller();
@@ -677,6 +772,7 @@ module model_tb;
   initial begin
     rst_n         = 1'b0;
     cal_en        = 1'b1;
+    cal_start     = 1'b0;
     w_addr        = 4'd0;
     w_wdata       = 20'd0;
     w_we          = 1'b0;

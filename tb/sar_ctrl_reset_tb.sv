@@ -7,12 +7,13 @@
 module sar_ctrl_reset_tb;
 
   localparam real CLOCK_PERIOD = 31.25;  // ns
-  localparam int  OUTPUT_BITS  = 65;
+  localparam int  OUTPUT_BITS  = 83;
 
   logic        clk;
   logic        rst_n;
   logic        shift_sel;
   logic        cal_en;
+  logic        cal_start;
   logic        comp;
   logic        sample;
   logic        atten;
@@ -24,6 +25,9 @@ module sar_ctrl_reset_tb;
   logic [11:0] dout;
   logic        dout_valid;
   logic        over_range;
+  logic [15:0] dout_fine;
+  logic        cal_busy;
+  logic        cal_short;
   logic [3:0]  w_addr;
   logic [19:0] w_wdata;
   logic        w_we;
@@ -36,8 +40,8 @@ module sar_ctrl_reset_tb;
   int                       sample_high;
   bit                       clock_on;
 
-  assign outputs = {sample, atten, comp_clk, dac_p, dac_n, inj_p, inj_n, dout, dout_valid,
-                    over_range, w_rdata};
+  assign outputs = {cal_busy, cal_short, dout_fine, sample, atten, comp_clk, dac_p, dac_n, inj_p,
+                    inj_n, dout, dout_valid, over_range, w_rdata};
 
   initial clk = 1'b0;
   always #(CLOCK_PERIOD / 2.0) if (clock_on) clk = ~clk;
@@ -46,6 +50,9 @@ module sar_ctrl_reset_tb;
   always @(negedge comp_clk) comp = ~comp;
 
   function automatic string bit_name(input int index);
+    if (index == 82) return "cal_busy";
+    if (index == 81) return "cal_short";
+    if (index >= 65) return $sformatf("dout_fine[%0d]", index - 65);
     if (index == 64) return "sample";
     if (index == 63) return "atten";
     if (index == 62) return "comp_clk";
@@ -75,6 +82,7 @@ module sar_ctrl_reset_tb;
     comp        = 1'b0;
     shift_sel   = 1'b1;
     cal_en      = 1'b1;
+    cal_start   = 1'b0;
     w_addr      = 4'd0;
     w_wdata     = 20'd0;
     w_we        = 1'b0;

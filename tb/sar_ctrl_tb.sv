@@ -24,6 +24,16 @@ module sar_ctrl_tb;
   localparam int          MIDSCALE_SAMPLES  = 20000;
   localparam int          HELD_SAMPLES      = 10000;
   localparam int          FAILURE_STOP      = 1000;
+  localparam int          UPDATE_TARGET     = 3072;
+  localparam int          COARSE_TARGET     = 1024;
+  localparam int          PHASE_LIMIT       = 262144;
+  localparam int          SPAN_LIMIT        = 1020;   // units, held value within 510 codes
+  localparam int          JUMP_LIMIT        = 1040;   // units, plate jump within 520 codes
+
+  // The controller estimates with design weights from the last trial, which
+  // sits up to a code from the decided value; the mismatched array and the
+  // comparator noise add a few units more.
+  localparam real         ESTIMATE_SLACK    = 12.0;   // units
 
   // ----------------------------------------------------------------------------
   // Step data, bus bit 11 - k for step k
@@ -100,6 +110,7 @@ module sar_ctrl_tb;
   logic        rst_n;
   logic        shift_sel;
   logic        cal_en;
+  logic        cal_start;
   logic        comp;
   logic        sample;
   logic        atten;
@@ -111,6 +122,9 @@ module sar_ctrl_tb;
   logic [11:0] dout;
   logic        dout_valid;
   logic        over_range;
+  logic [15:0] dout_fine;
+  logic        cal_busy;
+  logic        cal_short;
   logic [3:0]  w_addr;
   logic [19:0] w_wdata;
   logic        w_we;
@@ -157,13 +171,25 @@ module sar_ctrl_tb;
   bit          record_done  [RECORDS];
   bit          record_ideal [RECORDS];
   bit          record_sweep [RECORDS];
+  bit          record_phase [RECORDS];
+  logic [11:0] record_pattern [RECORDS];
+  real         record_dither  [RECORDS];
+
+  // Start-up phase as seen from the outputs and the bench's own update count
+  int          phase_count [7];
+  int          phase_samples;
+  bit          phase_ended;
+  int          dithered_samples;
+  logic [11:0] held_pattern;
+  real         held_dither;
+  real         last_held;      // units, held input plus dither of the last sample
+  real         last_input;     // units, held input of the last sample
 
   bit  sweeping;
   real sweep_error;
   int  sweep_count;
 
   int  listed_misses;
-  int  converged [12];
 
   task automatic finish_bench;
     $display("checks = %0d", checks);
@@ -220,11 +246,55 @@ module sar_ctrl_tb;
     end
   end
 
+  // Shift of the held value by the sampling pattern, in units; the 149-unit
+  // part is on the input while tracking, so the MSB moves only 354 units.
+  function automatic real pattern_value(input logic [11:0] bits);
+    real value;
+    real units;
+    value = 0.0;
+    for (int k = 0; k < 8; k++) begin
+      units = (k == 0) ? true_weight[0] * 354.0 / 503.0 : true_weight[k];
+      if (bits[11 - k] != SAMPLING_PATTERN[11 - k])
+        value += bits[11 - k] ? 2.0 * units : -2.0 * units;
+    end
+    return value;
+  endfunction
+
   always @(negedge sample)
     if (rst_n) begin
-      held_vin         = vin;
-      record_vin[slot] = vin;
+      held_vin              = vin;
+      held_pattern          = dac_p;
+      held_dither           = pattern_value(dac_p);
+      record_vin[slot]      = vin;
+      record_pattern[slot]  = dac_p;
+      record_dither[slot]   = held_dither;
+      check_pattern();
+      last_held    = 2.0 * vin / CODE_V + held_dither;
+      last_input   = 2.0 * vin / CODE_V;
     end
+
+  // Only the dithered bits move, the held value of an unchanged input stays
+  // inside the span, and the floating plates jump by less than the bound
+  // from the last trial. The controller estimates the input from the last
+  // sample, so the span holds for the last sample's input.
+  task automatic check_pattern;
+    real held;
+    real jump;
+    if (dac_p == SAMPLING_PATTERN)
+      return;
+    dithered_samples++;
+    checks++;
+    if (dac_p[3:0] !== SAMPLING_PATTERN[3:0])
+      fail($sformatf("sampling pattern %b moves undithered bits", dac_p));
+    held = last_input + held_dither;
+    checks++;
+    if (held > SPAN_LIMIT + ESTIMATE_SLACK || held < -SPAN_LIMIT - ESTIMATE_SLACK)
+      fail($sformatf("held value %.1f units with pattern %b", held, dac_p));
+    jump = last_held - held_dither;
+    checks++;
+    if (periods > 2 && (jump > JUMP_LIMIT + 8.0 || jump < -JUMP_LIMIT - 8.0))
+      fail($sformatf("plates jump %.1f units to pattern %b", jump, dac_p));
+  endtask
 
   // ----------------------------------------------------------------------------
   // Comparator
@@ -265,8 +335,8 @@ module sar_ctrl_tb;
     if (noise_codes > 0.0)
       error += 2.0 * noise_codes * $dist_normal(noise_seed, 0, 100000) / 100000.0;
 
-    residue  = 2.0 * held_vin / CODE_V + injection_scale * injection_value(inj_n) - array_value(dac_p)
-               + error;
+    residue  = 2.0 * held_vin / CODE_V + held_dither + injection_scale * injection_value(inj_n)
+               - array_value(dac_p) + error;
     decision = residue > 0.0;
     decided[11 - step] = decision;
     comp <= #(DECISION) decision;
@@ -323,10 +393,10 @@ module sar_ctrl_tb;
     if (inj_p !== ~inj_n)
       fail($sformatf("inj_p %b is not the inverse of inj_n %b", inj_p, inj_n));
 
-    if (phase == 0) begin
+    if (phase == 0 && !cal_busy && cycle != 31) begin
       checks++;
       if (dac_p !== SAMPLING_PATTERN)
-        fail($sformatf("array %b is not the sampling pattern", dac_p));
+        fail($sformatf("array %b is not the sampling pattern outside the start-up phase", dac_p));
     end
     if ((high && (cycle == 7 || cycle == 19 || cycle == 20)) ||
         (!high && (cycle == 6 || cycle == 18 || cycle == 19))) begin
@@ -359,6 +429,55 @@ module sar_ctrl_tb;
     if (rst_n && cycle == 24)
       check_weight_port();
 
+  // cal_busy after cycle 24 tells whether the sample in conversion belongs
+  // to the phase; a dithered pattern outside it is a failure
+  bit busy_before;
+  bit end_due;
+
+  function automatic bit counts_complete;
+    for (int k = 0; k < 7; k++)
+      if (phase_count[k] < UPDATE_TARGET)
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
+  always @(negedge clk)
+    if (!rst_n)
+      busy_before = 1'b0;
+    else if (cycle == 25) begin
+      record_phase[slot] = cal_busy;
+      checks++;
+      if (!cal_busy && record_pattern[slot] != SAMPLING_PATTERN && periods > 1)
+        fail($sformatf("pattern %b outside the start-up phase", record_pattern[slot]));
+
+      // A new phase clears the counts; no update of this sample has landed yet
+      if (cal_busy && !busy_before) begin
+        for (int k = 0; k < 7; k++)
+          phase_count[k] = 0;
+        phase_samples = 0;
+        end_due       = 1'b0;
+      end
+      if (cal_busy)
+        phase_samples++;
+
+      // The phase ends on the sample after its counts are complete
+      checks++;
+      if (cal_busy && end_due)
+        fail("start-up phase goes on after every weight reached its count");
+      end_due = cal_busy && counts_complete();
+
+      // It ends only when the counts are complete, cal_en fell or time ran out,
+      // and cal_short then tells whether a weight was left short
+      if (!cal_busy && busy_before) begin
+        checks++;
+        if (!counts_complete() && record_cal[(sample_id - 1) % RECORDS] && phase_samples < PHASE_LIMIT - 2)
+          fail($sformatf("start-up phase ended after %0d samples with its counts short", phase_samples));
+        expect_bit("cal_short at the end of the phase", cal_short, !counts_complete());
+        phase_ended = 1'b1;
+      end
+      busy_before = cal_busy;
+    end
+
   // ----------------------------------------------------------------------------
   // Output
   // ----------------------------------------------------------------------------
@@ -378,7 +497,7 @@ module sar_ctrl_tb;
       expect_bit("dout_valid of the first sample", dout_valid, 1'b0);
       return;
     end
-    expect_bit("dout_valid", dout_valid, 1'b1);
+    expect_bit("dout_valid", dout_valid, !record_phase[(sample_id - 1) % RECORDS]);
 
     id = (sample_id - 1) % RECORDS;
     if (!record_done[id]) begin
@@ -402,13 +521,17 @@ module sar_ctrl_tb;
     checks++;
     if (dout !== wanted[11:0])
       fail($sformatf("dout %0d, expected %0d", $signed(dout), wanted));
+    wanted = (total + 32) >>> 6;
+    checks++;
+    if (dout_fine !== wanted[15:0])
+      fail($sformatf("dout_fine %0d, expected %0d", $signed(dout_fine), wanted));
 
     if (record_cal[id] && !over) begin
-      update_weights(plus, minus, record_shift[id]);
+      update_weights(plus, minus, record_shift[id], record_phase[id]);
       updates++;
     end
 
-    if (over || !record_ideal[id])
+    if (over || !record_ideal[id] || record_phase[id])
       return;
 
     // Against the held input, design weights
@@ -432,15 +555,28 @@ module sar_ctrl_tb;
 
   // W_i -= round(2^-6 eps) (b+_i - b-_i) for i = 0 to 6, eps = d+ - d- - S.
   // W7 to W10 take their design share of W0 to W6.
-  task automatic update_weights(input logic [11:0] plus, input logic [11:0] minus, input bit shift);
+  task automatic update_weights(input logic [11:0] plus, input logic [11:0] minus, input bit shift,
+                                input bit in_phase);
     int     eps;
     int     update;
     longint total;
     longint unit;
+    bit     coarse;
     eps = -(shift ? 32 : 16) * 1024;
     for (int k = 0; k < 12; k++)
       eps += bench_weight[k] * (int'(plus[11 - k]) - int'(minus[11 - k]));
-    update = (eps + 32) >>> 6;
+
+    // mu = 2^-3 in the phase until every count has reached COARSE_TARGET
+    coarse = 1'b0;
+    if (in_phase)
+      for (int k = 0; k < 7; k++)
+        if (phase_count[k] < COARSE_TARGET)
+          coarse = 1'b1;
+    update = coarse ? (eps + 4) >>> 3 : (eps + 32) >>> 6;
+    if (in_phase)
+      for (int k = 0; k < 7; k++)
+        if (plus[11 - k] != minus[11 - k] && phase_count[k] < UPDATE_TARGET)
+          phase_count[k]++;
 
     total = 0;
     for (int k = 0; k < 7; k++) begin
@@ -588,17 +724,17 @@ module sar_ctrl_tb;
   localparam int TWO_LEVEL = 5;
 
   real   step_offsets [3] = '{0.0, 2.0, -2.0};
+
+  // Held start-up inputs; W0 cannot be reached near full scale
+  real   held_levels    [8] = '{-0.85, 0.0, 0.02, 0.85, -0.9, 0.9, -0.9, 0.9};
+  string held_names     [8] = '{"m0p85", "0", "p0p02", "p0p85", "m0p9_s32", "p0p9_s32", "m0p9_s16",
+                                "p0p9_s16"};
+  bit    held_shifts    [8] = '{1, 1, 1, 1, 1, 1, 0, 0};
+  bit    held_reachable [8] = '{0, 1, 1, 0, 0, 0, 0, 0};
   string step_names   [3] = '{"s_exact", "s_plus2", "s_minus2"};
 
-  // Known misses of the 0.5 code weight row, counted apart from the failures.
-  // Each bit's weight adapts only while the input sits in that bit's window,
-  // so a slow or held input leaves the scale error of an off-S step on W0 to
-  // W6, and a single ramp crosses the MSB window once.
-  string listed_cases [$] = '{
-      "r12_sine_100hz_s_plus2", "r12_sine_100hz_s_minus2",
-      "r12_ramp_s_exact", "r12_ramp_s_plus2", "r12_ramp_s_minus2",
-      "r12_constant_midscale_s_exact", "r12_constant_midscale_s_plus2",
-      "r12_constant_midscale_s_minus2"};
+  // Known misses of the start-up cases, counted apart from the failures
+  string listed_cases [$];
 
   // 66.25 and 194.25 codes (0.1185 V and 0.3475 V) each sit a quarter code
   // below a threshold in both conversions on design weights.
@@ -620,50 +756,173 @@ module sar_ctrl_tb;
     return 1'b0;
   endfunction
 
-  task automatic save_converged;
-    for (int k = 0; k < 12; k++)
-      converged[k] = bench_weight[k];
+  task automatic reset_pulse(input bit calibrate);
+    cal_en = calibrate;
+    rst_n  = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
   endtask
 
-  // Frozen while the port writes, so that no update lands between the writes
-  task automatic restore_converged;
-    convert(vin, 1'b1, 1'b0, 1'b0);
-    wait_samples(2);
-    for (int k = 0; k < 11; k++)
-      write_weight(k, converged[k]);
-  endtask
-
-  task automatic run_case(input string name, input int kind, input int count, input bit from_reset);
-    int  first_update;
+  // Tone from reset, through the start-up phase and on in the background
+  task automatic run_tone(input string name);
     real worst;
-
-    if (from_reset) begin
-      rst_n = 1'b0;
-      repeat (3) @(negedge clk);
-      rst_n = 1'b1;
-    end else
-      restore_converged();
-
-    first_update = updates;
-    for (int i = 0; i < count; i++)
-      convert(case_level(kind, i, count), 1'b1, 1'b1, 1'b0);
+    reset_pulse(1'b1);
+    for (int i = 0; i < LONG_SAMPLES; i++)
+      convert(case_level(TONE, i, LONG_SAMPLES), 1'b1, 1'b1, 1'b0);
     wait_samples(2);
-
     worst = largest_weight_error();
     show_weights(name);
-    $display("%s: %0d samples, %0d updates, worst W%0d", name, count, updates - first_update,
-             worst_weight());
     $display("%s_worst_lsb = %.3f", name, worst);
+    checks++;
+    if (worst > WEIGHT_LIMIT)
+      fail($sformatf("%s: largest weight error %.3f code", name, worst));
+  endtask
+
+  // From reset through the start-up phase. A slow input runs its own length
+  // and is held at its last level until the phase has ended; the held and
+  // R11 inputs go on for AFTER samples. A weight left short must be reported
+  // by cal_short, and where W0 stays in reach the phase must complete.
+  localparam int HELD_AT = 6;
+  real held_level;
+
+  function automatic real startup_level(input int kind, input int index, input int count);
+    if (kind == HELD_AT)
+      return held_level;
+    if (kind == RAMP || kind == SINE)
+      return case_level(kind, (index < count) ? index : count - 1, count);
+    return case_level(kind, index, count);
+  endfunction
+
+  task automatic run_startup(input string name, input int kind, input int count, input int after,
+                             input bit shift, input bit reachable);
+    int  index;
+    int  first_dithered;
+    real worst;
+    string counts;
+
+    first_dithered = dithered_samples;
+    phase_ended    = 1'b0;
+    reset_pulse(1'b1);
+    index = 0;
+    while (index < count || index < 4 || (cal_busy && index < PHASE_LIMIT + count)) begin
+      convert(startup_level(kind, index, count), shift, 1'b1, 1'b0);
+      index++;
+    end
+    for (int i = 0; i < after; i++)
+      convert(startup_level(kind, index + i, count + after), shift, 1'b1, 1'b0);
+    wait_samples(2);
+
+    counts = "";
+    for (int k = 0; k < 7; k++)
+      counts = {counts, $sformatf(" %0d", phase_count[k])};
+    worst = largest_weight_error();
+    show_weights(name);
+    $display("%s: %0d phase samples, %0d dithered, updates W0 to W6%s, cal_short %0d", name,
+             phase_samples, dithered_samples - first_dithered, counts, cal_short);
+    $display("%s_worst_lsb = %.3f", name, worst);
+
+    checks++;
+    if (!phase_ended)
+      fail({name, ": the start-up phase did not end"});
     checks++;
     if (bench_weight[11] != 1024)
       fail({name, ": W11 moved"});
-    if (worst <= WEIGHT_LIMIT && listed_case(name))
-      $display("listed_miss %s is now within %.1f code", name, WEIGHT_LIMIT);
-    else if (worst > WEIGHT_LIMIT && listed_case(name)) begin
-      listed_misses++;
-      $display("listed_miss %s worst_weight_error = %.3f", name, worst);
-    end else if (worst > WEIGHT_LIMIT)
-      fail($sformatf("%s: largest weight error %.3f code", name, worst));
+    if ((worst > WEIGHT_LIMIT && !cal_short) || (reachable && cal_short)) begin
+      if (listed_case(name)) begin
+        listed_misses++;
+        $display("listed_miss %s worst_weight_error = %.3f cal_short = %0d", name, worst, cal_short);
+      end else
+        fail($sformatf("%s: largest weight error %.3f code, cal_short %0d", name, worst, cal_short));
+    end else if (listed_case(name))
+      $display("listed_miss %s is now within its limit", name);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Start-up phase controls
+  // ----------------------------------------------------------------------------
+
+  // cal_start for one cycle in the middle of a sample. A restart clears the
+  // counts on the next sample boundary, before the sample in flight updates.
+  task automatic pulse_start(input bit restart);
+    do @(negedge clk); while (cycle != 20);
+    cal_start = 1'b1;
+    @(negedge clk);
+    cal_start = 1'b0;
+    if (restart) begin
+      do @(posedge clk); while (cycle != 0);
+      #1;
+      for (int k = 0; k < 7; k++)
+        phase_count[k] = 0;
+      phase_samples = 0;
+      end_due       = 1'b0;
+    end
+  endtask
+
+  task automatic expect_busy(input string what, input logic wanted);
+    do @(negedge clk); while (cycle != 26);
+    expect_bit(what, cal_busy, wanted);
+  endtask
+
+  task automatic phase_controls;
+    // Reset with cal_en high starts the phase with the second sample
+    reset_pulse(1'b1);
+    convert(0.0, 1'b1, 1'b1, 1'b0);
+    expect_busy("cal_busy in the second sample after reset", 1'b1);
+
+    // A port write lands during the phase, which goes on from it
+    for (int i = 0; i < 2000; i++)
+      convert(0.0, 1'b1, 1'b1, 1'b0);
+    write_weight(3, 82 * 1024);
+    expect_busy("cal_busy after a port write", 1'b1);
+
+    // cal_start during the phase restarts it with cleared counts
+    pulse_start(1'b1);
+    phase_ended = 1'b0;
+    for (int i = 0; i < PHASE_LIMIT && !phase_ended; i++)
+      convert(0.0, 1'b1, 1'b1, 1'b0);
+    checks++;
+    if (!phase_ended || cal_short)
+      fail($sformatf("restarted phase: ended %0d, cal_short %0d", phase_ended, cal_short));
+    $display("restarted phase ended after %0d samples", phase_samples);
+
+    // Outside the phase the outputs are valid again
+    convert(0.2, 1'b1, 1'b1, 1'b0);
+    convert(-0.2, 1'b1, 1'b1, 1'b0);
+    wait_samples(2);
+
+    // cal_en falling ends the phase, with the short weights reported
+    pulse_start(1'b0);
+    for (int i = 0; i < 3000; i++)
+      convert(0.0, 1'b1, 1'b1, 1'b0);
+    phase_ended = 1'b0;
+    for (int i = 0; i < 4; i++)
+      convert(0.0, 1'b1, 1'b0, 1'b0);
+    checks++;
+    if (!phase_ended || !cal_short)
+      fail($sformatf("cal_en low: phase ended %0d, cal_short %0d", phase_ended, cal_short));
+
+    // cal_start with cal_en low waits for cal_en
+    pulse_start(1'b0);
+    for (int i = 0; i < 4; i++)
+      convert(0.1, 1'b1, 1'b0, 1'b0);
+    expect_busy("cal_busy after cal_start with cal_en low", 1'b0);
+    convert(0.1, 1'b1, 1'b1, 1'b0);
+    convert(0.1, 1'b1, 1'b1, 1'b0);
+    expect_busy("cal_busy once cal_en rises after cal_start", 1'b1);
+    phase_ended = 1'b0;
+    for (int i = 0; i < 4; i++)
+      convert(0.1, 1'b1, 1'b0, 1'b0);
+    checks++;
+    if (!phase_ended)
+      fail("phase started by cal_start did not end with cal_en");
+
+    // Reset with cal_en low starts no phase, and the design weights are back
+    reset_pulse(1'b0);
+    for (int i = 0; i < 6; i++)
+      convert(0.0, 1'b1, 1'b1, 1'b0);
+    expect_busy("cal_busy after reset with cal_en low", 1'b0);
+    convert(0.0, 1'b1, 1'b0, 1'b0);
+    wait_samples(2);
   endtask
 
   initial begin
@@ -688,16 +947,24 @@ module sar_ctrl_tb;
     held_vin            = 0.0;
     comp                = 1'b0;
     shift_sel           = 1'b1;
-    cal_en              = 1'b1;
+    cal_en              = 1'b0;
+    cal_start           = 1'b0;
+    dithered_samples    = 0;
+    phase_samples       = 0;
+    phase_ended         = 1'b0;
+    end_due             = 1'b0;
+    held_dither         = 0.0;
+    last_held           = 0.0;
+    last_input          = 0.0;
+    for (int k = 0; k < 7; k++)
+      phase_count[k] = 0;
     w_addr              = 4'd0;
     w_wdata             = 20'd0;
     w_we                = 1'b0;
     set_array(1'b1);
 
-    // Reset
-    rst_n = 1'b0;
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
+    // Reset with cal_en low, so that no start-up phase runs
+    reset_pulse(1'b0);
 
     // Full scale and fixed levels, both shifts
     for (int shift = 1; shift >= 0; shift--)
@@ -759,6 +1026,7 @@ module sar_ctrl_tb;
 
     // Reset in the middle of a conversion, design weights after it
     do @(negedge clk); while (cycle != 14);
+    cal_en = 1'b0;
     rst_n = 1'b0;
     repeat (5) @(negedge clk);
     rst_n = 1'b1;
@@ -766,18 +1034,25 @@ module sar_ctrl_tb;
       convert(-0.7 + 0.23 * i, 1'b1, 1'b1, 1'b0);
     wait_samples(3);
 
-    // Calibration cases, S = 32, mismatched array, 0.3 code of noise
+    // Start-up phase controls, design array, no noise
+    phase_controls();
+
+    // Start-up cases, mismatched array, 0.3 code of noise
     noise_codes = 0.3;
     set_array(1'b0);
     foreach (step_offsets[j]) begin
       injection_scale = (32.0 + step_offsets[j]) / 32.0;
-      run_case({"r12_tone_49khz_", step_names[j]}, TONE, LONG_SAMPLES, 1'b1);
-      save_converged();
-      run_case({"r11_constant_", step_names[j]}, HELD, HELD_SAMPLES, 1'b0);
-      run_case({"r11_two_level_", step_names[j]}, TWO_LEVEL, HELD_SAMPLES, 1'b0);
-      run_case({"r12_sine_100hz_", step_names[j]}, SINE, LONG_SAMPLES, 1'b1);
-      run_case({"r12_ramp_", step_names[j]}, RAMP, LONG_SAMPLES, 1'b1);
-      run_case({"r12_constant_midscale_", step_names[j]}, MIDSCALE, MIDSCALE_SAMPLES, 1'b1);
+      run_tone({"r12_tone_49khz_", step_names[j]});
+      run_startup({"r11_constant_", step_names[j]}, HELD, 1, HELD_SAMPLES, 1'b1, 1'b1);
+      run_startup({"r11_two_level_", step_names[j]}, TWO_LEVEL, 1, HELD_SAMPLES, 1'b1, 1'b1);
+      run_startup({"r12_sine_100hz_", step_names[j]}, SINE, LONG_SAMPLES, 4, 1'b1, 1'b1);
+      run_startup({"r12_ramp_", step_names[j]}, RAMP, LONG_SAMPLES, 4, 1'b1, 1'b1);
+      run_startup({"r12_constant_midscale_", step_names[j]}, MIDSCALE, 1, MIDSCALE_SAMPLES, 1'b1, 1'b1);
+      foreach (held_levels[i]) begin
+        held_level = held_levels[i];
+        run_startup({"startup_held_", held_names[i], "_", step_names[j]}, HELD_AT, 1, 4,
+                    held_shifts[i], held_reachable[i]);
+      end
     end
     noise_codes     = 0.0;
     injection_scale = 1.0;

@@ -83,6 +83,9 @@ STAND_IN = """\
     else:
         worst = 0.9 if case.endswith("s_plus2") else 0.05
         print(f"{case}_worst_lsb = {worst}")
+        if case.startswith(("r11_", "r12_", "startup_")):
+            print(f"{case}_cal_short = {int(case.startswith('startup_held_p0p9'))}")
+            print(f"{case}_fewest_updates = 3072")
         if worst > 0.5:
             print(f"miss {case} worst_lsb = {worst}")
         print(f"misses = {int(worst > 0.5)}")
@@ -134,7 +137,8 @@ def test_seeds_bench_fails_when_the_model_fails(tmp_path):
 def test_cases_bench_counts_listed_misses(tmp_path):
     binary, params = stand_in(tmp_path)
     cases = ["r5", "r12_ramp_s_plus2", "r12_sine_100hz_s_plus2"]
-    lines, details = model_bench.cases_bench(binary, params, tmp_path, cases)
+    lines, details = model_bench.cases_bench(binary, params, tmp_path, cases,
+                                             listed={"r12_ramp_s_plus2", "r12_sine_100hz_s_plus2"})
     figures = figures_of(lines)
     assert figures["listed_misses"] == 2
     assert figures["failures"] == 0
@@ -142,6 +146,26 @@ def test_cases_bench_counts_listed_misses(tmp_path):
     assert figures["r12_ramp_s_plus2_worst_lsb"] == pytest.approx(0.9)
     assert details == ["listed_miss r12_ramp_s_plus2_worst_lsb = 0.9000",
                        "listed_miss r12_sine_100hz_s_plus2_worst_lsb = 0.9000"]
+    assert figures["r12_ramp_s_plus2_fewest_updates"] == 3072
+    assert figures["r12_ramp_s_plus2_cal_short"] == 0
+
+
+def test_cases_bench_reads_the_short_flag_of_a_start_up_case(tmp_path):
+    binary, params = stand_in(tmp_path)
+    cases = ["startup_held_p0p9_s32_s_exact", "startup_held_0_s_exact"]
+    lines, _ = model_bench.cases_bench(binary, params, tmp_path, cases, listed=set())
+    figures = figures_of(lines)
+    assert figures["startup_held_p0p9_s32_s_exact_cal_short"] == 1
+    assert figures["startup_held_0_s_exact_cal_short"] == 0
+    assert "r5_cal_short" not in figures
+
+
+def test_cases_bench_fails_when_a_start_up_case_drops_its_short_flag(tmp_path):
+    binary, params = stand_in(tmp_path)
+    text = binary.read_text().replace('print(f"{case}_cal_short', 'print(f"{case}_cal_shrt')
+    binary.write_text(text)
+    with pytest.raises(model_bench.BenchError, match="cal_short"):
+        model_bench.cases_bench(binary, params, tmp_path, ["startup_held_0_s_exact"], listed=set())
 
 
 def test_cases_bench_fails_a_miss_that_is_not_listed(tmp_path):
