@@ -15,6 +15,7 @@ module model_tb;
   localparam real SINE_STEP      = 2.0 * PI * 100.0e-6;         // 100 Hz at 1 MS/s
   localparam real MIDSCALE_LEVEL = 0.02;                        // V
   localparam real SWEEP_SPAN     = 0.88;                        // V, either side of zero
+  localparam real RAMP_SPAN      = 0.92;                        // V, either side of zero
   localparam real WEIGHT_LIMIT   = 0.5;                         // code
   localparam real MEAN_LIMIT     = 0.05;                        // code
 
@@ -24,6 +25,11 @@ module model_tb;
   localparam int HELD_SAMPLES     = 10000;
   localparam int SWEEP_LEVELS     = 4096;
   localparam int LEVELS_CONVERGE  = 20000;
+  localparam int RAMP_SAMPLES     = 262144;
+
+  // With the loop off the weights stay at their design values, so a record
+  // needs only the samples that the output pipeline takes to become valid.
+  localparam int OFF_LEAD         = 8;
 
   // W0 settles on the tone with a time constant of about 27000 samples, so
   // the sndr record waits the 200000 samples of the weight row. With the
@@ -75,6 +81,8 @@ module model_tb;
   string levels_text;
   string codes_path;
   string trace_path;
+  string loop_text;
+  bit    loop_on;
 
   int    cycle;
   int    sample_id;
@@ -86,6 +94,11 @@ module model_tb;
   bit    tag_seen  [RECORDS];
   bit    tag_valid [RECORDS];
   bit    tag_over  [RECORDS];
+  real   tag_sum   [RECORDS];
+
+  int    stream_handle;
+  int    streamed;
+  int    stream_over;
 
   int    weight [12];
   real   code_volts;
@@ -108,7 +121,15 @@ module model_tb;
     end
   end
 
-  // dout of the previous sample is loaded on the edge that starts cycle 13
+  // total less its rounding half, in half codes with every fraction bit. It
+  // still holds the sample of dout until the sum clears at cycle 31.
+  function automatic real unrounded_sum;
+    return (real'(dut.total) - 2.0 ** (dut.FRACTION_BITS - 1)) / 2.0 ** dut.FRACTION_BITS;
+  endfunction
+
+  // dout of the previous sample is loaded on the edge that starts cycle 13.
+  // A stream writes every tagged sample to its file in order; otherwise
+  // tags index the record arrays.
   always @(posedge clk) begin
     int id;
     int tag;
@@ -116,8 +137,18 @@ module model_tb;
     if (rst_n && cycle == 13 && sample_id > 0) begin
       id  = (sample_id - 1) % RECORDS;
       tag = record_tag[id];
-      if (tag >= 0) begin
+      if (tag >= 0 && stream_handle != 0) begin
+        if (!dout_valid)
+          $fatal(1, "stream sample %0d has no valid output", tag);
+        if (tag != streamed)
+          $fatal(1, "stream sample %0d arrived as sample %0d", tag, streamed);
+        $fdisplay(stream_handle, "%0d %.10f", int'($signed(dout)), unrounded_sum());
+        streamed++;
+        if (over_range)
+          stream_over++;
+      end else if (tag >= 0) begin
         tag_code[tag]  = int'($signed(dout));
+        tag_sum[tag]   = unrounded_sum();
         tag_seen[tag]  = 1'b1;
         tag_valid[tag] = dout_valid;
         tag_over[tag]  = over_range;
@@ -279,7 +310,8 @@ module model_tb;
   // ----------------------------------------------------------------------------
 
   // Calibrates from reset and records a coherent record with calibration on,
-  // as the converter runs in the field
+  // as the converter runs in the field, or with the loop off from reset.
+  // Each line holds dout and the unrounded sum, both in half codes.
   task automatic case_sndr;
     int handle;
     int over;
@@ -288,7 +320,7 @@ module model_tb;
       $fatal(1, "case sndr needs +codes=FILE");
     reset_controller();
     for (int i = 0; i < converge + RECORDS; i++)
-      convert(case_level(TONE, i, 0), 1'b1, (i >= converge) ? i - converge : -1);
+      convert(case_level(TONE, i, 0), loop_on, (i >= converge) ? i - converge : -1);
     wait_samples(3);
 
     handle = $fopen(codes_path, "w");
@@ -300,13 +332,41 @@ module model_tb;
         $fatal(1, "record sample %0d has no valid output", tag);
       if (tag_over[tag])
         over++;
-      $fdisplay(handle, "%0d", tag_code[tag]);
+      $fdisplay(handle, "%0d %.10f", tag_code[tag], tag_sum[tag]);
     end
     $fclose(handle);
 
     $display("converge_samples = %0d", converge);
     $display("record_samples = %0d", RECORDS);
     $display("over_range_samples = %0d", over);
+  endtask
+
+  // Code-density ramp after the calibration of case sndr, or from reset with
+  // the loop off. The loop stays as set through the ramp, so the record holds
+  // the converter as it runs.
+  task automatic case_density;
+    if (codes_path == "")
+      $fatal(1, "case density needs +codes=FILE");
+    reset_controller();
+    run(TONE, converge, loop_on);
+
+    stream_handle = $fopen(codes_path, "w");
+    if (stream_handle == 0)
+      $fatal(1, "%s: cannot write the record", codes_path);
+    streamed    = 0;
+    stream_over = 0;
+    for (int i = 0; i < RAMP_SAMPLES; i++)
+      convert(-RAMP_SPAN + 2.0 * RAMP_SPAN * i / (RAMP_SAMPLES - 1.0), loop_on, i);
+    convert(RAMP_SPAN, loop_on);
+    wait_samples(3);
+    $fclose(stream_handle);
+    stream_handle = 0;
+    if (streamed != RAMP_SAMPLES)
+      $fatal(1, "the ramp wrote %0d of %0d samples", streamed, RAMP_SAMPLES);
+
+    $display("converge_samples = %0d", converge);
+    $display("ramp_samples = %0d", RAMP_SAMPLES);
+    $display("over_range_samples = %0d", stream_over);
   endtask
 
   // The trace reads the controller's registers directly, so that the port
@@ -687,6 +747,7 @@ module model_tb;
     slot          = 0;
     next_tag      = -1;
     misses        = 0;
+    stream_handle = 0;
     for (int i = 0; i < RECORDS; i++) begin
       record_tag[i] = -1;
       tag_seen[i]   = 1'b0;
@@ -701,7 +762,16 @@ module model_tb;
       $fatal(1, "+shift=%0d, expected 32 or 16", shift);
     step_codes = 0.0;
     void'($value$plusargs("step_codes=%f", step_codes));
-    converge = (case_name == "sndr") ? SNDR_CONVERGE : LEVELS_CONVERGE;
+    loop_text = "on";
+    void'($value$plusargs("loop=%s", loop_text));
+    if (loop_text != "on" && loop_text != "off")
+      $fatal(1, "+loop=%s, expected on or off", loop_text);
+    loop_on = loop_text == "on";
+    if (!loop_on && case_name != "sndr" && case_name != "density")
+      $fatal(1, "+loop=off applies to cases sndr and density");
+    cal_en = loop_on;
+    converge = !loop_on ? OFF_LEAD
+             : (case_name == "sndr" || case_name == "density") ? SNDR_CONVERGE : LEVELS_CONVERGE;
     void'($value$plusargs("converge=%d", converge));
     samples = LONG_SAMPLES;
     void'($value$plusargs("samples=%d", samples));
@@ -724,6 +794,8 @@ module model_tb;
       case_sndr();
     else if (case_name == "weights")
       case_weights();
+    else if (case_name == "density")
+      case_density();
     else if (case_name == "levels")
       case_levels();
     else if (case_name == "logic")
