@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# linearity.py  code-density DNL, INL and output rounding
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+# Codes of +-0.9 V that a ramp record must hold as inner codes
+SPAN = 511
+
+# Fewer hits a code than this leave the DNL at the level of its own counting
+# noise, so such a record is too short to read
+MIN_HITS = 16
+
+# dout is the unrounded sum rounded to half codes, so the two never differ by
+# more than half a half code; a small margin allows for the printed digits
+ROUNDING_MARGIN = 1e-6
+
+
+class LinearityError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def read_record(path, length=None):
+    """dout and the unrounded sum of every line, both in half codes."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise LinearityError(f"{path}: {error.strerror}")
+    if not lines:
+        raise LinearityError(f"{path}: no samples")
+
+    dout = np.empty(len(lines))
+    total = np.empty(len(lines))
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise LinearityError(f"{path}: line {number} holds {len(fields)} fields, expected dout and sum")
+        try:
+            dout[number - 1] = int(fields[0])
+            total[number - 1] = float(fields[1])
+        except ValueError:
+            raise LinearityError(f"{path}: line {number} is not an integer and a number")
+        if not math.isfinite(total[number - 1]):
+            raise LinearityError(f"{path}: line {number} has a sum that is not finite")
+    if length is not None and dout.size != length:
+        raise LinearityError(f"{path}: {dout.size} samples, expected {length}")
+
+    apart = np.abs(dout - total)
+    if apart.max() > 0.5 + ROUNDING_MARGIN:
+        number = int(np.argmax(apart)) + 1
+        raise LinearityError(f"{path}: line {number} has dout {apart.max():.3f} half codes from its sum")
+    return dout, total
+
+
+# ------------------------------------------------------------------------------
+# Code density
+# ------------------------------------------------------------------------------
+
+# Step search: coarse over +-2 %, then fine about the best coarse step
+COARSE_STEPS = 1.0 + 1e-4 * np.arange(-200, 201)
+FINE_OFFSETS = 1e-6 * np.arange(-100, 101)
+
+# A sum whose values line up on no step this well is no converter output
+MIN_COHERENCE = 0.1
+
+
+def coherence(values, counts, step):
+    """Length and angle of the mean phasor of the values on a grid of step."""
+    phasor = np.sum(counts * np.exp(2j * np.pi * values / step)) / counts.sum()
+    return abs(phasor), np.angle(phasor)
+
+
+def own_grid(total):
+    """Step and phase, in codes, of the levels that the unrounded sum takes.
+
+    With design weights every level is a whole code, so this gives exactly
+    (1, 0). Calibrated weights are scaled to the injected step, and the
+    array's own step is then a little more or less than one such code.
+    """
+    values, counts = np.unique(np.asarray(total, dtype=float) / 2.0, return_counts=True)
+    if values.size == 0:
+        raise LinearityError("no samples")
+
+    coarse = [coherence(values, counts, step)[0] for step in COARSE_STEPS]
+    best = COARSE_STEPS[int(np.argmax(coarse))]
+    fine_steps = best + FINE_OFFSETS
+    fine = [coherence(values, counts, step)[0] for step in fine_steps]
+    step = float(fine_steps[int(np.argmax(fine))])
+
+    length, angle = coherence(values, counts, step)
+    if length < MIN_COHERENCE:
+        raise LinearityError(f"the sums line up on no step (coherence {length:.3f})")
+    return step, float(angle / (2 * np.pi) * step)
+
+
+def code_density(total, span=SPAN, grid=(1.0, 0.0)):
+    """DNL of each inner code and INL at each transition, from the unrounded
+    sum in half codes of a ramp that is uniform over the codes it crosses.
+
+    Bins are one step of the grid wide and centred on its levels, code k
+    holding sums within half a step of phase + k step. The first and last
+    codes hit hold the ends of the ramp and are left out. INL is read against
+    the best-fit line through the transition levels.
+    """
+    total = np.asarray(total, dtype=float)
+    if total.size == 0:
+        raise LinearityError("no samples")
+    if not np.all(np.isfinite(total)):
+        raise LinearityError("a sum is not finite")
+
+    step, phase = grid
+    code = np.floor((total / 2.0 - phase) / step + 0.5).astype(int)
+    first, last = int(code.min()), int(code.max())
+    if first > -span - 1 or last < span + 1:
+        raise LinearityError(f"the record reaches codes {first} to {last}, "
+                             f"short of the inner codes {-span} to {span}")
+
+    counts = np.bincount(code - first)
+    inner = counts[1:-1].astype(float)
+    codes = np.arange(first + 1, last)
+    mean = inner.mean()
+    if mean < MIN_HITS:
+        raise LinearityError(f"{mean:.1f} hits a code, a record needs at least {MIN_HITS}")
+
+    # Widths in steps, their mean being one step
+    dnl = inner / mean - 1.0
+
+    # Transition below each inner code and above the last, best-fit line
+    transitions = np.concatenate(([0.0], np.cumsum(inner / mean)))
+    steps = np.arange(transitions.size, dtype=float)
+    slope, intercept = np.polyfit(steps, transitions, 1)
+    inl = transitions - (slope * steps + intercept)
+
+    return {
+        "codes": codes,
+        "dnl": dnl,
+        "transition_codes": np.append(codes, last),
+        "inl": inl,
+        "dnl_max": float(np.abs(dnl).max()),
+        "inl_max": float(np.abs(inl).max()),
+        "missing": codes[inner == 0],
+        "hits_per_code": float(mean),
+        "step": step,
+        "phase": phase,
+    }
+
+
+def rounding(dout, total):
+    """dout against the unrounded sum, rms and peak in codes."""
+    error = (np.asarray(dout, dtype=float) - np.asarray(total, dtype=float)) / 2.0
+    if error.size == 0:
+        raise LinearityError("no samples")
+    return {"rms": float(np.sqrt(np.mean(error ** 2))), "peak": float(np.abs(error).max())}
+
+
+def analyse(dout, total, span=SPAN):
+    """Code density on the converter's own step, the same on whole codes,
+    and the rounding of dout."""
+    figures = code_density(total, span, own_grid(total))
+    figures["whole_codes"] = code_density(total, span)
+    figures["rounding"] = rounding(dout, total)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def figure_lines(figures, suffix=""):
+    whole = figures["whole_codes"]
+    return [
+        f"dnl{suffix}_lsb = {figures['dnl_max']:.4f}",
+        f"inl{suffix}_lsb = {figures['inl_max']:.4f}",
+        f"missing_codes{suffix} = {figures['missing'].size}",
+        f"step{suffix}_lsb = {figures['step']:.6f}",
+        f"dnl_whole_codes{suffix}_lsb = {whole['dnl_max']:.4f}",
+        f"inl_whole_codes{suffix}_lsb = {whole['inl_max']:.4f}",
+        f"rounding{suffix}_rms_lsb = {figures['rounding']['rms']:.4f}",
+        f"rounding{suffix}_peak_lsb = {figures['rounding']['peak']:.4f}",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="code-density DNL and INL of a ramp record")
+    parser.add_argument("record", help="file of dout and unrounded sum, in half codes, one sample a line")
+    parser.add_argument("--length", type=int, help="samples that the record must hold")
+    parser.add_argument("--span", type=int, default=SPAN, help="inner codes that the ramp must cross, +-")
+    args = parser.parse_args(argv)
+
+    try:
+        dout, total = read_record(args.record, args.length)
+        figures = analyse(dout, total, args.span)
+    except LinearityError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    for line in figure_lines(figures):
+        print(line)
+    print(f"codes = {figures['codes'].size}")
+    print(f"hits_per_code = {figures['hits_per_code']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
