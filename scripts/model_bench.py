@@ -12,6 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import linearity
 import spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,9 +22,20 @@ CHARACTERISE = ROOT / "scripts" / "model_characterise.py"
 
 SEEDS = (1, 2, 3, 4)
 REVIEW_SEED = 1
+DENSITY_SEED = 1
 TONE_BIN = 401
 RECORD_LENGTH = 8192
+RAMP_LENGTH = 2 ** 18
 PARALLEL = 2
+
+# Spectral figures of each record, from dout and from the unrounded sum, with
+# the loop on and off; the first pair keeps the names of the sign-off rows
+SPECTRA = {
+    "":         ("on", 0),
+    "_sum":     ("on", 1),
+    "_off":     ("off", 0),
+    "_off_sum": ("off", 1),
+}
 
 REVIEW_CASES = ["r5", "r6_plus2", "r6_minus2", "r10", "r1_offset_plus", "r1_offset_minus"] + [
     f"{stem}_{step}"
@@ -132,39 +144,94 @@ def characterise(work):
     return params
 
 
-def seed_runs(binary, params, work, seed):
-    """sndr and weight figures of one seed"""
-    codes = work / f"codes_seed{seed}.txt"
-    if codes.exists():
-        codes.unlink()
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        record = pool.submit(run_model, binary, params, work, f"sndr_seed{seed}",
-                             ["+case=sndr", f"+seed={seed}", f"+codes={codes}"])
-        weights = pool.submit(run_model, binary, params, work, f"weights_seed{seed}",
-                              ["+case=weights", f"+seed={seed}", f"+trace=trace_seed{seed}.txt"])
-        record_text = record.result()
-        weights_text = weights.result()
+def record_file(work, stem):
+    path = work / f"{stem}.txt"
+    if path.exists():
+        path.unlink()
+    return path
 
-    parse_figures(record_text, ("record_samples", "over_range_samples"))
+
+def read_record(path, length):
     try:
-        figures = spectrum.analyse(spectrum.read_codes(codes, RECORD_LENGTH), TONE_BIN)
-    except spectrum.SpectrumError as error:
-        raise BenchError(f"seed {seed}: {error}")
-    weight = parse_figures(weights_text, ("weight_error_lsb",))["weight_error_lsb"]
-    return figures["sndr_db"], figures["sfdr_db"], weight
+        return linearity.read_record(path, length)
+    except linearity.LinearityError as error:
+        raise BenchError(str(error))
 
 
-def seeds_bench(binary, params, work, seeds=SEEDS):
-    """Figure lines of the seeds and their worst"""
-    results = {seed: seed_runs(binary, params, work, seed) for seed in seeds}
+def record_spectra(path, seed):
+    """SNDR and SFDR of dout and of the unrounded sum of one sndr record"""
+    dout, total = read_record(path, RECORD_LENGTH)
+    figures = []
+    for values in (dout, total):
+        try:
+            result = spectrum.analyse(values, TONE_BIN)
+        except spectrum.SpectrumError as error:
+            raise BenchError(f"seed {seed}, {path.name}: {error}")
+        figures.append((result["sndr_db"], result["sfdr_db"]))
+    return figures
+
+
+def density_lines(path, suffix):
+    """Code-density figures of one ramp record"""
+    dout, total = read_record(path, RAMP_LENGTH)
+    try:
+        figures = linearity.analyse(dout, total)
+    except linearity.LinearityError as error:
+        raise BenchError(f"{path.name}: {error}")
+    return linearity.figure_lines(figures, suffix)
+
+
+def seeds_bench(binary, params, work, seeds=SEEDS, density_seed=DENSITY_SEED):
+    """Figure lines of the seeds and their worst, and the code-density runs of one seed"""
+    runs = {}
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        def submit(key, name, arguments):
+            runs[key] = pool.submit(run_model, binary, params, work, name, arguments)
+
+        # Longest first
+        for loop in ("on", "off"):
+            stem = f"density{'_off' if loop == 'off' else ''}_seed{density_seed}"
+            submit(("density", loop), stem, ["+case=density", f"+seed={density_seed}", f"+loop={loop}",
+                                            f"+codes={record_file(work, stem)}"])
+        for seed in seeds:
+            submit(("sndr", "on", seed), f"sndr_seed{seed}",
+                   ["+case=sndr", f"+seed={seed}", f"+codes={record_file(work, f'codes_seed{seed}')}"])
+            submit(("weights", seed), f"weights_seed{seed}",
+                   ["+case=weights", f"+seed={seed}", f"+trace=trace_seed{seed}.txt"])
+            submit(("sndr", "off", seed), f"sndr_off_seed{seed}",
+                   ["+case=sndr", f"+seed={seed}", "+loop=off",
+                    f"+codes={record_file(work, f'codes_off_seed{seed}')}"])
+        texts = {key: run.result() for key, run in runs.items()}
+
+    # Spectra and weights of every seed
+    figures = {}
+    for seed in seeds:
+        spectra = {}
+        for loop in ("on", "off"):
+            parse_figures(texts[("sndr", loop, seed)], ("record_samples", "over_range_samples"))
+            stem = f"codes{'_off' if loop == 'off' else ''}_seed{seed}"
+            spectra[loop] = record_spectra(work / f"{stem}.txt", seed)
+        for suffix, (loop, column) in SPECTRA.items():
+            figures[f"sndr{suffix}_db", seed], figures[f"sfdr{suffix}_db", seed] = spectra[loop][column]
+        figures["weight_error_lsb", seed] = parse_figures(texts[("weights", seed)],
+                                                          ("weight_error_lsb",))["weight_error_lsb"]
+
+    names = [f"{kind}{suffix}_db" for suffix in SPECTRA for kind in ("sndr", "sfdr")] + ["weight_error_lsb"]
     lines = []
-    for seed, (sndr, sfdr, weight) in results.items():
-        lines.append(f"sndr_db_seed{seed} = {sndr:.3f}")
-        lines.append(f"sfdr_db_seed{seed} = {sfdr:.3f}")
-        lines.append(f"weight_error_lsb_seed{seed} = {weight:.4f}")
-    lines.append(f"sndr_db = {worst([result[0] for result in results.values()], lowest=True):.3f}")
-    lines.append(f"sfdr_db = {worst([result[1] for result in results.values()], lowest=True):.3f}")
-    lines.append(f"weight_error_lsb = {worst([result[2] for result in results.values()], lowest=False):.4f}")
+    for seed in seeds:
+        for name in names:
+            digits = 4 if name == "weight_error_lsb" else 3
+            lines.append(f"{name}_seed{seed} = {figures[name, seed]:.{digits}f}")
+    for name in names:
+        digits = 4 if name == "weight_error_lsb" else 3
+        value = worst([figures[name, seed] for seed in seeds], lowest=name != "weight_error_lsb")
+        lines.append(f"{name} = {value:.{digits}f}")
+
+    # Code density at one seed
+    for loop in ("on", "off"):
+        suffix = "_off" if loop == "off" else ""
+        parse_figures(texts[("density", loop)], ("ramp_samples", "over_range_samples"))
+        lines += density_lines(work / f"density{suffix}_seed{density_seed}.txt", suffix)
     return lines
 
 

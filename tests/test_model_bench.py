@@ -58,8 +58,11 @@ def test_worst_of_nothing_fails():
 # Whole bench on a stand-in model
 # ------------------------------------------------------------------------------
 
-# Prints what model_tb prints. The record of seed NOISY_SEED carries more
-# noise, and seed HEAVY_SEED has the largest weight error.
+# Prints what model_tb prints. The sndr record of seed NOISY_SEED carries more
+# noise with the loop on, that of OFF_NOISY_SEED with the loop off, and seed
+# HEAVY_SEED has the largest weight error. The loop-on ramp has levels 1.003
+# codes apart and code 100 half as wide again; the loop-off ramp misses code
+# -37.
 STAND_IN = """\
     import re
     import sys
@@ -69,15 +72,31 @@ STAND_IN = """\
     arguments = dict(re.match(r"\\+(\\w+)=(.*)", item).groups() for item in sys.argv[1:])
     seed = int(arguments["seed"])
     case = arguments["case"]
+    off = arguments.get("loop") == "off"
+
+    def write(total):
+        dout = total if off else np.floor(total + 0.5)
+        with open(arguments["codes"], "w") as handle:
+            handle.write("".join(f"{int(code)} {value:.10f}\\n" for code, value in zip(dout, total)))
+
     if case == "sndr":
         phase = 2 * np.pi * 401 * np.arange(8192) / 8192
-        sigma = 6.0 if seed == NOISY_SEED else 1.0
-        codes = np.round(900 * np.sin(phase) + np.random.default_rng(seed).normal(0, sigma, 8192))
-        with open(arguments["codes"], "w") as handle:
-            handle.write("".join(f"{int(code)}\\n" for code in codes))
+        sigma = 6.0 if seed == (OFF_NOISY_SEED if off else NOISY_SEED) else 0.2
+        total = 900 * np.sin(phase) + np.random.default_rng(seed).normal(0, sigma, 8192)
+        write(np.round(total) if off else np.round(total * 1024) / 1024)
         print("record_samples = 8192")
         if not DROP_LINE:
             print("over_range_samples = 0")
+    elif case == "density":
+        codes = np.arange(-525, 526)
+        widths = np.ones(codes.size)
+        widths[codes == (-37 if off else 100)] = 0.0 if off else 1.5
+        transitions = np.concatenate(([0.0], np.cumsum(widths)))
+        position = (np.arange(RAMP) + 0.5) * transitions[-1] / RAMP
+        index = np.searchsorted(transitions, position, side="right") - 1
+        write(2.0 * codes[index] * (1.0 if off else 1.003))
+        print(f"ramp_samples = {RAMP}")
+        print("over_range_samples = 0")
     elif case == "weights":
         print(f"weight_error_lsb = {0.3 if seed == HEAVY_SEED else 0.1}")
     else:
@@ -90,11 +109,13 @@ STAND_IN = """\
 """
 
 
-def stand_in(tmp_path, noisy_seed=1, heavy_seed=4, drop_line=False, exit_code=0):
+def stand_in(tmp_path, noisy_seed=1, heavy_seed=4, off_noisy_seed=2, drop_line=False, exit_code=0,
+             ramp=model_bench.RAMP_LENGTH):
     path = tmp_path / "model_tb"
     body = textwrap.dedent(STAND_IN)
-    for name, value in (("NOISY_SEED", noisy_seed), ("HEAVY_SEED", heavy_seed),
-                        ("DROP_LINE", drop_line), ("EXIT", exit_code)):
+    for name, value in (("OFF_NOISY_SEED", off_noisy_seed), ("NOISY_SEED", noisy_seed),
+                        ("HEAVY_SEED", heavy_seed), ("DROP_LINE", drop_line), ("EXIT", exit_code),
+                        ("RAMP", ramp)):
         body = body.replace(name, repr(value))
     path.write_text(f"#!{sys.executable}\n{body}")
     path.chmod(path.stat().st_mode | stat.S_IXUSR)
@@ -109,7 +130,7 @@ def figures_of(lines):
 
 @pytest.mark.parametrize("noisy_seed, heavy_seed", [(1, 4), (4, 1)])
 def test_seeds_bench_picks_the_worst_seed(tmp_path, noisy_seed, heavy_seed):
-    binary, params = stand_in(tmp_path, noisy_seed, heavy_seed)
+    binary, params = stand_in(tmp_path, noisy_seed, heavy_seed, off_noisy_seed=heavy_seed)
     figures = figures_of(model_bench.seeds_bench(binary, params, tmp_path))
     assert figures["sndr_db"] == figures[f"sndr_db_seed{noisy_seed}"]
     others = [figures[f"sndr_db_seed{seed}"] for seed in model_bench.SEEDS if seed != noisy_seed]
@@ -117,6 +138,44 @@ def test_seeds_bench_picks_the_worst_seed(tmp_path, noisy_seed, heavy_seed):
     assert figures["weight_error_lsb"] == pytest.approx(0.3)
     assert figures[f"weight_error_lsb_seed{heavy_seed}"] == pytest.approx(0.3)
     assert "sfdr_db" in figures
+
+    # loop off, its noisy seed the other one
+    assert figures["sndr_off_db"] == figures[f"sndr_off_db_seed{heavy_seed}"]
+    assert figures["sndr_off_sum_db"] == figures["sndr_off_db"]
+    others = [figures[f"sndr_off_db_seed{seed}"] for seed in model_bench.SEEDS if seed != heavy_seed]
+    assert figures["sndr_off_db"] < min(others) - 10
+    assert figures["sndr_sum_db"] == figures[f"sndr_sum_db_seed{noisy_seed}"]
+    for name in ("sfdr_sum_db", "sfdr_off_db", "sfdr_off_sum_db"):
+        assert figures[name] == min(figures[f"{name}_seed{seed}"] for seed in model_bench.SEEDS)
+
+
+def test_seeds_bench_sum_beats_rounded_dout(tmp_path):
+    binary, params = stand_in(tmp_path)
+    figures = figures_of(model_bench.seeds_bench(binary, params, tmp_path))
+    quiet = 3
+    assert figures[f"sndr_sum_db_seed{quiet}"] > figures[f"sndr_db_seed{quiet}"] + 0.5
+    assert figures[f"sndr_off_sum_db_seed{quiet}"] == figures[f"sndr_off_db_seed{quiet}"]
+
+
+def test_seeds_bench_code_density(tmp_path):
+    binary, params = stand_in(tmp_path)
+    figures = figures_of(model_bench.seeds_bench(binary, params, tmp_path))
+    assert figures["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert 0.2 < figures["inl_lsb"] < 0.35
+    assert figures["missing_codes"] == 0
+    assert figures["step_lsb"] == pytest.approx(1.003, abs=1e-5)
+    assert figures["rounding_rms_lsb"] == pytest.approx(0.5 / 12 ** 0.5, rel=0.03)
+    assert figures["rounding_peak_lsb"] == pytest.approx(0.25, abs=0.005)
+    assert figures["dnl_off_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert figures["missing_codes_off"] == 1
+    assert figures["step_off_lsb"] == 1.0
+    assert figures["rounding_off_rms_lsb"] == 0.0
+
+
+def test_seeds_bench_fails_on_a_short_ramp(tmp_path):
+    binary, params = stand_in(tmp_path, ramp=model_bench.RAMP_LENGTH - 1)
+    with pytest.raises(model_bench.BenchError, match="expected"):
+        model_bench.seeds_bench(binary, params, tmp_path)
 
 
 def test_seeds_bench_fails_on_a_missing_line(tmp_path):
