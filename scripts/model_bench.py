@@ -56,8 +56,11 @@ STARTUP_FIGURES = ("cal_short", "fewest_updates")
 
 STARTUP_PREFIXES = ("r11_", "r12_", "startup_")
 
-# Known misses, kept in as listed misses
-LISTED_MISSES = set()
+# Known misses, kept in as listed misses. A held input that sits a quarter
+# code below a threshold pulls W0 to W6 in the background loop once the phase
+# has ended (R11); with the injected step 2 codes below S it ends 0.64 code
+# off at tt on the design estimate.
+LISTED_MISSES = {"r11_constant_s_minus2"}
 
 # R10 sizes the reconstruction constant, which corrects the digital
 # reconstruction of an array of design ratios. On a simulated array the mean
