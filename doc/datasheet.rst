@@ -92,12 +92,28 @@ The pins of the macro are listed below.
    * - cal_en
      - in
      - 1 lets the LMS loop update the weights, taken at a sample boundary
+   * - cal_start
+     - in
+     - 1 for at least one clock cycle requests a start-up calibration (3.4)
    * - dout[11:0]
      - out
      - output in two's complement half codes
+   * - dout_fine[15:0]
+     - out
+     - the same mean unrounded to 1/16 half code (1/32 code), two's complement,
+       loaded with dout
    * - dout_valid
      - out
-     - dout holds a converted sample; low for the first sample after reset
+     - dout holds a converted sample; low for the first sample after reset and
+       for every sample of a start-up calibration
+   * - cal_busy
+     - out
+     - high from the first sample of a start-up calibration until the weight
+       updates of its last sample (cycle 24 of the next sample)
+   * - cal_short
+     - out
+     - set at the end of a start-up calibration that left one of W0 to W6
+       short of its update count; cleared when a calibration starts
    * - over_range
      - out
      - either conversion of the sample ended at an end code
@@ -175,14 +191,69 @@ a noise flip there would enter eps and (b+ - b-) together. W11 is held at its
 design value. shift_sel and cal_en are taken at a sample boundary and travel
 with the sample, so a change never applies the new S to an old sample.
 
-3.4 Weight port
+3.4 Start-up calibration
+------------------------
+
+Each weight W_k learns only from samples whose two conversions differ in bit
+k, which happens while the held value sits within about S codes of one of bit
+k's thresholds. A held or slowly moving input visits few thresholds, so the
+controller runs a start-up calibration in which the sampling pattern of the
+354-unit part of the MSB and of bits 10 to 4 is replaced by a random pattern,
+applied to both sides in opposition. The held value then carries a known
+shift of -472 to +474 codes. Both conversions see the same held value, so
+eps is unchanged, and every weight meets its thresholds whatever the input.
+
+A random pattern is taken only under two bounds, both computed from the last
+trial of the sample just converted, with design weights. The held value,
+estimated as that sample's input plus the new shift, must stay within 510
+codes of mid-scale, leaving room for S/2 and a 3-sigma comparator offset in
+the span of 551.5 codes. The jump from the last trial to the new pattern,
+which moves the floating top plates before the switch closes, must stay
+within 520 codes, so that every plate stays between vss and vdd at 1.08 V.
+Otherwise the pattern of the last sample is kept, or the sampling pattern is
+taken back. Samples of the phase are flagged not valid, and an over-range
+sample does not update.
+
+The controller counts the updates of each of W0 to W6 in the phase. The first
+1024 updates of every weight are taken with mu = 2^-3, because the scale error
+of W0 reaches eps only through S and settles with about 1000 updates of W0 at
+mu = 2^-6. The phase ends once each weight has had 3072 updates, or after
+2^18 samples, and cal_short reports a weight left short. A held input beyond
+about 0.8 V from mid-scale keeps W0's window out of reach under the jump
+bound, so the mid-scale input is the preferred input for the phase. The
+events that start, stop or touch the phase are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 56
+
+   * - Event
+     - Effect
+   * - reset, with cal_en high at the first sample
+     - the phase starts with the second sample after reset; with cal_en low
+       there, no phase runs until cal_start
+   * - cal_start pulse
+     - taken at the next sample boundary; it waits for a sample with cal_en
+       high
+   * - cal_start during the phase
+     - restarts the phase, with the update counts, the sample count and
+       cal_short cleared
+   * - cal_en falling during the phase
+     - ends the phase after the sample that takes cal_en low; the weights keep their
+       values and cal_short is set when a weight is short, as it then will be
+   * - weight-port write during the phase
+     - lands as at any time and wins over an update of the same weight; the
+       phase goes on from the written value
+
+3.5 Weight port
 ---------------
 
 The weights are read and written through the port below. A write takes
 w_wdata into the weight at w_addr on the rising clock edge while w_we is
 high, and wins over an update of the same weight. Reads are combinational.
 Weights should be written with cal_en low, to avoid an update between two
-writes.
+writes. The fine word dout_fine keeps the fraction of the mean that dout
+rounds away; a monitor channel that averages many samples should read it.
 
 .. list-table::
    :header-rows: 1

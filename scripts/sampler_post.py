@@ -144,6 +144,15 @@ def device_stress(wave, devices):
     return oxide, channel
 
 
+def plate_range(wave):
+    """Lowest and highest voltage of either top plate over the run."""
+    for name in ("top_p", "top_n"):
+        if name not in wave:
+            raise InputError(f"{WAVE_FILE}: no column {name}")
+    plates = np.concatenate([wave["top_p"], wave["top_n"]])
+    return float(np.min(plates)), float(np.max(plates))
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -156,6 +165,7 @@ def main():
         devices = read_devices(os.path.join(directory, CELL_FILE), SWITCH_CELL)
         inl, slope = held_linearity(wave, windows)
         oxide, channel = device_stress(wave, devices)
+        lowest, highest = plate_range(wave)
     except InputError as error:
         print(f"sampler_post: {error}", file=sys.stderr)
         return 1
@@ -165,6 +175,8 @@ def main():
     print(f"inl_lsb = {inl:.4f}")
     print(f"oxide_max_v = {oxide[0]:.4f}")
     print(f"channel_max_v = {channel[0]:.4f}")
+    print(f"plate_min_v = {lowest:.4f}")
+    print(f"plate_max_v = {highest:.4f}")
     return 0
 
 

@@ -30,7 +30,8 @@ Rrefl    refl_src  vrefl  2
 * ------------------------------------------------------------------------------
 
 * One level a period, stepped after the held value is read. The first three
-* levels give full-scale steps both ways on each side.
+* levels give full-scale steps both ways on each side. Periods 20 to 26 hold
+* 0, +0.9 and -0.9 V under the start-up patterns.
 Vsrc_p   src_p  0  pwl(0n       'vcm-0.45'
 + 270n       'vcm-0.45'   270.1n    'vcm+0.45'
 + 582.5n     'vcm+0.45'   582.6n    'vcm-0.45'
@@ -50,7 +51,10 @@ Vsrc_p   src_p  0  pwl(0n       'vcm-0.45'
 + 4957.5n    'vcm+0.20'   4957.6n   'vcm+0.25'
 + 5270n      'vcm+0.25'   5270.1n   'vcm+0.30'
 + 5582.5n    'vcm+0.30'   5582.6n   'vcm+0.35'
-+ 5895n      'vcm+0.35'   5895.1n   'vcm+0.40')
++ 5895n      'vcm+0.35'   5895.1n   'vcm+0.40'
++ 6207.5n    'vcm+0.40'   6207.6n   'vcm'
++ 6832.5n    'vcm'        6832.6n   'vcm+0.45'
++ 7457.5n    'vcm+0.45'   7457.6n   'vcm-0.45')
 
 Vsrc_n   src_n  0  pwl(0n       'vcm+0.45'
 + 270n       'vcm+0.45'   270.1n    'vcm-0.45'
@@ -71,7 +75,10 @@ Vsrc_n   src_n  0  pwl(0n       'vcm+0.45'
 + 4957.5n    'vcm-0.20'   4957.6n   'vcm-0.25'
 + 5270n      'vcm-0.25'   5270.1n   'vcm-0.30'
 + 5582.5n    'vcm-0.30'   5582.6n   'vcm-0.35'
-+ 5895n      'vcm-0.35'   5895.1n   'vcm-0.40')
++ 5895n      'vcm-0.35'   5895.1n   'vcm-0.40'
++ 6207.5n    'vcm-0.40'   6207.6n   'vcm'
++ 6832.5n    'vcm'        6832.6n   'vcm-0.45'
++ 7457.5n    'vcm-0.45'   7457.6n   'vcm+0.45')
 
 Rsrc_p   src_p  inp  50
 Rsrc_n   src_n  inn  50
@@ -93,17 +100,12 @@ Rtrial    trial_src   trial_in    100
 Xbuf_sample  sample    sample_in   vdd 0 sg13g2_buf_4
 Xbuf_atten   atten     pattern_in  vdd 0 sg13g2_buf_4
 
-* bits that move between the sampling pattern and the first trial
-Xbuf_p8      dac_p8    pattern_in  vdd 0 sg13g2_buf_4
-Xbuf_p7      dac_p7    trial_in    vdd 0 sg13g2_buf_4
-Xbuf_p6      dac_p6    pattern_in  vdd 0 sg13g2_buf_4
-Xbuf_p5      dac_p5    pattern_in  vdd 0 sg13g2_buf_4
+* bit 1 moves between the sampling pattern and the first trial; bits 11 to
+* 4 also take the start-up patterns
 Xbuf_p1      dac_p1    pattern_in  vdd 0 sg13g2_buf_4
-Xbuf_n8      dac_n8    trial_in    vdd 0 sg13g2_buf_4
-Xbuf_n7      dac_n7    pattern_in  vdd 0 sg13g2_buf_4
-Xbuf_n6      dac_n6    trial_in    vdd 0 sg13g2_buf_4
-Xbuf_n5      dac_n5    trial_in    vdd 0 sg13g2_buf_4
 Xbuf_n1      dac_n1    trial_in    vdd 0 sg13g2_buf_4
+
+.include $ROOT/tb/sampler_patterns.spice
 
 * one driver for each static level: the other bits, comp_clk held low and
 * the injection at the sampling pattern
@@ -117,8 +119,8 @@ Xbuf_low     tie_low   0           vdd 0 sg13g2_buf_4
 * P array: sampling pattern 1001 0110 1010, first trial 1000 1000 1000
 * N array: the complement; injection X at +1 and Y at -1
 Xadc     inp inn sample atten tie_low
-+        tie_high tie_low  tie_low  dac_p8 dac_p7 dac_p6 dac_p5 tie_low  tie_high tie_low  dac_p1 tie_low
-+        tie_low  tie_high tie_high dac_n8 dac_n7 dac_n6 dac_n5 tie_high tie_low  tie_high dac_n1 tie_high
++        dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 tie_high tie_low  dac_p1 tie_low
++        dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 tie_low  tie_high dac_n1 tie_high
 +        tie_low  tie_high tie_high tie_low  comp vrefh vrefl vdd 0 sar_adc
 
 Xcomp_ff q q_n 0 comp vdd vdd 0 sg13g2_dfrbp_1
@@ -139,7 +141,7 @@ foreach node $nodes
 end
 save v(inp) v(inn) v(sample) v(vdd) v(xadc.top_p) v(xadc.top_n)
 
-let t_stop = t0 + 19 * per + 8 * tc
+let t_stop = t0 + 26 * per + 8 * tc
 tran 5n $&t_stop
 
 * switch nodes, named after the sar_bootstrap nodes

@@ -243,3 +243,31 @@ def test_subcircuit_devices_are_read():
     devices = sampler_post.read_devices(CELLS, "sar_bootstrap")
     assert [device[0] for device in devices] == ["Xswitch", "Xcharge"]
     assert devices[0][2:] == ("vout", "gate", "vin", "vss")
+
+
+# ------------------------------------------------------------------------------
+# Top-plate range
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("side", ["top_p", "top_n"])
+def test_plate_range_finds_either_plate(tmp_path, side):
+    time = np.linspace(0, 1e-6, 101)
+    wave = {"top_p": np.full_like(time, 0.6), "top_n": np.full_like(time, 0.6)}
+    wave[side] = wave[side] + pulse(time, time[40], 0.47) - pulse(time, time[70], 0.62)
+    lowest, highest = sampler_post.plate_range(wave)
+    assert lowest == pytest.approx(-0.02)
+    assert highest == pytest.approx(1.07)
+
+
+def test_plate_range_reads_the_run(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path)
+    code, figures = run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    # the staircase reaches +-0.9 V, so each plate spans 0.6 -+ 0.45 V
+    assert figures["plate_max_v"] == pytest.approx(1.05, abs=1e-3)
+    assert figures["plate_min_v"] == pytest.approx(0.15, abs=1e-3)
+
+
+def test_plate_range_without_a_plate_fails():
+    with pytest.raises(sampler_post.InputError, match="top_n"):
+        sampler_post.plate_range({"top_p": np.zeros(3)})
