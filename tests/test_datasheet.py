@@ -139,7 +139,7 @@ def test_worst_record_is_the_noisiest_seed(tmp_path, noisy_seed):
     for seed in datasheet.SEEDS:
         sigma = 8.0 if seed == noisy_seed else 1.0
         codes = np.round(900 * np.sin(phase) + np.random.default_rng(seed).normal(0, sigma, phase.size))
-        (tmp_path / f"codes_seed{seed}.txt").write_text("".join(f"{int(code)}\n" for code in codes))
+        (tmp_path / f"codes_seed{seed}.txt").write_text("".join(f"{int(code)} {code:.10f}\n" for code in codes))
     seed, sndr, _ = datasheet.worst_record(str(tmp_path))
     assert seed == noisy_seed
     assert sndr < 45
@@ -148,3 +148,68 @@ def test_worst_record_is_the_noisiest_seed(tmp_path, noisy_seed):
 def test_worst_record_needs_every_seed(tmp_path):
     with pytest.raises(InputError):
         datasheet.worst_record(str(tmp_path))
+
+
+@pytest.mark.parametrize("order", [(0.21, 0.35), (0.35, 0.21)])
+def test_worst_corner_by_the_highest_inl(order):
+    values = {"inl": [("tt_1p20v_27c", order[0], "model"), ("ff_1p32v_85c", order[1], "model")]}
+    expected = "tt_1p20v_27c" if order[0] > order[1] else "ff_1p32v_85c"
+    assert datasheet.worst_corner(values, "inl", lowest=False) == expected
+
+
+def ramp_record(path, step, missing=None):
+    import numpy as np
+    codes = np.arange(-525, 526)
+    codes = codes[codes != missing]
+    index = np.arange(datasheet.RAMP_LENGTH) * codes.size // datasheet.RAMP_LENGTH
+    total = 2.0 * step * codes[index]
+    path.write_text("".join(f"{int(code)} {value:.10f}\n" for code, value in zip(np.floor(total + 0.5), total)))
+
+
+def test_density_curves_of_both_loops(tmp_path):
+    ramp_record(tmp_path / "density_seed1.txt", 1.003)
+    ramp_record(tmp_path / "density_off_seed1.txt", 1.0, missing=-37)
+    curves = datasheet.density_curves(str(tmp_path))
+    assert curves["on"]["step"] == pytest.approx(1.003, abs=1e-5)
+    assert curves["on"]["missing"].size == 0
+    assert curves["on"]["rounding"]["rms"] > 0.1
+    assert list(curves["off"]["missing"]) == [-37]
+    assert curves["off"]["rounding"]["rms"] == 0.0
+
+
+def test_density_curves_need_both_records(tmp_path):
+    ramp_record(tmp_path / "density_seed1.txt", 1.003)
+    with pytest.raises(InputError):
+        datasheet.density_curves(str(tmp_path))
+
+
+LOOP_CONFIG_ROWS = [{"name": name, "figure": f"model.{name}", "stretch": True}
+                    for _, _, name in datasheet.LOOP_ROWS if name not in ("sndr", "sfdr")]
+LOOP_CONFIG_ROWS += [{"name": "sndr", "figure": "model.sndr_db", "min": 57},
+                     {"name": "sfdr", "figure": "model.sfdr_db", "min": 74, "stretch": True}]
+
+
+def test_loop_table_places_each_loop_and_corner(tmp_path):
+    path = write(tmp_path, "values.csv", HEADER
+                 + "sndr,tt_1p20v_27c,60.93,dB,model\n"
+                 + "sndr,ss_1p08v_m40c,62.66,dB,model\n"
+                 + "sndr_loop_off,tt_1p20v_27c,62.19,dB,model\n"
+                 + "inl,ff_1p32v_85c,0.18,LSB,model\n"
+                 + "inl_loop_off,ff_1p32v_85c,0.14,LSB,model\n"
+                 + "missing_codes_loop_off,tt_1p20v_27c,0,,model\n")
+    table = datasheet.loop_table(LOOP_CONFIG_ROWS, datasheet.read_values(path))
+    rows = {(record[0], record[1]): record[2:] for record in table}
+    assert len(table) == len(datasheet.LOOP_ROWS)
+    assert rows["SNDR from dout (dB)", "on"] == ["60.93", "62.66", "open"]
+    assert rows["SNDR from dout (dB)", "off"] == ["62.19", "open", "open"]
+    assert rows["Largest abs(INL) (LSB)", "on"] == ["open", "open", "0.18"]
+    assert rows["Largest abs(INL) (LSB)", "off"] == ["open", "open", "0.14"]
+    assert rows["Missing codes", "off"] == ["0", "open", "open"]
+    section = datasheet.rst_table([], "this run", table)
+    assert "come from the model in this run." in section
+
+
+def test_loop_table_needs_its_rows():
+    rows = [row for row in LOOP_CONFIG_ROWS if row["name"] != "inl_loop_off"]
+    with pytest.raises(InputError, match="inl_loop_off"):
+        datasheet.loop_table(rows, {})
