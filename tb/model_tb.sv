@@ -15,7 +15,6 @@ module model_tb;
   localparam real SINE_STEP      = 2.0 * PI * 100.0e-6;         // 100 Hz at 1 MS/s
   localparam real MIDSCALE_LEVEL = 0.02;                        // V
   localparam real SWEEP_SPAN     = 0.88;                        // V, either side of zero
-  localparam real RAMP_SPAN      = 0.92;                        // V, either side of zero
   localparam real WEIGHT_LIMIT   = 0.5;                         // code
   localparam real MEAN_LIMIT     = 0.05;                        // code
 
@@ -25,11 +24,6 @@ module model_tb;
   localparam int HELD_SAMPLES     = 10000;
   localparam int SWEEP_LEVELS     = 4096;
   localparam int LEVELS_CONVERGE  = 20000;
-  localparam int RAMP_SAMPLES     = 262144;
-
-  // With the loop off the weights stay at their design values, so a record
-  // needs only the samples that the output pipeline takes to become valid.
-  localparam int OFF_LEAD         = 8;
 
   // W0 settles on the tone with a time constant of about 27000 samples, so
   // the sndr record waits the 200000 samples of the weight row. With the
@@ -81,8 +75,6 @@ module model_tb;
   string levels_text;
   string codes_path;
   string trace_path;
-  string loop_text;
-  bit    loop_on;
 
   int    cycle;
   int    sample_id;
@@ -94,11 +86,6 @@ module model_tb;
   bit    tag_seen  [RECORDS];
   bit    tag_valid [RECORDS];
   bit    tag_over  [RECORDS];
-  real   tag_sum   [RECORDS];
-
-  int    stream_handle;
-  int    streamed;
-  int    stream_over;
 
   int    weight [12];
   real   code_volts;
@@ -120,6 +107,17 @@ module model_tb;
       end
     end
   end
+
+  // With the loop off the weights stay at their design values, so a record
+  // needs only the samples that the output pipeline takes to become valid.
+  localparam int OFF_LEAD = 8;
+
+  string loop_text;
+  bit    loop_on;
+  real   tag_sum [RECORDS];
+  int    stream_handle;
+  int    streamed;
+  int    stream_over;
 
   // total less its rounding half, in half codes with every fraction bit. It
   // still holds the sample of dout until the sum clears at cycle 31.
@@ -340,6 +338,9 @@ module model_tb;
     $display("record_samples = %0d", RECORDS);
     $display("over_range_samples = %0d", over);
   endtask
+
+  localparam int  RAMP_SAMPLES = 262144;
+  localparam real RAMP_SPAN    = 0.92;      // V, either side of zero
 
   // Code-density ramp after the calibration of case sndr, or from reset with
   // the loop off. The loop stays as set through the ramp, so the record holds
