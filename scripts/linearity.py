@@ -85,7 +85,9 @@ def own_grid(total):
 
     With design weights every level is a whole code, so this gives exactly
     (1, 0). Calibrated weights are scaled to the injected step, and the
-    array's own step is then a little more or less than one such code.
+    array's own step is then a little more or less than one such code. Bins
+    of one whole code would then take two levels or none every few hundred
+    codes, which measures the binning and not the converter.
     """
     values, counts = np.unique(np.asarray(total, dtype=float) / 2.0, return_counts=True)
     if values.size == 0:
