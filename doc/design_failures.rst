@@ -15,8 +15,10 @@ testbench on the RTL, note 17 from a Python copy of its arithmetic, notes 23
 and 24 from the core's extraction (``signoff extract``), and notes 26 and 27
 from ``signoff sim`` runs in which the core is extracted and the other blocks
 are schematics. Notes 28 to 31 come from ``signoff sim`` runs of the model
-benches at the corner named, with the core extracted, and notes 32 to 34 from
-runs of the controller's flow (``flow/run.py``).
+benches at the corner named, with the core extracted, notes 32 to 34 from
+runs of the controller's flow (``flow/run.py``), and notes 35 to 37 from the
+controller testbench and from runs of the model harness
+(``build/model/model_tb``) on the design estimate of its parameters.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -366,3 +368,41 @@ synthesis (4729 cells instead of 5837), a placement density of 0.45 with one
 free site beside each cell, global routing kept mostly off Metal2 and tracks
 on the cells' grid (pin access 70 s instead of 479 s) bring the router to zero
 violations in four passes and 219 s on two cores.
+
+35 Start-up phase never started
+===============================
+
+The first cut of the start-up calibration armed the phase at reset and took
+the decision on the falling edge of cycle 31. Reset parks the cycle counter on
+31, so the first falling edge after reset release already looked like the end
+of a sample, with the sample's cal_en still at its reset value of 0. It
+consumed the arm and no phase ran in any model case. The decision now also
+waits for the first sample boundary after reset (primed).
+
+36 Start-up phase too short for the scale of W0
+===============================================
+
+With 512 updates of each of W0 to W6 at mu = 2^-6 the phase ended with W0 16.5
+codes off on a held input of 20 mV and the injected step 2 codes above S, and
+W1 to W4 off in the same ratio. A scale error reaches eps only through S, so it
+settles with about 1000 updates of W0 at mu = 2^-6, where an error of a single
+weight settles in about 64. With 2048 updates and mu = 2^-4 for the first 1024,
+W0 still ended 0.44 code off; with 4096 the ramp over 200000 samples no longer
+reached its count before it left W0's reach. The phase now takes its first
+1024 updates of each weight at mu = 2^-3 and ends at 3072, which leaves 0.14 to
+0.44 code in the model cases at tt on the design estimate. These figures come
+from runs of ``build/model/model_tb`` with ``model/design.params``.
+
+37 Controller testbench bounds against a mismatched array
+=========================================================
+
+The testbench checks the controller's two bounds on every dithered sample
+with the true weights of its behavioural array. On the tone it first failed
+the span bound by up to 250 codes, because the controller estimates the held
+value from the last sample, and a 49 kHz tone moves 138 codes a sample. The
+span check now uses the last sample's input, which is the estimate that the
+controller can make; the jump bound, taken from the last trial itself, holds
+for any input. With the mismatched array both checks then failed by up to 0.7
+unit over their bounds, since the controller counts in design weights. Both
+now allow 12 units (6 codes), within the 80 codes that the 520-code jump bound
+leaves below the rails.

@@ -129,6 +129,14 @@ module sar_ctrl (
     return value;
   endfunction
 
+  // Shift of the held value by the injection capacitors' sampling state,
+  // flipped side by side: X leaves +1 for +8 codes, Y leaves -1 for -8 codes.
+  // The injection unit is not an array unit, so these shifts carry the
+  // fraction that the array's whole codes cannot.
+  function automatic logic signed [13:0] injection_value(input logic [3:0] flips);
+    return 14'(16 * (int'(flips[3]) + int'(flips[2]) - int'(flips[1]) - int'(flips[0])));
+  endfunction
+
   function automatic logic signed [13:0] magnitude(input logic signed [13:0] value);
     return (value < 0) ? -value : value;
   endfunction
@@ -205,8 +213,10 @@ module sar_ctrl (
 
   logic [11:0] trial;
   logic [11:0] first_bits;
-  logic        x_plus;
-  logic        y_plus;
+  logic        x_p;
+  logic        x_n;
+  logic        y_p;
+  logic        y_n;
 
   logic        first_decision;
   logic        second_decision;
@@ -231,13 +241,16 @@ module sar_ctrl (
   // ----------------------------------------------------------------------------
 
   // During the start-up phase a random pattern of the dithered bits replaces
-  // the sampling pattern. It is taken only when the held value stays inside
+  // the sampling pattern, and the injection capacitors take a random sampling
+  // state on each side. It is taken only when the held value stays inside
   // the span, estimated from this sample's own last trial, and when the jump
   // from that trial leaves the floating plates inside the rails. Otherwise
   // the pattern is kept, or the sampling pattern is taken back.
   logic [11:0]        pattern;
   logic [11:0]        candidate;
   logic [11:0]        next_pattern;
+  logic [3:0]         flips;
+  logic [3:0]         next_flips;
   logic [15:0]        random;
   logic               armed;
   logic               start_request;
@@ -255,9 +268,9 @@ module sar_ctrl (
 
   assign candidate      = (SAMPLING_PATTERN & ~DITHER_BITS) | {random[7:0], 4'b0000};
   assign last_value     = trial_value(trial) - (current_shift ? 14'sd32 : 14'sd0);
-  assign held_estimate  = last_value - dither_value(pattern);
-  assign candidate_held = held_estimate + dither_value(candidate);
-  assign candidate_jump = last_value - dither_value(candidate);
+  assign held_estimate  = last_value - dither_value(pattern) - injection_value(flips);
+  assign candidate_held = held_estimate + dither_value(candidate) + injection_value(random[11:8]);
+  assign candidate_jump = last_value - dither_value(candidate) - injection_value(random[11:8]);
   assign candidate_fits = magnitude(candidate_held) <= 14'(SPAN_LIMIT)
                           && magnitude(candidate_jump) <= 14'(JUMP_LIMIT);
   assign pattern_fits   = magnitude(last_value) <= 14'(SPAN_LIMIT);
@@ -270,19 +283,23 @@ module sar_ctrl (
   assign phase_next = start_next || (in_phase && current_cal && !all_counted && !phase_timeout);
 
   always_comb begin
-    if (!phase_next || sample_over)
-      next_pattern = SAMPLING_PATTERN;
-    else if (candidate_fits)
-      next_pattern = candidate;
-    else if (pattern_fits)
-      next_pattern = pattern;
-    else
-      next_pattern = SAMPLING_PATTERN;
+    next_pattern = SAMPLING_PATTERN;
+    next_flips   = 4'b0000;
+    if (phase_next && !sample_over) begin
+      if (candidate_fits) begin
+        next_pattern = candidate;
+        next_flips   = random[11:8];
+      end else if (pattern_fits) begin
+        next_pattern = pattern;
+        next_flips   = flips;
+      end
+    end
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pattern       <= SAMPLING_PATTERN;
+      flips         <= 4'b0000;
       random        <= RANDOM_SEED;
       armed         <= 1'b1;
       start_request <= 1'b0;
@@ -290,6 +307,7 @@ module sar_ctrl (
       phase_started <= 1'b0;
     end else if (second_decision && step == 4'd11 && primed) begin
       pattern       <= next_pattern;
+      flips         <= next_flips;
       random        <= next_random(random);
       armed         <= 1'b0;
       start_request <= (start_request || cal_start) && !start_next;
@@ -303,8 +321,10 @@ module sar_ctrl (
     if (!rst_n) begin
       trial          <= SAMPLING_PATTERN;
       atten          <= 1'b1;
-      x_plus         <= 1'b1;
-      y_plus         <= 1'b0;
+      x_p            <= 1'b1;
+      x_n            <= 1'b1;
+      y_p            <= 1'b0;
+      y_n            <= 1'b0;
       first_bits     <= '0;
       plus_bits      <= '0;
       minus_bits     <= '0;
@@ -317,16 +337,20 @@ module sar_ctrl (
       // Hold: first trial and injection of conversion 1
       atten  <= 1'b0;
       trial  <= FIRST_TRIAL;
-      x_plus <= 1'b0;
-      y_plus <= 1'b0;
+      x_p    <= 1'b0;
+      x_n    <= 1'b0;
+      y_p    <= 1'b0;
+      y_n    <= 1'b0;
     end else if ((first_decision || second_decision) && step != 4'd11) begin
       trial <= next_trial(trial, step, comp);
     end else if (first_decision) begin
       // End of conversion 1: Y stays low for a 16-code shift
       first_bits <= final_bits;
       trial      <= FIRST_TRIAL;
-      x_plus     <= 1'b1;
-      y_plus     <= current_shift;
+      x_p        <= 1'b1;
+      x_n        <= 1'b1;
+      y_p        <= current_shift;
+      y_n        <= current_shift;
     end else if (second_decision) begin
       // End of conversion 2: hand the sample on, return to sampling
       plus_bits      <= final_bits;
@@ -338,8 +362,10 @@ module sar_ctrl (
       finished_phase <= current_phase;
       trial          <= next_pattern;
       atten          <= 1'b1;
-      x_plus         <= 1'b1;
-      y_plus         <= 1'b0;
+      x_p            <= !next_flips[3];
+      x_n            <= !next_flips[2];
+      y_p            <= next_flips[1];
+      y_n            <= next_flips[0];
     end
   end
 
@@ -347,8 +373,8 @@ module sar_ctrl (
   assign dac_n = ~trial;
 
   // Injection state +1 drives the P bottom plate from vrefh, so its input is low
-  assign inj_p = {~x_plus, ~y_plus};
-  assign inj_n = {x_plus, y_plus};
+  assign inj_p = {~x_p, ~y_p};
+  assign inj_n = {x_n, y_n};
 
   // ----------------------------------------------------------------------------
   // Output and LMS, serial during the next sample

@@ -173,6 +173,7 @@ module sar_ctrl_tb;
   bit          record_sweep [RECORDS];
   bit          record_phase [RECORDS];
   logic [11:0] record_pattern [RECORDS];
+  logic [3:0]  record_injection [RECORDS];
   real         record_dither  [RECORDS];
 
   // Start-up phase as seen from the outputs and the bench's own update count
@@ -264,9 +265,10 @@ module sar_ctrl_tb;
     if (rst_n) begin
       held_vin              = vin;
       held_pattern          = dac_p;
-      held_dither           = pattern_value(dac_p);
+      held_dither           = pattern_value(dac_p) - injection_scale * injection_value(inj_p, inj_n);
       record_vin[slot]      = vin;
       record_pattern[slot]  = dac_p;
+      record_injection[slot] = {inj_p, inj_n};
       record_dither[slot]   = held_dither;
       check_pattern();
       last_held    = 2.0 * vin / CODE_V + held_dither;
@@ -280,7 +282,7 @@ module sar_ctrl_tb;
   task automatic check_pattern;
     real held;
     real jump;
-    if (dac_p == SAMPLING_PATTERN)
+    if (dac_p == SAMPLING_PATTERN && inj_p == 2'b01 && inj_n == 2'b10)
       return;
     dithered_samples++;
     checks++;
@@ -292,7 +294,7 @@ module sar_ctrl_tb;
       fail($sformatf("held value %.1f units with pattern %b", held, dac_p));
     jump = last_held - held_dither;
     checks++;
-    if (periods > 2 && (jump > JUMP_LIMIT + 8.0 || jump < -JUMP_LIMIT - 8.0))
+    if (periods > 2 && (jump > JUMP_LIMIT + ESTIMATE_SLACK || jump < -JUMP_LIMIT - ESTIMATE_SLACK))
       fail($sformatf("plates jump %.1f units to pattern %b", jump, dac_p));
   endtask
 
@@ -304,9 +306,10 @@ module sar_ctrl_tb;
     return (value > 0.8899 && value < 0.8901) || (value < -0.8899 && value > -0.8901);
   endfunction
 
-  // Injection relative to sampling (X = +1, Y = -1), in half codes
-  function automatic int injection_value(input logic [1:0] n);
-    return 16 * ((n[1] ? 1 : -1) - 1) + 16 * ((n[0] ? 1 : -1) + 1);
+  // Injection state of both sides against the sampling state (X = +1,
+  // Y = -1 on each side), in units; a side's capacitor moves 8 codes
+  function automatic int injection_value(input logic [1:0] p, input logic [1:0] n);
+    return 8 * ((p[1] ? -1 : 1) + (n[1] ? 1 : -1) - 2) + 8 * ((p[0] ? -1 : 1) + (n[0] ? 1 : -1) + 2);
   endfunction
 
   always @(posedge comp_clk) begin : comparator
@@ -335,7 +338,7 @@ module sar_ctrl_tb;
     if (noise_codes > 0.0)
       error += 2.0 * noise_codes * $dist_normal(noise_seed, 0, 100000) / 100000.0;
 
-    residue  = 2.0 * held_vin / CODE_V + held_dither + injection_scale * injection_value(inj_n)
+    residue  = 2.0 * held_vin / CODE_V + held_dither + injection_scale * injection_value(inj_p, inj_n)
                - array_value(dac_p) + error;
     decision = residue > 0.0;
     decided[11 - step] = decision;
@@ -373,6 +376,7 @@ module sar_ctrl_tb;
     int   phase;
     logic x_wanted;
     logic y_wanted;
+    bit   dithering;
 
     if (!rst_n) begin
       expect_bit("sample in reset", sample, 1'b0);
@@ -389,8 +393,10 @@ module sar_ctrl_tb;
     checks++;
     if (dac_n !== ~dac_p)
       fail($sformatf("dac_n %b is not the inverse of dac_p %b", dac_n, dac_p));
+    // The start-up phase flips the injection's sampling state side by side
+    dithering = phase == 0 && (cal_busy || cycle == 31);
     checks++;
-    if (inj_p !== ~inj_n)
+    if (inj_p !== ~inj_n && !dithering)
       fail($sformatf("inj_p %b is not the inverse of inj_n %b", inj_p, inj_n));
 
     if (phase == 0 && !cal_busy && cycle != 31) begin
@@ -408,8 +414,10 @@ module sar_ctrl_tb;
     // X and Y: +1 -1 sampling, -1 -1 first, +1 and S = 32 second
     x_wanted = phase != 1;
     y_wanted = phase == 2 && record_shift[slot];
-    expect_bit("injection X", inj_n[1], x_wanted);
-    expect_bit("injection Y", inj_n[0], y_wanted);
+    if (!dithering) begin
+      expect_bit("injection X", inj_n[1], x_wanted);
+      expect_bit("injection Y", inj_n[0], y_wanted);
+    end
   endtask
 
   always @(posedge clk) begin
@@ -447,8 +455,10 @@ module sar_ctrl_tb;
     else if (cycle == 25) begin
       record_phase[slot] = cal_busy;
       checks++;
-      if (!cal_busy && record_pattern[slot] != SAMPLING_PATTERN && periods > 1)
-        fail($sformatf("pattern %b outside the start-up phase", record_pattern[slot]));
+      if (!cal_busy && periods > 1
+          && (record_pattern[slot] != SAMPLING_PATTERN || record_injection[slot] != 4'b0110))
+        fail($sformatf("pattern %b, injection %b outside the start-up phase", record_pattern[slot],
+                       record_injection[slot]));
 
       // A new phase clears the counts; no update of this sample has landed yet
       if (cal_busy && !busy_before) begin
