@@ -132,9 +132,11 @@ module sar_ctrl (
   // Shift of the held value by the injection capacitors' sampling state,
   // flipped side by side: X leaves +1 for +8 codes, Y leaves -1 for -8 codes.
   // The injection unit is not an array unit, so these shifts carry the
-  // fraction that the array's whole codes cannot.
-  function automatic logic signed [13:0] injection_value(input logic [3:0] flips);
-    return 14'(16 * (int'(flips[3]) + int'(flips[2]) - int'(flips[1]) - int'(flips[0])));
+  // fraction that the array's whole codes cannot. Flips 7 to 4 move the two
+  // one-unit capacitors on one side only, half a code each.
+  function automatic logic signed [13:0] injection_value(input logic [7:0] flips);
+    return 14'(16 * (int'(flips[3]) + int'(flips[2]) - int'(flips[1]) - int'(flips[0]))
+               - int'(flips[7]) - int'(flips[6]) + int'(flips[5]) + int'(flips[4]));
   endfunction
 
   function automatic logic signed [13:0] magnitude(input logic signed [13:0] value);
@@ -249,8 +251,10 @@ module sar_ctrl (
   logic [11:0]        pattern;
   logic [11:0]        candidate;
   logic [11:0]        next_pattern;
-  logic [3:0]         flips;
-  logic [3:0]         next_flips;
+  logic [7:0]         flips;
+  logic [7:0]         next_flips;
+  logic [1:0]         lsb_p;
+  logic [1:0]         lsb_n;
   logic [15:0]        random;
   logic               armed;
   logic               start_request;
@@ -269,8 +273,8 @@ module sar_ctrl (
   assign candidate      = (SAMPLING_PATTERN & ~DITHER_BITS) | {random[7:0], 4'b0000};
   assign last_value     = trial_value(trial) - (current_shift ? 14'sd32 : 14'sd0);
   assign held_estimate  = last_value - dither_value(pattern) - injection_value(flips);
-  assign candidate_held = held_estimate + dither_value(candidate) + injection_value(random[11:8]);
-  assign candidate_jump = last_value - dither_value(candidate) - injection_value(random[11:8]);
+  assign candidate_held = held_estimate + dither_value(candidate) + injection_value(random[15:8]);
+  assign candidate_jump = last_value - dither_value(candidate) - injection_value(random[15:8]);
   assign candidate_fits = magnitude(candidate_held) <= 14'(SPAN_LIMIT)
                           && magnitude(candidate_jump) <= 14'(JUMP_LIMIT);
   assign pattern_fits   = magnitude(last_value) <= 14'(SPAN_LIMIT);
@@ -284,11 +288,11 @@ module sar_ctrl (
 
   always_comb begin
     next_pattern = SAMPLING_PATTERN;
-    next_flips   = 4'b0000;
+    next_flips   = 8'b0000_0000;
     if (phase_next && !sample_over) begin
       if (candidate_fits) begin
         next_pattern = candidate;
-        next_flips   = random[11:8];
+        next_flips   = random[15:8];
       end else if (pattern_fits) begin
         next_pattern = pattern;
         next_flips   = flips;
@@ -299,7 +303,7 @@ module sar_ctrl (
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pattern       <= SAMPLING_PATTERN;
-      flips         <= 4'b0000;
+      flips         <= 8'b0000_0000;
       random        <= RANDOM_SEED;
       armed         <= 1'b1;
       start_request <= 1'b0;
@@ -325,6 +329,8 @@ module sar_ctrl (
       x_n            <= 1'b1;
       y_p            <= 1'b0;
       y_n            <= 1'b0;
+      lsb_p          <= 2'b00;
+      lsb_n          <= 2'b00;
       first_bits     <= '0;
       plus_bits      <= '0;
       minus_bits     <= '0;
@@ -337,6 +343,8 @@ module sar_ctrl (
       // Hold: first trial and injection of conversion 1
       atten  <= 1'b0;
       trial  <= FIRST_TRIAL;
+      lsb_p  <= 2'b00;
+      lsb_n  <= 2'b00;
       x_p    <= 1'b0;
       x_n    <= 1'b0;
       y_p    <= 1'b0;
@@ -362,6 +370,8 @@ module sar_ctrl (
       finished_phase <= current_phase;
       trial          <= next_pattern;
       atten          <= 1'b1;
+      lsb_p          <= {next_flips[7], next_flips[5]};
+      lsb_n          <= {next_flips[6], next_flips[4]};
       x_p            <= !next_flips[3];
       x_n            <= !next_flips[2];
       y_p            <= next_flips[1];
@@ -369,8 +379,8 @@ module sar_ctrl (
     end
   end
 
-  assign dac_p = trial;
-  assign dac_n = ~trial;
+  assign dac_p = trial ^ {10'b0, lsb_p};
+  assign dac_n = ~trial ^ {10'b0, lsb_n};
 
   // Injection state +1 drives the P bottom plate from vrefh, so its input is low
   assign inj_p = {~x_p, ~y_p};

@@ -174,6 +174,7 @@ module sar_ctrl_tb;
   bit          record_phase [RECORDS];
   logic [11:0] record_pattern [RECORDS];
   logic [3:0]  record_injection [RECORDS];
+  logic [3:0]  record_lsb [RECORDS];
   real         record_dither  [RECORDS];
 
   // Start-up phase as seen from the outputs and the bench's own update count
@@ -247,16 +248,17 @@ module sar_ctrl_tb;
     end
   end
 
-  // Shift of the held value by the sampling pattern, in units; the 149-unit
+  // Shift of the held value by the sampling patterns of both sides, in
+  // units; a side's capacitor moves half as much as a pair. The 149-unit
   // part is on the input while tracking, so the MSB moves only 354 units.
-  function automatic real pattern_value(input logic [11:0] bits);
+  function automatic real pattern_value(input logic [11:0] p, input logic [11:0] n);
     real value;
     real units;
     value = 0.0;
-    for (int k = 0; k < 8; k++) begin
+    for (int k = 0; k < 12; k++) begin
       units = (k == 0) ? true_weight[0] * 354.0 / 503.0 : true_weight[k];
-      if (bits[11 - k] != SAMPLING_PATTERN[11 - k])
-        value += bits[11 - k] ? 2.0 * units : -2.0 * units;
+      value += units * ((int'(p[11 - k]) - int'(SAMPLING_PATTERN[11 - k]))
+                        + (int'(!n[11 - k]) - int'(SAMPLING_PATTERN[11 - k])));
     end
     return value;
   endfunction
@@ -265,10 +267,11 @@ module sar_ctrl_tb;
     if (rst_n) begin
       held_vin              = vin;
       held_pattern          = dac_p;
-      held_dither           = pattern_value(dac_p) - injection_scale * injection_value(inj_p, inj_n);
+      held_dither           = pattern_value(dac_p, dac_n) - injection_scale * injection_value(inj_p, inj_n);
       record_vin[slot]      = vin;
       record_pattern[slot]  = dac_p;
       record_injection[slot] = {inj_p, inj_n};
+      record_lsb[slot]       = {dac_p[1:0], dac_n[1:0]};
       record_dither[slot]   = held_dither;
       check_pattern();
       last_held    = 2.0 * vin / CODE_V + held_dither;
@@ -282,7 +285,7 @@ module sar_ctrl_tb;
   task automatic check_pattern;
     real held;
     real jump;
-    if (dac_p == SAMPLING_PATTERN && inj_p == 2'b01 && inj_n == 2'b10)
+    if (dac_p == SAMPLING_PATTERN && dac_n == ~SAMPLING_PATTERN && inj_p == 2'b01 && inj_n == 2'b10)
       return;
     dithered_samples++;
     checks++;
@@ -390,11 +393,12 @@ module sar_ctrl_tb;
     expect_bit("atten", atten, phase == 0);
     expect_bit("comp_clk", comp_clk, high && strobe_cycle(cycle));
 
-    checks++;
-    if (dac_n !== ~dac_p)
-      fail($sformatf("dac_n %b is not the inverse of dac_p %b", dac_n, dac_p));
-    // The start-up phase flips the injection's sampling state side by side
+    // The start-up phase also flips the sampling state of the one-unit
+    // capacitors side by side, and of the injection capacitors
     dithering = phase == 0 && (cal_busy || cycle == 31);
+    checks++;
+    if (dithering ? dac_n[11:2] !== ~dac_p[11:2] : dac_n !== ~dac_p)
+      fail($sformatf("dac_n %b is not the inverse of dac_p %b", dac_n, dac_p));
     checks++;
     if (inj_p !== ~inj_n && !dithering)
       fail($sformatf("inj_p %b is not the inverse of inj_n %b", inj_p, inj_n));
@@ -456,9 +460,10 @@ module sar_ctrl_tb;
       record_phase[slot] = cal_busy;
       checks++;
       if (!cal_busy && periods > 1
-          && (record_pattern[slot] != SAMPLING_PATTERN || record_injection[slot] != 4'b0110))
-        fail($sformatf("pattern %b, injection %b outside the start-up phase", record_pattern[slot],
-                       record_injection[slot]));
+          && (record_pattern[slot] != SAMPLING_PATTERN || record_injection[slot] != 4'b0110
+              || record_lsb[slot] != 4'b1001))
+        fail($sformatf("pattern %b, injection %b, bits 1 and 0 %b outside the start-up phase",
+                       record_pattern[slot], record_injection[slot], record_lsb[slot]));
 
       // A new phase clears the counts; no update of this sample has landed yet
       if (cal_busy && !busy_before) begin
