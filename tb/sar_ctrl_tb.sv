@@ -254,11 +254,12 @@ module sar_ctrl_tb;
   function automatic real pattern_value(input logic [11:0] p, input logic [11:0] n);
     real value;
     real units;
+    real base;
     value = 0.0;
     for (int k = 0; k < 12; k++) begin
       units = (k == 0) ? true_weight[0] * 354.0 / 503.0 : true_weight[k];
-      value += units * ((int'(p[11 - k]) - int'(SAMPLING_PATTERN[11 - k]))
-                        + (int'(!n[11 - k]) - int'(SAMPLING_PATTERN[11 - k])));
+      base  = SAMPLING_PATTERN[11 - k] ? 1.0 : 0.0;
+      value += units * ((p[11 - k] ? 1.0 : 0.0) - base + (n[11 - k] ? 0.0 : 1.0) - base);
     end
     return value;
   endfunction
