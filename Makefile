@@ -9,7 +9,7 @@ COSIM := rtl/sar_ctrl_cosim.v
 # Port order that the d_cosim node lists rely on
 COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
 
-.PHONY: all venv cosim logic lint test-logic test convert crossings layout layout-image model flow datasheet clean
+.PHONY: all venv cosim logic lint test-logic test convert crossings offset-spread layout layout-image model flow datasheet clean
 
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
@@ -44,6 +44,15 @@ convert: venv cosim layout
 crossings: venv cosim
 	$(PYTHON) scripts/crossings.py run
 	$(PYTHON) scripts/crossings.py doc
+
+# ------------------------------------------------------------------------------
+# Comparator offset spread by device group, outside CI
+# ------------------------------------------------------------------------------
+
+# 32 samples of the comparator bench at tt for the schematic, the extracted
+# core and each device group, three simulations at a time (about an hour)
+offset-spread: venv layout
+	$(PYTHON) scripts/offset_spread.py run
 
 # ------------------------------------------------------------------------------
 # Full check

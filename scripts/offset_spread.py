@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# offset_spread.py  comparator offset spread by device group
+# ------------------------------------------------------------------------------
+"""python3 scripts/offset_spread.py run [--samples N]   runs the comparator bench for each case
+python3 scripts/offset_spread.py report              prints the spread of each case"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = Path("build/offset_spread")
+CONFIG = Path("signoff/sar_adc.toml")
+CORE_CONFIG = Path("signoff/sar_core.toml")
+SCHEMATIC = Path("ip/sar_core.spice")
+EXTRACTED = Path("build/extracted/sar_core.spice")
+CORNER = "tt_1p20v_27c"
+BENCH = "comparator"
+FIGURE = "offset_mv"
+SAMPLES = 32
+JOBS = 3
+CONFIDENCE = 0.95
+
+# Device groups of sar_core, told apart by the nets on their terminals so that
+# the schematic and Magic's netlist are split the same way.
+GROUPS = {
+    "pair":        "input pair",
+    "latch":       "latch and its tail",
+    "integration": "integration capacitors",
+    "injection":   "injection capacitors and their drivers",
+    "preamp":      "preamplifier tail and reset, clock inverters",
+    "output":      "output latch and inverter",
+}
+
+LATCH_NETS = {"outp", "outn", "top"}
+OUTPUT_NETS = {"q", "qb", "q_a", "qb_a", "comp"}
+PREAMP_NETS = {"dn", "dp", "tail", "clkb", "clki"}
+BOTTOM_NETS = {"bot_px", "bot_py", "bot_nx", "bot_ny"}
+INPUT_NETS = {"inp", "inn"}
+
+# every case runs the row's own configuration, or a copy whose sar_core has
+# mismatch on one group alone
+CASES = {"schematic": "whole core, schematic", "extracted": "whole core, extracted"}
+CASES.update({group: f"{words}, extracted" for group, words in GROUPS.items()})
+
+
+class SpreadError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------------------
+
+def lower_gamma_ratio(shape, x):
+    """Regularised lower incomplete gamma function P(shape, x)."""
+    if x <= 0:
+        return 0.0
+    log_front = shape * math.log(x) - x - math.lgamma(shape)
+    if x < shape + 1:
+        term = total = 1.0 / shape
+        denominator = shape
+        for _ in range(1000):
+            denominator += 1
+            term *= x / denominator
+            total += term
+            if abs(term) < abs(total) * 1e-15:
+                return total * math.exp(log_front)
+        raise SpreadError("gamma series did not converge")
+
+    # continued fraction for the upper tail (modified Lentz)
+    tiny = 1e-300
+    b = x + 1 - shape
+    c = 1 / tiny
+    d = 1 / b
+    fraction = d
+    for step in range(1, 1000):
+        a = -step * (step - shape)
+        b += 2
+        d = a * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + a / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        fraction *= d * c
+        if abs(d * c - 1) < 1e-15:
+            return 1 - math.exp(log_front) * fraction
+    raise SpreadError("gamma continued fraction did not converge")
+
+
+def chi_square_quantile(probability, freedom):
+    if not 0 < probability < 1 or freedom < 1:
+        raise SpreadError(f"no chi-square quantile for p {probability}, {freedom} degrees")
+    low, high = 0.0, freedom + 20 * math.sqrt(2 * freedom) + 20
+    for _ in range(200):
+        middle = (low + high) / 2
+        if lower_gamma_ratio(freedom / 2, middle / 2) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def spread(values, confidence=CONFIDENCE):
+    """Mean, sample standard deviation and its chi-square interval."""
+    count = len(values)
+    if count < 3:
+        raise SpreadError(f"{count} samples, at least 3 needed")
+    if not all(math.isfinite(value) for value in values):
+        raise SpreadError("a sample is not finite")
+    mean = sum(values) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
+    freedom = count - 1
+    tail = (1 - confidence) / 2
+    low = sigma * math.sqrt(freedom / chi_square_quantile(1 - tail, freedom))
+    high = sigma * math.sqrt(freedom / chi_square_quantile(tail, freedom))
+    return {"count": count, "mean": mean, "sigma": sigma, "low": low, "high": high,
+            "least": min(values), "greatest": max(values)}
+
+
+def group_shares(sigmas):
+    """Each group's share of the summed variance, largest first, and their root sum."""
+    if not sigmas:
+        raise SpreadError("no group figures")
+    total = sum(sigma ** 2 for sigma in sigmas.values())
+    if total <= 0:
+        raise SpreadError("every group has zero spread")
+    ordered = sorted(sigmas.items(), key=lambda item: item[1], reverse=True)
+    return [(name, sigma ** 2 / total) for name, sigma in ordered], math.sqrt(total)
+
+
+# ------------------------------------------------------------------------------
+# Netlists with mismatch on one group
+# ------------------------------------------------------------------------------
+
+def read_devices(text):
+    """Lines of the sar_core subcircuit, each device line with its fields."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise SpreadError("continuation line before any device")
+            lines[-1] = lines[-1] + " " + line[1:].strip()
+        else:
+            lines.append(line)
+    if not any(line.lower().startswith(".subckt sar_core ") for line in lines):
+        raise SpreadError("no sar_core subcircuit")
+    return lines
+
+
+def classify(fields):
+    """Group of one device line's fields, 'dummy' for one whose terminals share a net."""
+    model = next((field for field in fields[1:] if field.startswith(("sg13_lv_", "cap_cmim"))), None)
+    if model is None:
+        raise SpreadError(f"unknown device '{' '.join(fields)}'")
+    nodes = fields[1:fields.index(model)]
+
+    if model == "cap_cmim":
+        if len(nodes) != 2:
+            raise SpreadError(f"cap_cmim with {len(nodes)} nodes: '{' '.join(fields)}'")
+        plates = set(nodes)
+        if len(plates) == 1:
+            return "dummy"
+        if plates <= {"dn", "dp", "vss"} and "vss" in plates:
+            return "integration"
+        if plates & INPUT_NETS and plates & BOTTOM_NETS:
+            return "injection"
+        raise SpreadError(f"capacitor in no group: '{' '.join(fields)}'")
+
+    if len(nodes) != 4:
+        raise SpreadError(f"{model} with {len(nodes)} nodes: '{' '.join(fields)}'")
+    drain, gate, source, _ = nodes
+    channel = {drain, source}
+    if len(channel) == 1:
+        return "dummy"
+    if channel & LATCH_NETS:
+        return "latch"
+    if gate in INPUT_NETS:
+        return "pair"
+    if channel & BOTTOM_NETS:
+        return "injection"
+    if channel & OUTPUT_NETS:
+        return "output"
+    if channel & PREAMP_NETS:
+        return "preamp"
+    raise SpreadError(f"transistor in no group: '{' '.join(fields)}'")
+
+
+def device_groups(text):
+    groups = {}
+    inside = False
+    for line in read_devices(text):
+        lower = line.lower()
+        if lower.startswith(".subckt sar_core "):
+            inside = True
+        elif lower.startswith(".ends"):
+            inside = False
+        elif inside and line[:1] in ("X", "x"):
+            fields = line.split()
+            groups[fields[0]] = classify(fields)
+    if not groups:
+        raise SpreadError("sar_core holds no device")
+    missing = [group for group in GROUPS if group not in groups.values()]
+    if missing:
+        raise SpreadError(f"no device in group {', '.join(missing)}")
+    return groups
+
+
+def mismatch_on(text, group):
+    """The netlist with mm_ok=0 on every device of sar_core outside group."""
+    if group not in GROUPS:
+        raise SpreadError(f"unknown group {group}")
+    groups = device_groups(text)
+    lines = []
+    inside = False
+    for line in read_devices(text):
+        lower = line.lower()
+        if lower.startswith(".subckt sar_core "):
+            inside = True
+        elif lower.startswith(".ends"):
+            inside = False
+        elif inside and line[:1] in ("X", "x"):
+            name = line.split()[0]
+            if groups[name] != group:
+                line = re.sub(r"\s+mm_ok=\S+", "", line) + " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Configurations and runs
+# ------------------------------------------------------------------------------
+
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return repr(value)
+    raise SpreadError(f"cannot write {value!r} to TOML")
+
+
+def group_config(base, schematic, extracted):
+    """A copy of the row's configuration with its own sar_core netlists and one bench."""
+    benches = [bench for bench in base.get("bench", []) if bench.get("name") == BENCH]
+    if len(benches) != 1:
+        raise SpreadError(f"{CONFIG} has no single {BENCH} bench")
+    cells = [cell for cell in base.get("cell", []) if cell.get("name") == "sar_core"]
+    if len(cells) != 1 or "layout" not in cells[0]:
+        raise SpreadError(f"{CONFIG} does not give sar_core a layout")
+
+    lines = [f"include = {toml_value(base['include'])}", ""]
+    for table in ("models", "library", "spice"):
+        lines.append(f"[{table}]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in base[table].items()]
+        lines.append("")
+    lines += ["[[cell]]", 'name      = "sar_core"', f"layout    = {toml_value(cells[0]['layout'])}",
+              f"schematic = {toml_value(str(schematic))}", f"extracted = {toml_value(str(extracted))}", ""]
+    lines.append("[[bench]]")
+    lines += [f"{key} = {toml_value(value)}" for key, value in benches[0].items()]
+    return "# written by scripts/offset_spread.py from " + str(CONFIG) + "\n\n" + "\n".join(lines) + "\n"
+
+
+def simulate(config, out, samples, schematic):
+    command = ["signoff", "sim", str(config), BENCH, "--corner", CORNER, "--samples", str(samples),
+               "-j", str(JOBS), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with open(f"{out}.log", "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SpreadError(f"{' '.join(command)} exited {result.returncode}, see {out}.log")
+    print(f"{out.name}: {time.monotonic() - start:.0f} s", flush=True)
+
+
+def run(samples):
+    base = tomllib.loads((ROOT / CONFIG).read_text())
+    subprocess.run(["signoff", "extract", str(CORE_CONFIG), "sar_core"], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+    schematic = (ROOT / SCHEMATIC).read_text()
+    extracted = (ROOT / EXTRACTED).read_text()
+
+    netlists = ROOT / OUT / "netlists"
+    netlists.mkdir(parents=True, exist_ok=True)
+    for group in GROUPS:
+        (netlists / f"{group}.spice").write_text(mismatch_on(schematic, group))
+        (netlists / f"{group}.extracted.spice").write_text(mismatch_on(extracted, group))
+        config = group_config(base, OUT / "netlists" / f"{group}.spice",
+                              OUT / "netlists" / f"{group}.extracted.spice")
+        (netlists / f"{group}.toml").write_text(config)
+
+    start = time.monotonic()
+    simulate(CONFIG, OUT / "schematic", samples, schematic=True)
+    simulate(CONFIG, OUT / "extracted", samples, schematic=False)
+    for group in GROUPS:
+        simulate(OUT / "netlists" / f"{group}.toml", OUT / group, samples, schematic=False)
+    print(f"all cases: {time.monotonic() - start:.0f} s")
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figure(path, name=FIGURE):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SpreadError(f"{path}: cannot read ({error.strerror})")
+    found = []
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            raise SpreadError(f"{path}: garbled line '{line}'")
+        if match.group(1) == name:
+            try:
+                found.append(float(match.group(2)))
+            except ValueError:
+                raise SpreadError(f"{path}: {name} is not a number")
+    if len(found) != 1 or not math.isfinite(found[0]):
+        raise SpreadError(f"{path}: expected one finite {name}")
+    return found[0]
+
+
+def read_case(folder, samples):
+    """Nominal offset and the offset of each sample of one case's run."""
+    runs = Path(folder) / "spec" / BENCH
+    nominal = read_figure(runs / CORNER / "post.log")
+    found = sorted(runs.glob(f"{CORNER}_sample_*"))
+    numbers = sorted(int(path.name.rsplit("_", 1)[1]) for path in found)
+    if numbers != list(range(1, samples + 1)):
+        raise SpreadError(f"{runs}: expected samples 1 to {samples}, found {len(numbers)}")
+    values = [read_figure(runs / f"{CORNER}_sample_{number}" / "post.log") for number in numbers]
+    return nominal, values
+
+
+def report(samples, out=OUT):
+    rows = {}
+    for case in CASES:
+        nominal, values = read_case(ROOT / out / case, samples)
+        rows[case] = dict(spread(values), nominal=nominal)
+
+    print(f"{'case':<12} {'n':>3} {'nominal':>8} {'mean':>8} {'sigma':>7} {'95 % interval':>16} "
+          f"{'least':>8} {'greatest':>8}  (mV at the converter input, {CORNER})")
+    for case, row in rows.items():
+        print(f"{case:<12} {row['count']:>3} {row['nominal']:>8.3f} {row['mean']:>8.3f} {row['sigma']:>7.3f} "
+              f"{row['low']:>7.3f} to {row['high']:>6.3f} {row['least']:>8.3f} {row['greatest']:>8.3f}")
+
+    shares, root_sum = group_shares({group: rows[group]["sigma"] for group in GROUPS})
+    print()
+    print(f"root sum of the groups {root_sum:.3f} mV against {rows['extracted']['sigma']:.3f} mV "
+          f"for the whole extracted core")
+    for group, share in shares:
+        print(f"  {group:<12} {100 * share:5.1f} % of the summed variance")
+    print(f"largest: {shares[0][0]}")
+    return rows
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("action", choices=("run", "report"))
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    options = parser.parse_args(arguments)
+    try:
+        if options.action == "run":
+            run(options.samples)
+        report(options.samples)
+    except (SpreadError, subprocess.CalledProcessError) as error:
+        print(f"offset_spread: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
