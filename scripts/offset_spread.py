@@ -107,6 +107,63 @@ def chi_square_quantile(probability, freedom):
     return (low + high) / 2
 
 
+def beta_ratio(a, b, x):
+    """Regularised incomplete beta function I_x(a, b)."""
+    if x <= 0:
+        return 0.0
+    if x >= 1:
+        return 1.0
+    front = math.exp(math.lgamma(a + b) - math.lgamma(a) - math.lgamma(b)
+                     + a * math.log(x) + b * math.log(1 - x))
+    if x > (a + 1) / (a + b + 2):
+        return 1 - beta_ratio(b, a, 1 - x)
+
+    # continued fraction (modified Lentz)
+    tiny = 1e-300
+    c = 1.0
+    d = 1 - (a + b) * x / (a + 1)
+    d = 1 / (tiny if abs(d) < tiny else d)
+    fraction = d
+    for m in range(1, 1000):
+        for numerator in (m * (b - m) * x / ((a + 2 * m - 1) * (a + 2 * m)),
+                          -(a + m) * (a + b + m) * x / ((a + 2 * m) * (a + 2 * m + 1))):
+            d = 1 + numerator * d
+            d = 1 / (tiny if abs(d) < tiny else d)
+            c = 1 + numerator / c
+            c = tiny if abs(c) < tiny else c
+            fraction *= d * c
+        if abs(d * c - 1) < 1e-15:
+            return front * fraction / a
+    raise SpreadError("beta continued fraction did not converge")
+
+
+def f_quantile(probability, first, second):
+    """Quantile of the F distribution with first and second degrees of freedom."""
+    if not 0 < probability < 1 or first < 1 or second < 1:
+        raise SpreadError(f"no F quantile for p {probability}, {first} and {second} degrees")
+    low, high = 0.0, 1.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if beta_ratio(first / 2, second / 2, middle) < probability:
+            low = middle
+        else:
+            high = middle
+    x = (low + high) / 2
+    return second * x / (first * (1 - x))
+
+
+def sigma_ratio(first, second, confidence=CONFIDENCE):
+    """Ratio of two cases' sigmas with its F interval, from spread() rows."""
+    if second["sigma"] <= 0:
+        raise SpreadError("the second case has zero spread")
+    variance = (first["sigma"] / second["sigma"]) ** 2
+    degrees = (first["count"] - 1, second["count"] - 1)
+    tail = (1 - confidence) / 2
+    return (math.sqrt(variance),
+            math.sqrt(variance / f_quantile(1 - tail, *degrees)),
+            math.sqrt(variance / f_quantile(tail, *degrees)))
+
+
 def spread(values, confidence=CONFIDENCE):
     """Mean, sample standard deviation and its chi-square interval."""
     count = len(values)
@@ -357,8 +414,11 @@ def report(samples, out=OUT):
         print(f"{case:<12} {row['count']:>3} {row['nominal']:>8.3f} {row['mean']:>8.3f} {row['sigma']:>7.3f} "
               f"{row['low']:>7.3f} to {row['high']:>6.3f} {row['least']:>8.3f} {row['greatest']:>8.3f}")
 
-    shares, root_sum = group_shares({group: rows[group]["sigma"] for group in GROUPS})
+    ratio, low, high = sigma_ratio(rows["extracted"], rows["schematic"])
     print()
+    print(f"extracted against schematic: sigma ratio {ratio:.3f}, 95 % interval {low:.3f} to {high:.3f}")
+
+    shares, root_sum = group_shares({group: rows[group]["sigma"] for group in GROUPS})
     print(f"root sum of the groups {root_sum:.3f} mV against {rows['extracted']['sigma']:.3f} mV "
           f"for the whole extracted core")
     for group, share in shares:

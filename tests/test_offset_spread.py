@@ -65,6 +65,33 @@ def test_too_few_or_broken_samples(values):
         offset_spread.spread(values)
 
 
+# quantiles and values from any F and beta table
+@pytest.mark.parametrize("probability, first, second, quantile", [
+    (0.975, 7, 7, 4.9949), (0.025, 7, 7, 1 / 4.9949), (0.975, 10, 10, 3.7168),
+    (0.95, 5, 10, 3.3258), (0.99, 2, 20, 5.8489),
+])
+def test_f_quantiles(probability, first, second, quantile):
+    assert offset_spread.f_quantile(probability, first, second) == pytest.approx(quantile, rel=2e-4)
+
+
+def test_beta_ratio():
+    assert offset_spread.beta_ratio(2, 3, 0.4) == pytest.approx(1 - 0.6 ** 4 - 4 * 0.4 * 0.6 ** 3)
+    assert offset_spread.beta_ratio(0.5, 0.5, 0.25) == pytest.approx(1 / 3)
+
+
+def test_sigma_ratio_both_orders():
+    eight = [4.4 * math.sqrt(7 / 8) * sign for sign in (1, -1) * 4]
+    narrow = offset_spread.spread(eight)
+    wide = offset_spread.spread([2 * value for value in eight])
+    ratio, low, high = offset_spread.sigma_ratio(wide, narrow)
+    assert ratio == pytest.approx(2.0)
+    assert low == pytest.approx(2 / math.sqrt(4.9949), rel=1e-4)
+    assert high == pytest.approx(2 * math.sqrt(4.9949), rel=1e-4)
+    inverse, inverse_low, inverse_high = offset_spread.sigma_ratio(narrow, wide)
+    assert inverse == pytest.approx(0.5)
+    assert (inverse_low, inverse_high) == (pytest.approx(1 / high), pytest.approx(1 / low))
+
+
 # ------------------------------------------------------------------------------
 # Group shares
 # ------------------------------------------------------------------------------
