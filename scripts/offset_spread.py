@@ -3,7 +3,8 @@
 # offset_spread.py  comparator offset spread by device group
 # ------------------------------------------------------------------------------
 """python3 scripts/offset_spread.py run [--samples N]   runs the comparator bench for each case
-python3 scripts/offset_spread.py report              prints the spread of each case"""
+python3 scripts/offset_spread.py report              prints the spread of each case
+python3 scripts/offset_spread.py latch               moves each latch size by the kit's draw"""
 
 import argparse
 import math
@@ -291,6 +292,40 @@ def mismatch_on(text, group):
 
 
 # ------------------------------------------------------------------------------
+# Latch sizes drawn by the kit
+# ------------------------------------------------------------------------------
+
+# The kit draws w and l of every transistor by these one-sigma amounts (um),
+# whatever its area. Only the left device of each latch pair is moved; its
+# mirror gets an independent draw of the same size.
+DRAWS = {"w": 4e-3, "l": 2e-3}
+LATCH_DEVICES = ["Xlat_in_p", "Xlat_dn_p", "Xlat_up_p"]
+
+
+def resized(text, device, key, delta):
+    """The netlist with one device's w or l grown by delta um."""
+    pattern = re.compile(rf"(\s{key}=)([0-9.]+)u(?=\s|$)")
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(found) != 1:
+        raise SpreadError(f"expected one device {device}, found {len(found)}")
+    line = lines[found[0]]
+    matches = pattern.findall(line)
+    if len(matches) != 1:
+        raise SpreadError(f"{device} has no single {key} in um")
+    lines[found[0]] = pattern.sub(lambda match: f"{match.group(1)}{float(match.group(2)) + delta:.6g}u", line)
+    return "\n".join(lines) + "\n"
+
+
+def latch_draws(nominal, moved):
+    """Offset per one-sigma draw of each moved size, and their root sum over both sides."""
+    if not moved:
+        raise SpreadError("no moved size")
+    steps = {size: offset - nominal for size, offset in moved.items()}
+    return steps, math.sqrt(2 * sum(step ** 2 for step in steps.values()))
+
+
+# ------------------------------------------------------------------------------
 # Configurations and runs
 # ------------------------------------------------------------------------------
 
@@ -304,7 +339,7 @@ def toml_value(value):
     raise SpreadError(f"cannot write {value!r} to TOML")
 
 
-def group_config(base, schematic, extracted):
+def group_config(base, schematic, extracted=None):
     """A copy of the row's configuration with its own sar_core netlists and one bench."""
     benches = [bench for bench in base.get("bench", []) if bench.get("name") == BENCH]
     if len(benches) != 1:
@@ -318,8 +353,12 @@ def group_config(base, schematic, extracted):
         lines.append(f"[{table}]")
         lines += [f"{key} = {toml_value(value)}" for key, value in base[table].items()]
         lines.append("")
-    lines += ["[[cell]]", 'name      = "sar_core"', f"layout    = {toml_value(cells[0]['layout'])}",
-              f"schematic = {toml_value(str(schematic))}", f"extracted = {toml_value(str(extracted))}", ""]
+    lines += ["[[cell]]", 'name      = "sar_core"', f"schematic = {toml_value(str(schematic))}"]
+    if extracted is None:
+        lines += ['layout    = ""', ""]
+    else:
+        lines += [f"layout    = {toml_value(cells[0]['layout'])}",
+                  f"extracted = {toml_value(str(extracted))}", ""]
     lines.append("[[bench]]")
     lines += [f"{key} = {toml_value(value)}" for key, value in benches[0].items()]
     return "# written by scripts/offset_spread.py from " + str(CONFIG) + "\n\n" + "\n".join(lines) + "\n"
@@ -361,6 +400,50 @@ def run(samples):
     for group in GROUPS:
         simulate(OUT / "netlists" / f"{group}.toml", OUT / group, samples, schematic=False)
     print(f"all cases: {time.monotonic() - start:.0f} s")
+
+
+def run_latch_draws():
+    """Offset with mismatch off and one latch size moved by the kit's draw, schematic."""
+    base = tomllib.loads((ROOT / CONFIG).read_text())
+    schematic = (ROOT / SCHEMATIC).read_text()
+    folder = ROOT / OUT / "latch_draws"
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = [("nominal", CONFIG)]
+    for device in LATCH_DEVICES:
+        for key, delta in DRAWS.items():
+            name = f"{device}_{key}"
+            (folder / f"{name}.spice").write_text(resized(schematic, device, key, delta))
+            (folder / f"{name}.toml").write_text(group_config(base, OUT / "latch_draws" / f"{name}.spice"))
+            runs.append((name, OUT / "latch_draws" / f"{name}.toml"))
+
+    # one simulation each, three at a time
+    pending = list(runs)
+    active = []
+    while pending or active:
+        while pending and len(active) < JOBS:
+            name, config = pending.pop(0)
+            out = OUT / "latch_draws" / name
+            command = ["signoff", "sim", str(config), BENCH, "--corner", CORNER, "--samples", "0",
+                       "-j", "1", "--schematic", "--out", str(out)]
+            log = open(ROOT / f"{out}.log", "w")
+            active.append((name, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log))
+        name, process, log = active.pop(0)
+        if process.wait() != 0:
+            raise SpreadError(f"latch draw run {name} failed, see {OUT / 'latch_draws' / name}.log")
+        log.close()
+
+
+def report_latch_draws(out=OUT):
+    folder = ROOT / out / "latch_draws"
+    figure = lambda name: read_figure(folder / name / "spec" / BENCH / CORNER / "post.log")
+    nominal = figure("nominal")
+    moved = {(device, key): figure(f"{device}_{key}") for device in LATCH_DEVICES for key in DRAWS}
+    steps, total = latch_draws(nominal, moved)
+    print(f"latch sizes moved by one draw, schematic, mismatch off, {CORNER}:")
+    for (device, key), step in steps.items():
+        print(f"  {device:<10} {key} +{DRAWS[key] * 1e3:.0f} nm  {step * 1e3:+8.1f} uV")
+    print(f"latch w and l draws, both sides: {total:.3f} mV sigma")
+    return total
 
 
 # ------------------------------------------------------------------------------
@@ -429,10 +512,14 @@ def report(samples, out=OUT):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("action", choices=("run", "report"))
+    parser.add_argument("action", choices=("run", "report", "latch"))
     parser.add_argument("--samples", type=int, default=SAMPLES)
     options = parser.parse_args(arguments)
     try:
+        if options.action == "latch":
+            run_latch_draws()
+            report_latch_draws()
+            return 0
         if options.action == "run":
             run(options.samples)
         report(options.samples)

@@ -205,3 +205,43 @@ def test_garbled_figure_fails(tmp_path, text):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(SpreadError, match="cannot read"):
         offset_spread.read_figure(tmp_path / "post.log")
+
+
+# ------------------------------------------------------------------------------
+# Latch size draws
+# ------------------------------------------------------------------------------
+
+def test_resized_moves_one_device():
+    text = (ROOT / "ip" / "sar_core.spice").read_text()
+    moved = offset_spread.resized(text, "Xlat_in_p", "l", 0.002)
+    changed = [(old, new) for old, new in zip(text.splitlines(), moved.splitlines()) if old != new]
+    assert len(changed) == 1
+    assert changed[0][1].split()[:7] == ["Xlat_in_p", "outp", "dn", "vss", "vss", "sg13_lv_nmos", "w=0.5u"]
+    assert "l=0.132u" in changed[0][1]
+    wider = offset_spread.resized(text, "Xlat_up_p", "w", 0.004)
+    assert "w=1.004u  l=0.13u" in wider
+
+
+@pytest.mark.parametrize("device, key", [("Xlat_in_q", "l"), ("Xlat_in_p", "nf"), ("Xint_dn", "ng")])
+def test_resized_without_the_size_fails(device, key):
+    with pytest.raises(SpreadError):
+        offset_spread.resized((ROOT / "ip" / "sar_core.spice").read_text(), device, key, 0.002)
+
+
+@pytest.mark.parametrize("moved", [{"a": 1.3, "b": 0.6}, {"b": 0.6, "a": 1.3}])
+def test_latch_draws_known_answer(moved):
+    steps, total = offset_spread.latch_draws(1.0, moved)
+    assert steps == {"a": pytest.approx(0.3), "b": pytest.approx(-0.4)}
+    assert total == pytest.approx(math.sqrt(2 * 0.25))
+    _, doubled = offset_spread.latch_draws(-2.0, {name: -2 * value for name, value in moved.items()})
+    assert doubled == pytest.approx(2 * total)
+
+
+def test_latch_draws_need_a_run():
+    with pytest.raises(SpreadError):
+        offset_spread.latch_draws(1.0, {})
+
+
+def test_latch_report_without_runs_fails(tmp_path):
+    with pytest.raises(SpreadError, match="cannot read"):
+        offset_spread.report_latch_draws(out=tmp_path)
