@@ -50,9 +50,11 @@ crossings: venv cosim
 # ------------------------------------------------------------------------------
 
 # 32 samples of the comparator bench at tt for the schematic, the extracted
-# core and each device group, three simulations at a time (about an hour)
+# core and each device group, then each latch size moved by the kit's draw,
+# three simulations at a time (about an hour); results in doc/offset_spread.rst
 offset-spread: venv layout
 	$(PYTHON) scripts/offset_spread.py run
+	$(PYTHON) scripts/offset_spread.py latch
 
 # ------------------------------------------------------------------------------
 # Full check

@@ -27,6 +27,7 @@ FIGURE = "offset_mv"
 SAMPLES = 32
 JOBS = 3
 CONFIDENCE = 0.95
+ROW_SAMPLES = 8     # samples of the offset_sigma row
 
 # Device groups of sar_core, told apart by the nets on their terminals so that
 # the schematic and Magic's netlist are split the same way.
@@ -487,9 +488,11 @@ def read_case(folder, samples):
 
 def report(samples, out=OUT):
     rows = {}
+    firsts = {}
     for case in CASES:
         nominal, values = read_case(ROOT / out / case, samples)
         rows[case] = dict(spread(values), nominal=nominal)
+        firsts[case] = spread(values[:ROW_SAMPLES])
 
     print(f"{'case':<12} {'n':>3} {'nominal':>8} {'mean':>8} {'sigma':>7} {'95 % interval':>16} "
           f"{'least':>8} {'greatest':>8}  (mV at the converter input, {CORNER})")
@@ -497,8 +500,12 @@ def report(samples, out=OUT):
         print(f"{case:<12} {row['count']:>3} {row['nominal']:>8.3f} {row['mean']:>8.3f} {row['sigma']:>7.3f} "
               f"{row['low']:>7.3f} to {row['high']:>6.3f} {row['least']:>8.3f} {row['greatest']:>8.3f}")
 
-    ratio, low, high = sigma_ratio(rows["extracted"], rows["schematic"])
     print()
+    for case in ("schematic", "extracted"):
+        first = firsts[case]
+        print(f"{case} samples 1 to {ROW_SAMPLES}: sigma {first['sigma']:.3f}, "
+              f"95 % interval {first['low']:.3f} to {first['high']:.3f}")
+    ratio, low, high = sigma_ratio(rows["extracted"], rows["schematic"])
     print(f"extracted against schematic: sigma ratio {ratio:.3f}, 95 % interval {low:.3f} to {high:.3f}")
 
     shares, root_sum = group_shares({group: rows[group]["sigma"] for group in GROUPS})
