@@ -23,7 +23,9 @@ Xclk_buf_n   clki  clkb  vss   vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1
 * long tail stretches T_int to about 1 ns, which lowers the noise
 Xpre_tail    tail  clki  vss   vss  sg13_lv_nmos  w=0.5u  l=1.0u   ng=1
 
-* Vt mismatch of the pair sets the offset, about 3.8 mV sigma at 2 um2
+* Vt mismatch of the pair gives about 3.8 mV of offset sigma at 2 um2. The
+* latch's threshold draws add about as much again, referred through the
+* preamplifier's gain.
 Xpre_in_p    dn    inp   tail  vss  sg13_lv_nmos  w=8.0u  l=0.26u  ng=4
 Xpre_in_n    dp    inn   tail  vss  sg13_lv_nmos  w=8.0u  l=0.26u  ng=4
 
