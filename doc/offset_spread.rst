@@ -165,7 +165,11 @@ figures of the offset_sigma row. Over 32 samples the extracted sigma is 1.14
 times the schematic's, with a 95 % interval of 0.80 to 1.64 from the F
 distribution.
 
-The latch gives 61 % and the input pair 39 % of the summed group variances.
+The bench's own devices outside sar_core (the held arrays, the clock and
+control buffers and the share network) keep their draws in every case, so the
+figures of about 0.03 mV for the injection, preamp and output groups are
+upper bounds for those groups. The latch gives 61 % and the input pair 39 % of
+the summed group variances.
 Their root sum, 7.39 mV, agrees with the 6.79 mV of the whole extracted core
 within the intervals. The pair's 4.62 mV agrees with the 4.38 mV that its
 threshold draws give in section 1.
