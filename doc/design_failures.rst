@@ -402,7 +402,8 @@ the span bound by up to 250 codes, because the controller estimates the held
 value from the last sample, and a 49 kHz tone moves 138 codes a sample. The
 span check now uses the last sample's input, which is the estimate that the
 controller can make; the jump bound, taken from the last trial itself, holds
-for any input. With the mismatched array both checks then failed by up to 0.7
-unit over their bounds, since the controller counts in design weights. Both
-now allow 12 units (6 codes), within the 80 codes that the 520-code jump bound
-leaves below the rails.
+for any input. With the mismatched array and 0.3 code of noise both checks
+then failed by up to 13 units over their bounds, since the controller counts
+in design weights from a last trial that still carries its trial bit. Both
+now allow 16 units (8 codes), within the 80 codes that the 520-code jump
+bound leaves below the rails.

@@ -39,7 +39,7 @@ grep '^listed_misses = ' "$work/sar_ctrl_tb.log"
 
 # The bench stops on its thousandth failure, before the calibration figures
 if ! grep '^bench stopped' "$work/sar_ctrl_tb.log" >&2; then
-    grep -E '^r1[12]_[a-z0-9_]+_worst_lsb = ' "$work/sar_ctrl_tb.log"
+    grep -E '^(r1[12]|startup)_[a-z0-9_]+_worst_lsb = ' "$work/sar_ctrl_tb.log"
 fi
 
 grep '^FAIL' "$work/model_logic_tb.log" >&2 || true

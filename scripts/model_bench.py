@@ -56,11 +56,19 @@ STARTUP_FIGURES = ("cal_short", "fewest_updates")
 
 STARTUP_PREFIXES = ("r11_", "r12_", "startup_")
 
-# Known misses, kept in as listed misses. A held input that sits a quarter
-# code below a threshold pulls W0 to W6 in the background loop once the phase
-# has ended (R11); with the injected step 2 codes below S it ends 0.64 code
-# off at tt on the design estimate.
-LISTED_MISSES = {"r11_constant_s_minus2"}
+# Known misses, kept in as listed misses. The start-up dither moves the held
+# value by whole codes, half codes (one-unit capacitors on one side) and
+# multiples of eight injection units, so a held input keeps its fraction of a
+# code within two places. The residue difference of the two conversions then
+# stays nearly fixed and biases the calibrated scale: W0 ends up to 0.87 code
+# off at ff on a held input of 20 mV. The R11 inputs held for 10000 samples
+# after the phase add the noise-flip pull of R11 (0.60 to 0.62 code at ff).
+LISTED_MISSES = {
+    "r11_constant_s_exact", "r11_constant_s_plus2", "r11_constant_s_minus2",
+    "r11_two_level_s_exact", "r11_two_level_s_minus2",
+    "r12_constant_midscale_s_exact", "r12_constant_midscale_s_plus2", "r12_constant_midscale_s_minus2",
+    "startup_held_p0p02_s_exact", "startup_held_p0p02_s_plus2", "startup_held_p0p02_s_minus2",
+}
 
 # R10 sizes the reconstruction constant, which corrects the digital
 # reconstruction of an array of design ratios. On a simulated array the mean

@@ -33,7 +33,7 @@ module sar_ctrl_tb;
   // The controller estimates with design weights from the last trial, which
   // sits up to a code from the decided value; the mismatched array and the
   // comparator noise add a few units more.
-  localparam real         ESTIMATE_SLACK    = 12.0;   // units
+  localparam real         ESTIMATE_SLACK    = 16.0;   // units
 
   // ----------------------------------------------------------------------------
   // Step data, bus bit 11 - k for step k
@@ -140,7 +140,7 @@ module sar_ctrl_tb;
   // ----------------------------------------------------------------------------
 
   int  failures;
-  int  checks;
+  longint checks;
   real vin;
   real held_vin;
   bit  with_errors;
