@@ -202,6 +202,12 @@ controller runs a start-up calibration in which the sampling pattern of the
 applied to both sides in opposition. The held value then carries a known
 shift of -472 to +474 codes. Both conversions see the same held value, so
 eps is unchanged, and every weight meets its thresholds whatever the input.
+The sampling states of the X and Y injection capacitors and of the two
+one-unit capacitors are also flipped at random, side by side, which shifts
+the held value by multiples of eight injection units and by half codes.
+Without them a held input would keep its fraction of a code, both
+conversions would end on the same residues, and the calibrated scale would
+follow their difference rather than S.
 
 A random pattern is taken only under two bounds, both computed from the last
 trial of the sample just converted, with design weights. The held value,
@@ -214,14 +220,19 @@ Otherwise the pattern of the last sample is kept, or the sampling pattern is
 taken back. Samples of the phase are flagged not valid, and an over-range
 sample does not update.
 
-The controller counts the updates of each of W0 to W6 in the phase. The first
+The estimates count the X and Y flips at eight codes and the one-unit flips at
+half a code. The controller counts the updates of each of W0 to W6 in the
+phase. The first
 1024 updates of every weight are taken with mu = 2^-3, because the scale error
 of W0 reaches eps only through S and settles with about 1000 updates of W0 at
 mu = 2^-6. The phase ends once each weight has had 3072 updates, or after
 2^18 samples, and cal_short reports a weight left short. A held input beyond
 about 0.8 V from mid-scale keeps W0's window out of reach under the jump
-bound, so the mid-scale input is the preferred input for the phase. The
-events that start, stop or touch the phase are given below.
+bound, so the mid-scale input is the preferred input for the phase. On a held
+input the remaining fraction of a code still biases the scale: in the model
+cases W0 ends up to 0.87 code off at ff on a held 20 mV input, against the
+0.5 code of the weight row (section 4). The events that start, stop or touch
+the phase are given below.
 
 .. list-table::
    :header-rows: 1
@@ -606,9 +617,12 @@ lowest SNDR of the run, seed 4 at tt (60.9 dB).
 
 The loop needs the input to visit the window of every bit. A slow or held
 input from reset, such as a ramp over 200000 samples or a constant near
-mid-scale, leaves W0 to W6 near the design weights that reset loads, so the
-weights then carry whatever scale error the injected step has against the
-design (section 9).
+mid-scale, therefore goes through the start-up calibration of section 3.4
+first. In the model cases of the run of section 4 every weight then ends
+within 0.5 code of its true value on the ramp, the 100 Hz sine and a held
+0 V, each with the injected step at S and 2 codes above and below, except
+the held inputs near mid-scale listed in section 9. Held inputs at +-0.85 and
++-0.9 V leave W0 without an update and end with cal_short set.
 
 6 Comparator
 ============
@@ -623,6 +637,13 @@ the model bench of the run of section 4.
 
 .. image:: datasheet_decision_time.png
    :alt: decision time against overdrive
+
+The offset row samples eight fixed seeds, which swing by a factor of two from
+one set to another. With 32 samples at tt (``make offset-spread`` on commit c8bdfb5, section 3
+of ``doc/offset_spread.rst``), the extracted core's offset sigma is 6.8 mV at
+the converter input (95 % interval 5.4 to 9.0 mV, 3.9 codes) against 5.9 mV
+for the schematic. The latch gives 61 % of the variance and the input pair
+39 %.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so the benches take the input-referred
@@ -684,11 +705,13 @@ extraction.
 The open items stand in ``signoff/pending``. Every binding row of the
 specification is met in the run of section 4. What remains is listed below.
 
-* Slow or held inputs from reset with the injected step off the design scale.
-  A ramp over 200000 samples, a constant near mid-scale and a 100 Hz sine
-  leave the weights up to 34.8 codes off in the model cases at tt,
-  because each of W0 to W6 adapts only while the input sits in its own
-  window. The tone of the weight_error row converges.
+* Held inputs near mid-scale from reset. The start-up dither moves the held
+  value by whole and half codes, so a held input keeps part of its fraction
+  of a code and the calibrated scale follows the residues of the two
+  conversions. The model cases keep up to 0.87 code at ff on a held 20 mV
+  input, and 0.51 code at tt on R11's two-level input, against the 0.5 code
+  of the weight row. They are listed misses of the bench ``model_cases``.
+* The input multiplexer (R20) is not built.
 * The SFDR stretch row of 74 dB is met with 0.3 dB to spare at tt, so it
   gives no margin for a larger capacitor mismatch.
 * The switches, arrays and controller are not drawn, so the converter has no

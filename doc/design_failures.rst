@@ -18,7 +18,8 @@ are schematics. Notes 28 to 31 come from ``signoff sim`` runs of the model
 benches at the corner named, with the core extracted, notes 32 to 34 from
 runs of the controller's flow (``flow/run.py``), and notes 35 to 37 from the
 controller testbench and from runs of the model harness
-(``build/model/model_tb``) on the design estimate of its parameters.
+(``build/model/model_tb``) on the design estimate of its parameters, and note
+38 from ``signoff sim`` runs of the bench ``model_cases``.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -407,3 +408,33 @@ then failed by up to 13 units over their bounds, since the controller counts
 in design weights from a last trial that still carries its trial bit. Both
 now allow 16 units (8 codes), within the 80 codes that the 520-code jump
 bound leaves below the rails.
+
+38 Held inputs keep their fraction of a code
+============================================
+
+With the blocks characterised at the corner, the model cases of held inputs
+missed by far more than on the design estimate: W0 ended 4.5 codes off on a
+held 0 V at ss and 2.7 codes at ff, with W1 to W6 off in the same ratio. At
+ss the injection unit is 1.08 % smaller than an array unit, so the true
+weights sit 1.08 % above the design weights. Every dither shift of the array
+is a whole number of codes, so a held input keeps its fraction of a code, both
+conversions end on the same residues every time, and the difference of those
+residues, not the scale, sets eps. Three attempts are recorded, each from the
+model cases at tt, ss and ff.
+
+1. Array dither alone (bits 11 to 4): W0 4.5 codes off at ss and 4.8 codes at
+   ff on the held 20 mV input; the cases with the step 2 codes off S miss by as
+   much.
+2. The injection capacitors' sampling state flipped side by side as well,
+   which shifts the held value by multiples of eight injection units: the
+   off-step cases come within 0.3 code at ss, where the injection unit
+   differs most from an array unit, and the held 0 V case at ss still ends
+   4.2 codes off.
+3. The two one-unit capacitors flipped on one side only as well, half a code
+   each: every case at ss is met, tt misses by 0.51 code in two R11 cases,
+   and ff keeps nine misses of up to 0.87 code (held 20 mV and the mid-scale
+   constant).
+
+The remaining fraction needs a dither finer than half a code, which the array
+and the injection network cannot give. The misses are listed in the model
+cases and stand in ``signoff/pending``.

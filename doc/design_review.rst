@@ -169,18 +169,13 @@ injected step, with that step at S, 2 codes above and 2 codes below.
      - serious
      - The gate is removed. W7 to W10 follow the calibrated scale at their
        design ratio, which treats the cause of R11.
-     - Six cases of ``tb/sar_ctrl_tb.sv`` at three steps, the tone, sine and
-       ramp over 200000 samples, the mid-scale constant over 20000 and R11's
-       inputs over 10000 after the tone: tone near 49 kHz 0.107, 0.103 and 0.164; 100 Hz sine 0.107, 1.146 and
-       2.172; ramp over 200000 samples 0.795, 27.157 and 32.634; constant
-       20 mV from mid-scale from reset 1.112, 28.506 and 34.052; R11's
-       constant and two-level inputs as in R11. The eight figures above
-       0.5 code are listed misses of the testbench and stand in
-       ``signoff/pending`` as ``lms_slow_inputs``. Each of W0 to W6 adapts only
-       while the input sits in its own window, so a slow or held input keeps
-       the scale error of an off-S step. The same inputs run as model cases of
-       the bench ``model_cases`` at tt, on the simulated blocks, and its
-       misses are listed there too.
+     - Before the start-up phase (R17 to R19), six cases of
+       ``tb/sar_ctrl_tb.sv`` at three steps left eight listed misses of up to
+       34 codes on slow or held inputs from reset, because each of W0 to W6
+       adapts only while the input sits in its own window. The sine, ramp,
+       mid-scale and R11 inputs now run from reset through the start-up phase
+       in the controller testbench and as model cases at every corner; their
+       figures are given under R18 and R23.
    * - R13
      - ``tb/adc.spice`` saved no dout, and its script rebuilt the codes from
        the comparator decisions, so a bit-order slip in the d_cosim wrapper
@@ -207,3 +202,124 @@ injected step, with that step at S, 2 codes above and 2 codes below.
      - Benches ``comparator`` and ``comparator_noise`` print
        ``top_plate_share``, and ``scripts/comparator_post.py`` fails unless
        both decision runs sit half an input LSB from the trip point.
+
+4 Findings of the review of the monitor-channel plan
+====================================================
+
+The monitor-channel plan (start-up calibration, the output's rounding and
+static linearity, drawn arrays and the input multiplexer) was reviewed by
+working concrete cases through it on the model, with the block parameters of
+a clean-clone sign-off run. R23 was found afterwards, in the model cases of
+the start-up calibration at the slow and fast corners. Model figures come from
+``signoff sim signoff/sar_adc.toml model_cases`` at each corner on the commit
+that adds the one-unit dither (blocks characterised at the corner, core
+extracted, switches and arrays as schematics), and controller figures from
+``sh scripts/logic_bench.sh`` on the same RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - With calibrated weights the mean of two conversions has a fraction
+       that the half-code output rounds away, 0.14 code rms, so on the
+       schematic arrays the loop-off converter showed 0.9 to 1.7 dB more SNDR
+       than the calibrated one.
+     - moderate
+     - dout stays at half a code, as specified. The controller adds
+       dout_fine, the unrounded mean to 1/32 code, and the model bench
+       reports SNDR and SFDR from dout and from the unrounded sum, with the
+       loop on and off, and the rounding as its own figure.
+     - Rows ``sndr_unrounded``, ``sfdr_unrounded``, ``sndr_loop_off``,
+       ``sfdr_loop_off`` and ``output_rounding`` at every corner (reported);
+       ``tb/sar_ctrl_tb.sv`` checks dout_fine of every sample against exact
+       arithmetic, held by ``controller_bench``.
+   * - R16
+     - The extracted core's offset sigma (9.0 mV) read twice the schematic's
+       (4.4 mV), each from 8 samples.
+     - moderate
+     - None to the layout or sizes. With 32 samples each the extracted core
+       reads 6.79 mV (95 % interval 5.44 to 9.02) and the schematic 5.94 mV
+       (4.76 to 7.89); the 9.0 and 4.4 mV are the first eight samples of
+       these runs. The latch gives 61 % and the input pair 39 % of the
+       variance; the latch's w and l draws give 1.2 mV.
+     - ``make offset-spread`` at tt, 32 samples for the schematic, the
+       extracted core and each device group (``doc/offset_spread.rst``).
+   * - R17
+     - A change of dither pattern moves the floating top plates before the
+       switch closes; +474 followed by -472 codes at +0.8 V takes a plate to
+       1.73 V or -0.53 V.
+     - serious
+     - A new pattern is taken only when the jump from the last trial stays
+       within 520 codes, computed from that trial with design weights;
+       otherwise the last pattern is kept or the sampling pattern taken back.
+     - The sampler bench holds the largest allowed jumps (517 codes at
+       mid-scale, 516 codes at +0.9 and -0.9 V) and the phase's entry and
+       exit, held by ``review_r4_oxide`` and ``review_r4_channel`` at every
+       corner, and prints ``plate_min_v`` and ``plate_max_v``.
+       ``tb/sar_ctrl_tb.sv`` checks every dithered sample's jump.
+   * - R18
+     - W0 never updates on a held input beyond about +-0.86 V, and keeps the
+       design scale while W1 to W6 calibrate.
+     - serious
+     - The controller counts each of W0 to W6's updates in the phase and
+       reports a weight left short on cal_short.
+     - Start-up cases at -0.85, +0.85 and +-0.9 V (both shifts) end with
+       cal_short set and no update of W0, in the controller testbench and in
+       the model cases at every corner.
+   * - R19
+     - The pattern of a sample is set before the output of the sample before
+       is known, so a sign rule acts two samples late and 5.6 to 8.2 % of
+       samples went over range.
+     - moderate
+     - The held value is estimated from the last trial of the sample just
+       converted, one sample late, and a pattern is taken only with the
+       estimate within 510 codes of mid-scale.
+     - ``tb/sar_ctrl_tb.sv`` checks the held value of every dithered sample
+       of an unchanged input; the model cases print the over-range count of
+       the phase (0 for the held inputs within reach, 1 at +0.85 V).
+   * - R20
+     - The sampling switch drags the multiplexer output down when it closes.
+     - moderate
+     - Waits for the multiplexer, which is not built yet.
+     - None yet; the multiplexer's bench is to hold the device voltages of a
+       full-scale channel change, a held +-0.9 V input and the largest dither
+       jump at ff.
+   * - R21
+     - The clean-clone CI took 61 minutes against the specification's aim of
+       30, before the work of the monitor channel.
+     - moderate
+     - Each bench's run time was measured; the whole-circuit stimulus at
+       S = 16 converts only the end levels, and the DAC and injection
+       controls reach the analog pins from their bridges through 300 ohm.
+     - The wall time of the clean-clone CI run, given in the README.
+   * - R22
+     - A code-density test of dout measures its half-code rounding, with
+       53 empty half-code bins and a DNL of one half code either way.
+     - moderate
+     - DNL, INL and missing codes come from the unrounded sum, in bins of the
+       converter's own step (one code with design weights), from a ramp of
+       2^18 samples after calibration, with the rounding reported apart.
+     - Rows ``dnl``, ``inl`` and ``missing_codes`` and their loop-off
+       partners at every corner.
+   * - R23
+     - Every dither shift of the array is a whole number of codes, so a held
+       input keeps its fraction of a code. Both conversions then end on fixed
+       residues and the calibrated scale is biased by up to their difference
+       over S: W0 ended 4.2 codes off on a held 0 V at ss and 4.5 codes at
+       ff.
+     - serious
+     - The phase also flips the sampling state of the injection capacitors
+       and of the two one-unit capacitors side by side, which shifts the
+       held value by multiples of eight injection units and by half codes.
+       A fraction of a quarter code or less needs a dither source that the
+       array cannot give; the held cases at ff keep up to 0.87 code.
+     - Model cases at every corner, each at S exact and 2 codes above and
+       below (listed misses at ff up to 0.87 code and at tt up to 0.51 code,
+       in ``signoff/pending`` as ``startup_held_inputs``); three attempts
+       are recorded in ``doc/design_failures.rst``.

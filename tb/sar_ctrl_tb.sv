@@ -290,8 +290,8 @@ module sar_ctrl_tb;
       return;
     dithered_samples++;
     checks++;
-    if (dac_p[3:0] !== SAMPLING_PATTERN[3:0])
-      fail($sformatf("sampling pattern %b moves undithered bits", dac_p));
+    if (dac_p[3:2] !== SAMPLING_PATTERN[3:2] || dac_n[3:2] !== ~SAMPLING_PATTERN[3:2])
+      fail($sformatf("sampling pattern %b, %b moves undithered bits", dac_p, dac_n));
     held = last_input + held_dither;
     checks++;
     if (held > SPAN_LIMIT + ESTIMATE_SLACK || held < -SPAN_LIMIT - ESTIMATE_SLACK)

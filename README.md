@@ -8,7 +8,11 @@ converted twice, with a comparator shift S of 16 or 32 codes injected before
 the second conversion. The output is the mean of both conversions, kept to half
 a code, and an LMS loop in the controller trims the twelve digital weights in
 the background until the two results differ by exactly S (offset double
-conversion).
+conversion). A fine output word keeps the mean to 1/32 code for a monitor
+channel that averages. After reset with cal_en high, or on a cal_start pulse,
+a start-up calibration dithers the sampling pattern, so that the weights
+calibrate on held or slow inputs, and reports a weight left short on
+cal_short.
 
 ## 1 Block diagram
 
