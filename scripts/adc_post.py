@@ -7,7 +7,8 @@
 The function, offset and gain figures come from the controller's output word.
 The comparator decisions, taken at each falling edge of its clock and read with
 design weights, give the injected shift and the end codes, and every word is
-checked against them.
+checked against them. The function levels are converted at S = 32 alone, the
+shift at which their rows apply.
 """
 
 import os
@@ -24,6 +25,7 @@ DECISIONS = 12
 RECONSTRUCTION = 0.5
 MAIN_LEVELS = (-0.8, 0.0, 0.8)
 EDGE_LEVELS = (-0.89, 0.89)
+FUNCTION_SHIFT = 32
 LEVEL_TOLERANCE_V = 5e-3
 
 PERIOD = 31.25e-9
@@ -171,29 +173,28 @@ def figures(records, shift, first_valid):
                        or not record["valid"] or record["over"] != over)
 
     result = {}
-    level_codes = {}
-    shift_errors = []
-    steps = []
-    for level in MAIN_LEVELS:
-        chosen = pick_level(records, level)
-        level_codes[level] = float(np.mean([record["dout"] for record in chosen]))
-        shift_errors += [abs(code(r["plus"]) - code(r["minus"]) - shift) for r in chosen]
-        steps += [r["step_v"] for r in chosen]
+    result["shift_error_lsb"] = max(abs(code(record["plus"]) - code(record["minus"]) - shift)
+                                    for record in records)
+    result["injected_step_mv"] = float(np.mean([record["step_v"] for record in records])) * 1e3
 
-    low, middle, high = (level_codes[level] for level in MAIN_LEVELS)
-    ideal_span = (MAIN_LEVELS[2] - MAIN_LEVELS[0]) / LSB_V
-    gain = (high - low) / ideal_span
-    if gain <= 0:
-        raise InputError("codes do not rise with the input")
+    if shift == FUNCTION_SHIFT:
+        level_codes = {}
+        for level in MAIN_LEVELS:
+            chosen = pick_level(records, level)
+            level_codes[level] = float(np.mean([record["dout"] for record in chosen]))
 
-    result["code_m0p8"] = low
-    result["code_0"] = middle
-    result["code_p0p8"] = high
-    result["shift_error_lsb"] = max(shift_errors)
-    result["midscale_error_lsb"] = abs(middle - (low + high) / 2)
-    result["gain_error_pct"] = (gain - 1) * 100
-    result["offset_lsb"] = (low + high) / 2 / gain
-    result["injected_step_mv"] = float(np.mean(steps)) * 1e3
+        low, middle, high = (level_codes[level] for level in MAIN_LEVELS)
+        ideal_span = (MAIN_LEVELS[2] - MAIN_LEVELS[0]) / LSB_V
+        gain = (high - low) / ideal_span
+        if gain <= 0:
+            raise InputError("codes do not rise with the input")
+
+        result["code_m0p8"] = low
+        result["code_0"] = middle
+        result["code_p0p8"] = high
+        result["midscale_error_lsb"] = abs(middle - (low + high) / 2)
+        result["gain_error_pct"] = (gain - 1) * 100
+        result["offset_lsb"] = (low + high) / 2 / gain
 
     ends = 0
     for level in EDGE_LEVELS:

@@ -15,6 +15,23 @@ adc bench, whole converter with the controller co-simulated
 * moves half-way through each sample, while the switch is open.
 .param move = 'first + sample_time / 2'
 
+* At S = 16 only the end codes, the injected shift and the word checks apply,
+* so the run converts -0.89 and +0.89 V and ends after the second word.
+.param full   = 'shift > 24'
+.param level1 = 'full ? -0.8 : -0.89'
+.param level2 = 'full ? 0 : 0.89'
+.param level3 = 'full ? 0.8 : 0.89'
+.param level4 = 'full ? -0.89 : 0.89'
+.param level5 = 0.89
+
+* The word of a sample is loaded 13 cycles into the next one and read two
+* cycles later, at 6.595 us for sample 5 and 3.595 us for sample 2.
+.param t_stop = 'full ? 6625n : 3625n'
+.csparam t_stop = 't_stop'
+
+* supply averaged over whole samples 1 to 4, or 1 and 2 in the short run
+.csparam supply_rise = 'full ? 6 : 4'
+
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------
@@ -35,16 +52,16 @@ Crefl    vrefl    0  1n
 * Differential input, 50 ohm each side
 * ------------------------------------------------------------------------------
 
-Vinp  vinp_src 0 PWL(0 'vcm - 0.4'
-+     'move + 1u'          'vcm - 0.4'    'move + 1u + edge' 'vcm'
-+     'move + 2u'          'vcm'          'move + 2u + edge' 'vcm + 0.4'
-+     'move + 3u'          'vcm + 0.4'    'move + 3u + edge' 'vcm - 0.445'
-+     'move + 4u'          'vcm - 0.445'  'move + 4u + edge' 'vcm + 0.445')
-Vinn  vinn_src 0 PWL(0 'vcm + 0.4'
-+     'move + 1u'          'vcm + 0.4'    'move + 1u + edge' 'vcm'
-+     'move + 2u'          'vcm'          'move + 2u + edge' 'vcm - 0.4'
-+     'move + 3u'          'vcm - 0.4'    'move + 3u + edge' 'vcm + 0.445'
-+     'move + 4u'          'vcm + 0.445'  'move + 4u + edge' 'vcm - 0.445')
+Vinp  vinp_src 0 PWL(0 'vcm + level1 / 2'
++     'move + 1u' 'vcm + level1 / 2'  'move + 1u + edge' 'vcm + level2 / 2'
++     'move + 2u' 'vcm + level2 / 2'  'move + 2u + edge' 'vcm + level3 / 2'
++     'move + 3u' 'vcm + level3 / 2'  'move + 3u + edge' 'vcm + level4 / 2'
++     'move + 4u' 'vcm + level4 / 2'  'move + 4u + edge' 'vcm + level5 / 2')
+Vinn  vinn_src 0 PWL(0 'vcm - level1 / 2'
++     'move + 1u' 'vcm - level1 / 2'  'move + 1u + edge' 'vcm - level2 / 2'
++     'move + 2u' 'vcm - level2 / 2'  'move + 2u + edge' 'vcm - level3 / 2'
++     'move + 3u' 'vcm - level3 / 2'  'move + 3u + edge' 'vcm - level4 / 2'
++     'move + 4u' 'vcm - level4 / 2'  'move + 4u + edge' 'vcm - level5 / 2')
 Rinp  vinp_src vinp 50
 Rinn  vinn_src vinn 50
 
@@ -161,13 +178,10 @@ save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref
 +    word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 +    word1 word0
 
-* The word of a sample is loaded 13 cycles into the next one, so the run goes on
-* past the word of the +0.89 V sample at about 6.53 us.
-tran 1n 6700n
+tran 1n $&t_stop
 
-* whole samples 1 to 4
 meas tran t_from when v(sample)=0.5 rise=2
-meas tran t_to   when v(sample)=0.5 rise=6
+meas tran t_to   when v(sample)=0.5 rise=$&supply_rise
 meas tran q_vdd  integ vdd#branch   from=$&t_from to=$&t_to
 meas tran q_refh integ vrefh#branch from=$&t_from to=$&t_to
 meas tran q_refl integ vrefl#branch from=$&t_from to=$&t_to

@@ -95,6 +95,11 @@ def standard(minus_at_zero=535, shift=32, span=910):
     return rows
 
 
+def edge_only(shift=16):
+    """The short run at S = 16: sample 0 and the two end levels."""
+    return [(-0.89, 30, 30 + shift), (-0.89, 30, 30 + shift), (0.89, 1040, 1040 + shift)]
+
+
 def run(rows, shift=32, **options):
     records, first_valid = adc_post.conversions(synthesise(rows, shift=shift, **options))
     return adc_post.figures(records, shift, first_valid)
@@ -219,20 +224,45 @@ def test_swapped_conversions():
     assert run(rows)["shift_error_lsb"] == 64
 
 
+def test_shift_read_at_every_sample():
+    # an error at an end level counts as much as one at a function level
+    for shift, rows in ((32, standard()), (16, edge_only())):
+        vin, minus, plus = rows[-1]
+        rows[-1] = (vin, minus, plus + 3)
+        assert run(rows, shift=shift)["shift_error_lsb"] == 3
+        rows[-1] = (vin, minus, plus - 2)
+        assert run(rows, shift=shift)["shift_error_lsb"] == 2
+
+
 def test_shift_sixteen_correction():
-    result = run(standard(shift=16), shift=16)
+    result = run(edge_only(), shift=16)
     assert result["shift_error_lsb"] == 0
-    assert result["offset_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert result["end_code_conversions"] == 0
     assert result["dout_mismatches"] == 0
+    assert result["first_sample_valid"] == 0
+
+
+def test_shift_sixteen_has_no_function_figures():
+    # the function levels are converted at S = 32 alone
+    result = run(edge_only(), shift=16)
+    for name in ("code_0", "midscale_error_lsb", "gain_error_pct", "offset_lsb"):
+        assert name not in result
+    assert "midscale_error_lsb" in run(standard())
 
 
 def test_shift_sixteen_word_without_correction_caught():
-    rows = standard(shift=16)
+    rows = edge_only()
     words = {}
     for index, (_, minus, plus) in enumerate(rows):
         half_codes, valid, over = word_of(minus, plus, 16, index)
         words[index] = (half_codes - 16, valid, over)
     assert run(rows, shift=16, words=words)["dout_mismatches"] == len(rows) - 1
+
+
+def test_shift_sixteen_first_sample_flagged_valid():
+    rows = edge_only()
+    half_codes, _, over = word_of(rows[0][1], rows[0][2], 16, 0)
+    assert run(rows, shift=16, words={0: (half_codes, 1, over)})["first_sample_valid"] == 1
 
 
 def test_end_codes_counted():
@@ -254,8 +284,19 @@ def test_falling_codes_fail():
 
 def test_missing_level_fails():
     rows = [row for row in standard() if row[0] != 0.0]
-    with pytest.raises(adc_post.InputError):
+    with pytest.raises(adc_post.InputError, match="no sample of"):
         run(rows)
+
+
+def test_shift_sixteen_missing_end_level_fails():
+    rows = edge_only()[:2]
+    with pytest.raises(adc_post.InputError, match="no sample of"):
+        run(rows, shift=16)
+
+
+def test_shift_thirty_two_without_function_levels_fails():
+    with pytest.raises(adc_post.InputError, match="no sample of"):
+        run(edge_only(shift=32))
 
 
 def test_run_ending_before_the_last_word_fails():
