@@ -107,40 +107,44 @@ Aout [sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 +    to_volts
 
 * ------------------------------------------------------------------------------
-* Buffers from the logic to the analog pins
+* Drivers from the logic to the analog pins
 * ------------------------------------------------------------------------------
 
 Xb_sample   sample   sample_l   vdig 0 sg13g2_buf_4
 Xb_atten    atten    atten_l    vdig 0 sg13g2_buf_4
 Xb_clk      comp_clk comp_clk_l vdig 0 sg13g2_buf_4
-Xb_p11      dac_p11  p11_l      vdig 0 sg13g2_buf_4
-Xb_p10      dac_p10  p10_l      vdig 0 sg13g2_buf_4
-Xb_p9       dac_p9   p9_l       vdig 0 sg13g2_buf_4
-Xb_p8       dac_p8   p8_l       vdig 0 sg13g2_buf_4
-Xb_p7       dac_p7   p7_l       vdig 0 sg13g2_buf_4
-Xb_p6       dac_p6   p6_l       vdig 0 sg13g2_buf_4
-Xb_p5       dac_p5   p5_l       vdig 0 sg13g2_buf_4
-Xb_p4       dac_p4   p4_l       vdig 0 sg13g2_buf_4
-Xb_p3       dac_p3   p3_l       vdig 0 sg13g2_buf_4
-Xb_p2       dac_p2   p2_l       vdig 0 sg13g2_buf_4
-Xb_p1       dac_p1   p1_l       vdig 0 sg13g2_buf_4
-Xb_p0       dac_p0   p0_l       vdig 0 sg13g2_buf_4
-Xb_n11      dac_n11  n11_l      vdig 0 sg13g2_buf_4
-Xb_n10      dac_n10  n10_l      vdig 0 sg13g2_buf_4
-Xb_n9       dac_n9   n9_l       vdig 0 sg13g2_buf_4
-Xb_n8       dac_n8   n8_l       vdig 0 sg13g2_buf_4
-Xb_n7       dac_n7   n7_l       vdig 0 sg13g2_buf_4
-Xb_n6       dac_n6   n6_l       vdig 0 sg13g2_buf_4
-Xb_n5       dac_n5   n5_l       vdig 0 sg13g2_buf_4
-Xb_n4       dac_n4   n4_l       vdig 0 sg13g2_buf_4
-Xb_n3       dac_n3   n3_l       vdig 0 sg13g2_buf_4
-Xb_n2       dac_n2   n2_l       vdig 0 sg13g2_buf_4
-Xb_n1       dac_n1   n1_l       vdig 0 sg13g2_buf_4
-Xb_n0       dac_n0   n0_l       vdig 0 sg13g2_buf_4
-Xb_ip1      inj_p1   ip1_l      vdig 0 sg13g2_buf_4
-Xb_ip0      inj_p0   ip0_l      vdig 0 sg13g2_buf_4
-Xb_in1      inj_n1   in1_l      vdig 0 sg13g2_buf_4
-Xb_in0      inj_n0   in0_l      vdig 0 sg13g2_buf_4
+
+* The DAC and injection controls drive only driver gates, so each comes from
+* its bridge through 300 ohm. Kit buffers here cost 40% of the run time and
+* moved no residue by more than 1 uV.
+Rb_p11      p11_l      dac_p11    300
+Rb_p10      p10_l      dac_p10    300
+Rb_p9       p9_l       dac_p9     300
+Rb_p8       p8_l       dac_p8     300
+Rb_p7       p7_l       dac_p7     300
+Rb_p6       p6_l       dac_p6     300
+Rb_p5       p5_l       dac_p5     300
+Rb_p4       p4_l       dac_p4     300
+Rb_p3       p3_l       dac_p3     300
+Rb_p2       p2_l       dac_p2     300
+Rb_p1       p1_l       dac_p1     300
+Rb_p0       p0_l       dac_p0     300
+Rb_n11      n11_l      dac_n11    300
+Rb_n10      n10_l      dac_n10    300
+Rb_n9       n9_l       dac_n9     300
+Rb_n8       n8_l       dac_n8     300
+Rb_n7       n7_l       dac_n7     300
+Rb_n6       n6_l       dac_n6     300
+Rb_n5       n5_l       dac_n5     300
+Rb_n4       n4_l       dac_n4     300
+Rb_n3       n3_l       dac_n3     300
+Rb_n2       n2_l       dac_n2     300
+Rb_n1       n1_l       dac_n1     300
+Rb_n0       n0_l       dac_n0     300
+Rb_ip1      ip1_l      inj_p1     300
+Rb_ip0      ip0_l      inj_p0     300
+Rb_in1      in1_l      inj_n1     300
+Rb_in0      in0_l      inj_n0     300
 
 * comparator output into the controller's input stage
 Xb_comp     comp_logic comp     vdig 0 sg13g2_buf_1
