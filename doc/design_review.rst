@@ -182,7 +182,8 @@ injected step, with that step at S, 2 codes above and 2 codes below.
        would have passed every function row.
      - moderate
      - The bench brings dout, dout_valid and over_range out through dac
-       bridges, runs until the word of the last sample (6.7 us), and takes the
+       bridges, runs until the word of the last sample (6.625 us at S = 32; at
+       S = 16 the run converts +-0.89 V alone and ends at 3.625 us), and takes the
        function, offset and gain figures from dout.
      - Rows ``review_r13_dout_mismatch`` (words more than half a code from the
        decisions read with design weights, or flags that disagree) and

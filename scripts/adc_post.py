@@ -27,6 +27,8 @@ MAIN_LEVELS = (-0.8, 0.0, 0.8)
 EDGE_LEVELS = (-0.89, 0.89)
 FUNCTION_SHIFT = 32
 LEVEL_TOLERANCE_V = 5e-3
+# a start-up sample whose mean code sits further than this from its input is dithered
+DITHER_CODES = 4
 
 PERIOD = 31.25e-9
 # The word of a sample is loaded 13 cycles after the next sample opens. It is
@@ -38,7 +40,7 @@ WORD_BITS = 12
 LEVEL_MARGIN = 0.1
 
 WORD_COLUMNS = ("word_valid", "word_over") + tuple(f"word{bit}" for bit in range(WORD_BITS - 1, -1, -1))
-COLUMNS = ("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift") + WORD_COLUMNS
+COLUMNS = ("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift", "startup") + WORD_COLUMNS
 
 
 # ------------------------------------------------------------------------------
@@ -156,20 +158,43 @@ def pick_level(records, level):
 # Figures
 # ------------------------------------------------------------------------------
 
+def decided_code(record, shift):
+    correction = 8 if shift == 16 else 0
+    mean = (code(record["plus"]) + code(record["minus"])) / 2
+    return mean - WEIGHT_SUM / 2 + correction + RECONSTRUCTION
+
+
+def startup_figures(records, shift, first_valid):
+    """Samples of the start-up phase: dithered, inside the span, S apart, flagged not valid."""
+    if shift not in (16, 32):
+        raise InputError(f"shift {shift} is neither 16 nor 32")
+    dithered = [record for record in records
+                if abs(decided_code(record, shift) - record["vin"] / LSB_V) > DITHER_CODES]
+    result = {
+        "dithered_samples": len(dithered),
+        "dither_shift_error_lsb": max((abs(code(record["plus"]) - code(record["minus"]) - shift)
+                                       for record in dithered), default=0),
+        "dither_end_code_conversions": sum(is_end_code(record["minus"]) + is_end_code(record["plus"])
+                                           for record in dithered),
+        "dither_valid_words": sum(record["valid"] for record in records),
+        "dither_dout_mismatches": sum(abs(record["dout"] - decided_code(record, shift)) > 0.5
+                                      for record in records),
+        "dither_largest_shift_codes": max((abs(decided_code(record, shift) - record["vin"] / LSB_V)
+                                           for record in dithered), default=0),
+        "first_sample_valid": first_valid,
+    }
+    return result
+
+
 def figures(records, shift, first_valid):
     if shift not in (16, 32):
         raise InputError(f"shift {shift} is neither 16 nor 32")
-    correction = 8 if shift == 16 else 0
-
-    def decided_code(record):
-        mean = (code(record["plus"]) + code(record["minus"])) / 2
-        return mean - WEIGHT_SUM / 2 + correction + RECONSTRUCTION
 
     # every processed word must be valid and agree with the decisions
     mismatches = 0
     for record in records:
         over = is_end_code(record["minus"]) or is_end_code(record["plus"])
-        mismatches += (abs(record["dout"] - decided_code(record)) > 0.5
+        mismatches += (abs(record["dout"] - decided_code(record, shift)) > 0.5
                        or not record["valid"] or record["over"] != over)
 
     result = {}
@@ -213,8 +238,9 @@ def main(argv):
     try:
         waves = read_waves(os.path.join(folder, "adc_wave.txt"))
         shift = int(round(float(np.median(waves["shift"]))))
+        startup = float(np.median(waves["startup"])) > 0.5
         records, first_valid = conversions(waves)
-        result = figures(records, shift, first_valid)
+        result = (startup_figures if startup else figures)(records, shift, first_valid)
     except InputError as error:
         print(f"adc_post: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,8 @@ adc bench, whole converter with the controller co-simulated
 
 .include $ROOT/ip/sar_adc.spice
 
-.param shift  = 32
+.param shift   = 32
+.param startup = 0
 .param period = 31.25n
 .param edge   = 100p
 .param first  = 125n
@@ -16,10 +17,12 @@ adc bench, whole converter with the controller co-simulated
 .param move = 'first + sample_time / 2'
 
 * At S = 16 only the end codes, the injected shift and the word checks apply,
-* so the run converts -0.89 and +0.89 V and ends after the second word.
-.param full   = 'shift > 24'
-.param level1 = 'full ? -0.8 : -0.89'
-.param level2 = 'full ? 0 : 0.89'
+* so the run converts -0.89 and +0.89 V and ends after the second word. With
+* startup = 1, cal_en is high from reset and the start-up phase dithers every
+* sample after the first; the run holds the mid-scale input for two samples.
+.param full   = '(shift > 24) * (startup < 0.5)'
+.param level1 = 'startup > 0.5 ? 0 : full ? -0.8 : -0.89'
+.param level2 = 'startup > 0.5 ? 0 : full ? 0 : 0.89'
 .param level3 = 'full ? 0.8 : 0.89'
 .param level4 = 'full ? -0.89 : 0.89'
 .param level5 = 0.89
@@ -76,11 +79,12 @@ Xclk   clk_in clk_pad vdig 0 sg13g2_buf_4
 * reset ends in a low phase, so cycle 0 starts on the edge at 125 ns
 Vrst   rst_src   0 PWL(0 0 115n 0 '115n + edge' {vdd})
 Vshift shift_src 0 '(shift > 24) * vdd'
-Vcal   cal_src   0 0
+Vcal   cal_src   0 '(startup > 0.5) * vdd'
 Vzero  zero_src  0 0
 
-* figure for the measurement script
-Vs     shift_ref 0 {shift}
+* figures for the measurement script
+Vs     shift_ref   0 {shift}
+Vsu    startup_ref 0 {startup}
 
 * ------------------------------------------------------------------------------
 * Controller
@@ -177,7 +181,7 @@ Xadc vinp vinn sample atten comp_clk
 * ------------------------------------------------------------------------------
 
 .control
-save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref
+save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref startup_ref
 +    vdd#branch vrefh#branch vrefl#branch
 +    word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 +    word1 word0
@@ -195,9 +199,10 @@ echo "supply_ua = $&supply"
 let vin_diff = v(vinp_src) - v(vinn_src)
 let top_diff = v(xadc.top_p) - v(xadc.top_n)
 let shift = v(shift_ref)
+let startup = v(startup_ref)
 set wr_singlescale
 set wr_vecnames
-wrdata adc_wave.txt comp_clk comp sample vin_diff top_diff shift
+wrdata adc_wave.txt comp_clk comp sample vin_diff top_diff shift startup
 +      word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 +      word1 word0
 .endc

@@ -38,7 +38,7 @@ def word_levels(word):
     return [valid * VDD, over * VDD] + [bit * VDD for bit in bits]
 
 
-def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycles=20):
+def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycles=20, startup=0):
     """Waveforms of a run: (vin, code of conversion 1, code of conversion 2) per sample.
 
     words maps a sample index to its own (half codes, valid, over) in place of
@@ -58,7 +58,7 @@ def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycle
         return word_levels(current)
 
     # reset: everything low before the first sample
-    points = [[-5e-9, 0.0, 0.0, 0.0, samples[0][0], 0.0, shift] + word_at(-5e-9)]
+    points = [[-5e-9, 0.0, 0.0, 0.0, samples[0][0], 0.0, shift, startup] + word_at(-5e-9)]
     top_diff_before, top_diff_after = 0.0, step_v
     cycles = [(index, cycle) for index in range(len(samples)) for cycle in range(32)]
     cycles += [(len(samples), cycle) for cycle in range(tail_cycles)]
@@ -73,7 +73,8 @@ def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycle
         top = top_diff_after if cycle >= 19 else top_diff_before
         for when, clk_level in ((rise + 1e-12, 0.0), (rise + 0.1e-9, 1.0 if strobe else 0.0),
                                 (fall, 1.0 if strobe else 0.0), (fall + 0.1e-9, 0.0)):
-            points.append([when, clk_level * VDD, comp * VDD, sample * VDD, vin, top, shift] + word_at(when))
+            points.append([when, clk_level * VDD, comp * VDD, sample * VDD, vin, top, shift, startup]
+                          + word_at(when))
     data = np.array(points)
     if path is not None:
         with open(path, "w") as handle:
@@ -339,3 +340,73 @@ def test_missing_column_fails(tmp_path, column):
     lines[0] = " ".join(names)
     path.write_text("\n".join(lines) + "\n")
     assert adc_post.main(["adc_post.py", str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Start-up phase
+# ------------------------------------------------------------------------------
+
+def dithered(shift=32, offsets=(300, -200), errors=(0, 0)):
+    """Sample 0 at mid-scale, then samples at 0 V held with a dither of OFFSETS codes."""
+    centre = 551
+    rows = [(0.0, centre - shift // 2, centre + shift // 2)]
+    for offset, error in zip(offsets, errors):
+        minus = centre + offset - shift // 2
+        rows.append((0.0, minus, minus + shift + error))
+    return rows
+
+
+def startup_run(rows, shift=32, valid=False):
+    words = {index: (*word_of(minus, plus, shift, index)[:1], int(valid and index > 0),
+                     word_of(minus, plus, shift, index)[2])
+             for index, (_, minus, plus) in enumerate(rows)}
+    records, first_valid = adc_post.conversions(synthesise(rows, shift=shift, words=words, startup=1))
+    return adc_post.startup_figures(records, shift, first_valid)
+
+
+def test_startup_dithered_samples_read_their_shift():
+    result = startup_run(dithered())
+    assert result["dithered_samples"] == 2
+    assert result["dither_shift_error_lsb"] == 0
+    assert result["dither_end_code_conversions"] == 0
+    assert result["dither_valid_words"] == 0
+    assert result["dither_dout_mismatches"] == 0
+    assert result["dither_largest_shift_codes"] == pytest.approx(300.5, abs=0.6)
+
+
+@pytest.mark.parametrize("errors", [(1, 3), (3, 1)])
+def test_startup_worst_shift_error_in_either_order(errors):
+    assert startup_run(dithered(errors=errors))["dither_shift_error_lsb"] == 3
+
+
+def test_startup_at_s16():
+    result = startup_run(dithered(shift=16, errors=(-2, 0)), shift=16)
+    assert result["dither_shift_error_lsb"] == 2
+    assert result["dithered_samples"] == 2
+
+
+def test_startup_sample_at_its_input_is_not_dithered():
+    result = startup_run(dithered(offsets=(300, 0)))
+    assert result["dithered_samples"] == 1
+
+
+def test_startup_valid_words_are_counted():
+    assert startup_run(dithered(), valid=True)["dither_valid_words"] == 2
+
+
+def test_startup_end_code_is_counted():
+    rows = dithered(offsets=(300, 535))
+    rows[2] = (0.0, rows[2][1], adc_post.WEIGHT_SUM)
+    result = startup_run(rows)
+    assert result["dither_end_code_conversions"] == 1
+
+
+def test_wave_without_startup_column_fails(tmp_path):
+    path = tmp_path / "adc_wave.txt"
+    synthesise(standard(), path=path)
+    lines = path.read_text().splitlines()
+    drop = lines[0].split().index("startup")
+    path.write_text("\n".join(" ".join(field for index, field in enumerate(line.split()) if index != drop)
+                              for line in lines) + "\n")
+    with pytest.raises(adc_post.InputError, match="startup"):
+        adc_post.read_waves(path)

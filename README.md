@@ -85,7 +85,8 @@ crossings on commit aa6fcdb (`make crossings`, `doc/crossings.rst`).
 ## 3 Commands
 
 The whole-circuit conversion at the typical corner, with the controller
-co-simulated, prints its codes at -0.8, 0, +0.8 and +-0.89 V (about 10 minutes):
+co-simulated, prints its codes at -0.8, 0, +0.8 and +-0.89 V (347 s measured
+on a shared 8-core machine):
 
     make convert
 
@@ -96,14 +97,20 @@ with
     python3 scripts/model_bench.py --params model/design.params
     python3 scripts/model_bench.py --params model/design.params --cases
 
-which print the SNDR, SFDR and weight error of four seeds (about a minute) and
-the review cases (about two minutes).
+which print the SNDR, SFDR and weight error of four seeds from dout and from
+the unrounded sum with the loop on and off, and the code-density linearity
+(76 s), and the review and start-up cases (about six minutes on two cores).
 
 The controller goes through the kit's stock OpenROAD flow in `build/flow` with
 `make flow` (about 6 minutes on 2 cores). The drawn core is written to
 `build/gds/sar_core.gds` by `make layout`, with the Python that `$PYTHON_EXE`
 names (it needs the klayout module). The block benches at the corner crossings
-run by `make crossings` (about an hour) and rewrite `doc/crossings.rst`.
+run by `make crossings` (about an hour) and rewrite `doc/crossings.rst`. The
+comparator's offset spread with 32 mismatch samples on the schematic, the
+extracted core and each device group runs by `make offset-spread` (about an
+hour, three simulations at a time) and is recorded in `doc/offset_spread.rst`.
+`python3 scripts/sampler_patterns.py` writes `tb/sampler_patterns.spice`, the
+start-up patterns of the sampler bench.
 `make datasheet RUN="..."` rewrites the characteristics table of
 `doc/datasheet.rst` and its plots from the last full sign-off run in
 `build/signoff`.
@@ -157,5 +164,5 @@ The project is arranged as follows.
 | `tb/` | ngspice benches and the SystemVerilog testbenches of the controller and the model |
 | `scripts/` | bench commands, measurements that read the bench output, and the datasheet generator |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | datasheet, design review table, design failures, corner crossings and the plots |
+| `doc/` | datasheet, design review table, design failures, corner crossings, offset spread and the plots |
 | `tests/` | tests of the measurements, test cases and planted faults |
