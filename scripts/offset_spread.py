@@ -251,8 +251,8 @@ def classify(fields):
     raise SpreadError(f"transistor in no group: '{' '.join(fields)}'")
 
 
-def device_groups(text):
-    groups = {}
+def core_lines(text):
+    """Every line of the netlist, with whether it is a device of sar_core."""
     inside = False
     for line in read_devices(text):
         lower = line.lower()
@@ -260,7 +260,13 @@ def device_groups(text):
             inside = True
         elif lower.startswith(".ends"):
             inside = False
-        elif inside and line[:1] in ("X", "x"):
+        yield line, inside and line[:1] in ("X", "x")
+
+
+def device_groups(text):
+    groups = {}
+    for line, device in core_lines(text):
+        if device:
             fields = line.split()
             groups[fields[0]] = classify(fields)
     if not groups:
@@ -277,17 +283,9 @@ def mismatch_on(text, group):
         raise SpreadError(f"unknown group {group}")
     groups = device_groups(text)
     lines = []
-    inside = False
-    for line in read_devices(text):
-        lower = line.lower()
-        if lower.startswith(".subckt sar_core "):
-            inside = True
-        elif lower.startswith(".ends"):
-            inside = False
-        elif inside and line[:1] in ("X", "x"):
-            name = line.split()[0]
-            if groups[name] != group:
-                line = re.sub(r"\s+mm_ok=\S+", "", line) + " mm_ok=0"
+    for line, device in core_lines(text):
+        if device and groups[line.split()[0]] != group:
+            line = re.sub(r"\s+mm_ok=\S+", "", line) + " mm_ok=0"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
