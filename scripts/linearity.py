@@ -111,8 +111,9 @@ def code_density(total, span=SPAN, grid=(1.0, 0.0)):
 
     Bins are one step of the grid wide and centred on its levels, code k
     holding sums within half a step of phase + k step. The first and last
-    codes hit hold the ends of the ramp and are left out. INL is read against
-    the best-fit line through the transition levels.
+    codes hit hold the ends of the ramp and are left out; inner codes of the
+    span that are never hit count as missing. INL is read against the
+    best-fit line through the transition levels.
     """
     total = np.asarray(total, dtype=float)
     if total.size == 0:
@@ -122,12 +123,13 @@ def code_density(total, span=SPAN, grid=(1.0, 0.0)):
 
     step, phase = grid
     code = np.floor((total / 2.0 - phase) / step + 0.5).astype(int)
-    first, last = int(code.min()), int(code.max())
-    if first > -span - 1 or last < span + 1:
-        raise LinearityError(f"the record reaches codes {first} to {last}, "
-                             f"short of the inner codes {-span} to {span}")
 
-    counts = np.bincount(code - first)
+    # The ramp is driven beyond full scale, so an inner code that the record
+    # never reaches is a missing code at the end of the span.
+    first = min(int(code.min()), -span - 1)
+    last = max(int(code.max()), span + 1)
+
+    counts = np.bincount(code - first, minlength=last - first + 1)
     inner = counts[1:-1].astype(float)
     codes = np.arange(first + 1, last)
     mean = inner.mean()

@@ -113,10 +113,11 @@ def test_narrow_code_is_negative_and_inl_steps_up_after_a_wide_one():
 
 
 def test_doubled_span_is_not_one_code():
-    # sums in codes, not half codes, would halve every width
-    total = ramp_sums()
-    with pytest.raises(linearity.LinearityError, match="hits a code|short"):
-        linearity.code_density(total / 2.0)
+    # sums in codes, not half codes, would reach only half the span, and the
+    # other half reads as missing codes
+    figures = linearity.code_density(ramp_sums() / 2.0)
+    assert figures["missing"].size > 450
+    assert figures["dnl_max"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("wide, narrow", [(-300, 250), (250, -300)])
@@ -159,10 +160,17 @@ def test_short_record_fails(tmp_path):
         linearity.read_record(path, total.size + 1)
 
 
-def test_ramp_short_of_the_span_fails():
+@pytest.mark.parametrize("side", [1, -1])
+def test_codes_never_reached_at_an_end_are_missing(side):
+    # a converter whose output stops short of one end of the span
     total = ramp_sums()
-    with pytest.raises(linearity.LinearityError, match="short of"):
-        linearity.code_density(total[np.abs(total) < 1000])
+    kept = total[side * total < 1000]
+    figures = linearity.code_density(kept)
+    missing = figures["missing"]
+    assert missing.size > 0
+    assert np.all(side * missing > 0)
+    assert side * missing.min() >= 499 if side > 0 else side * missing.max() >= 499
+    assert figures["dnl_max"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("text, message", [
