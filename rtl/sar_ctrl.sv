@@ -134,7 +134,7 @@ module sar_ctrl (
   // The injection unit is not an array unit, so these shifts carry the
   // fraction that the array's whole codes cannot. Flips 7 to 4 move the two
   // one-unit capacitors on one side only, half a code each.
-  function automatic logic signed [13:0] injection_value(input logic [7:0] flips);
+  function automatic logic signed [13:0] flip_value(input logic [7:0] flips);
     return 14'(16 * (int'(flips[3]) + int'(flips[2]) - int'(flips[1]) - int'(flips[0]))
                - int'(flips[7]) - int'(flips[6]) + int'(flips[5]) + int'(flips[4]));
   endfunction
@@ -272,9 +272,9 @@ module sar_ctrl (
 
   assign candidate      = (SAMPLING_PATTERN & ~DITHER_BITS) | {random[7:0], 4'b0000};
   assign last_value     = trial_value(trial) - (current_shift ? 14'sd32 : 14'sd0);
-  assign held_estimate  = last_value - dither_value(pattern) - injection_value(flips);
-  assign candidate_held = held_estimate + dither_value(candidate) + injection_value(random[15:8]);
-  assign candidate_jump = last_value - dither_value(candidate) - injection_value(random[15:8]);
+  assign held_estimate  = last_value - dither_value(pattern) - flip_value(flips);
+  assign candidate_held = held_estimate + dither_value(candidate) + flip_value(random[15:8]);
+  assign candidate_jump = last_value - dither_value(candidate) - flip_value(random[15:8]);
   assign candidate_fits = magnitude(candidate_held) <= 14'(SPAN_LIMIT)
                           && magnitude(candidate_jump) <= 14'(JUMP_LIMIT);
   assign pattern_fits   = magnitude(last_value) <= 14'(SPAN_LIMIT);

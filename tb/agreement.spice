@@ -58,8 +58,9 @@ Vrst   rst_src   0 PWL(0 0 115n 0 '115n + edge' {vdd})
 Vshift shift_src 0 {vdd}
 Vcal   cal_src   0 0
 
-* figure for the measurement script
-Vs     shift_ref 0 32
+* figures for the measurement script; no start-up phase runs with cal_en low
+Vs     shift_ref   0 32
+Vsu    startup_ref 0 0
 
 * ------------------------------------------------------------------------------
 * Controller
@@ -169,7 +170,7 @@ Xadc vinp vinn sample atten comp_clk
 
 .control
 set num_threads=1
-save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref
+save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref startup_ref
 +    word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 +    word1 word0
 +    read19 read18 read17 read16 read15 read14 read13 read12 read11 read10
@@ -182,9 +183,10 @@ tran 1n 4625n
 let vin_diff = v(vinp_src) - v(vinn_src)
 let top_diff = v(xadc.top_p) - v(xadc.top_n)
 let shift = v(shift_ref)
+let startup = v(startup_ref)
 set wr_singlescale
 set wr_vecnames
-wrdata agreement_wave.txt comp_clk comp sample vin_diff top_diff shift
+wrdata agreement_wave.txt comp_clk comp sample vin_diff top_diff shift startup
 +      word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
 +      word1 word0
 +      read19 read18 read17 read16 read15 read14 read13 read12 read11 read10

@@ -410,3 +410,22 @@ def test_wave_without_startup_column_fails(tmp_path):
                               for line in lines) + "\n")
     with pytest.raises(adc_post.InputError, match="startup"):
         adc_post.read_waves(path)
+
+
+# ------------------------------------------------------------------------------
+# Decks that the measurement reads
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", ["adc.spice", "agreement.spice"])
+def test_deck_writes_every_column_the_measurement_reads(deck):
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "tb" / deck).read_text()
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("wrdata"))
+    written = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        written += line[1:].split()
+    missing = [name for name in adc_post.COLUMNS if name != "time" and name not in written]
+    assert missing == []
