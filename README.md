@@ -42,26 +42,34 @@ Y units alternate in every row and column. The layout is shown in
 
 The datasheet, `doc/datasheet.rst`, gives every row with its figure at each
 corner, its source and the run that made it (section 4), with the plots of the
-spectrum, the weight convergence, the comparator's decision time and the drawn
-core. The figures below come from the same run, `bash .ci/run` on a clean clone
-of commit 85f65fb, which ends both `signoff run signoff/sar_core.toml` and
-`signoff run signoff/sar_adc.toml` in `SIGNOFF PASS`, with every planted fault
-caught. The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V,
-85 C), and the worst value over them is given.
+spectrum, the weight convergence, the static linearity, the comparator's
+decision time and the drawn core. The figures below come from the same run,
+`bash .ci/run` on a clean clone of commit da42f36, which ends both `signoff run
+signoff/sar_core.toml` and `signoff run signoff/sar_adc.toml` in
+`SIGNOFF PASS`, with every planted fault caught. The corners are tt (1.20 V,
+27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C), and the worst value over them
+is given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Calibrated SNDR, -1 dBFS near 49 kHz (sndr) | at least 57 dB | 60.9 dB | tt | model, bench model |
-| Calibrated SFDR (sfdr, stretch) | at least 74 dB | 74.3 dB | tt | model, bench model |
+| Calibrated SFDR (sfdr, stretch) | at least 74 dB | 74.0 dB | tt | model, bench model |
 | Weight error after 200000 samples (weight_error) | at most 0.5 LSB | 0.14 LSB | ff | model, bench model |
+| SNDR from the unrounded sum, loop on and off (sndr_unrounded, sndr_loop_off) | reported | 62.0 and 62.0 dB | tt | model, bench model |
+| DNL and INL, code density after calibration (dnl, inl) | reported | 0.67 and 0.79 LSB | ss | model, bench model |
+| DNL and INL with the loop off (dnl_loop_off, inl_loop_off) | reported | 0.16 and 0.16 LSB | ss | model, bench model |
+| Missing codes, loop on and off (missing_codes, missing_codes_loop_off) | reported | 0 and 0 | every corner | model, bench model |
+| Start-up and review cases outside their limit and not listed (model_review_cases) | 0 | 0 | every corner | model, bench model_cases |
 | Model against transistors at -0.8, 0, +0.8 V (model_agreement) | at most 1 LSB | 0.5 LSB | ss | model and extracted core, bench agreement |
 | Comparator noise, estimated from .noise (comparator_noise) | at most 0.3 LSB rms | 0.118 LSB rms | ff | extracted core |
 | Comparator decision time at 0.5 LSB (decision_time) | at most 10 ns | 3.15 ns | ss | extracted core |
 | Injected shift against S (injected_shift) | within 2 LSB | 0 LSB | every corner | extracted core, bench adc |
+| Dithered start-up samples, d+ - d- against S (startup_dither_shift) | within 2 LSB | 0 LSB | tt | extracted core, bench adc |
 | Sampled value against a best-fit line (sampler_linearity) | at most 0.5 LSB | 0.026 LSB | ss | schematic switch |
+| Switch oxide and channel voltage, start-up jumps included (review_r4_oxide, review_r4_channel) | at most 1.65 and 1.5 V | 1.41 and 1.42 V | ff | schematic switch |
 | Supply plus reference current (supply_current) | at most 60 uA | 23.7 uA | tt | extracted core, bench adc |
-| Self-checking bench around the model (logic_bench) | 0 failures | 0 | no corner | RTL and model, Icarus |
-| Setup and hold slack, slow and fast, 5 % derate (setup_slack, hold_slack) | at least 0 ns | 0.57 and 0.13 ns | slow, fast | routed controller |
+| Self-checking benches around the controller (controller_bench, logic_bench) | 0 failures | 0 and 0 | no corner | RTL, with the model in Icarus |
+| Setup and hold slack, slow and fast, 5 % derate (setup_slack, hold_slack) | at least 0 ns | 0.36 and 0.12 ns | slow, fast | routed controller |
 | Router violations (route_violations) | 0 | 0 | | routed controller |
 
 The model takes its array shares, injected step, sampler gain and comparator
@@ -72,15 +80,15 @@ is drawn by the model. Comparator noise is an estimate: ngspice has no
 periodic noise analysis and its devices are silent in transient, so the
 benches integrate the preamplifier's `.noise` density over 1/(2 T_int).
 
-Two items stay open in `signoff/pending`. Slow or held inputs from reset (a
-ramp over 200000 samples, a constant near mid-scale, a 100 Hz sine) leave W0
-to W6 up to 35 codes off when the injected step is off the design scale,
-because each weight adapts only while the input sits in its own window. These
-are listed misses of the controller testbench and of the model's review cases.
-The whole CI took 61 minutes on 8 cores, against the 30 minutes that it aims
-at, because the six whole-circuit runs share the cores with the model,
-agreement and flow benches. The block benches were last run at the corner
-crossings on commit aa6fcdb (`make crossings`, `doc/crossings.rst`).
+Three items stay open in `signoff/pending`. Held inputs near mid-scale from
+reset leave the calibrated scale up to 0.87 code off at ff after the start-up
+calibration, because the dither moves the held value by whole and half codes
+only; these are 11 listed misses of the model cases. The input multiplexer is
+not built, and the arrays and switches are not drawn. The whole CI took 33
+minutes on 8 cores (31 minutes of it in the two sign-off runs, of which the
+planted faults took 7.5), within the 40 minutes set for it, against the
+specification's aim of 30. The block benches were last run at the corner crossings on
+commit aa6fcdb (`make crossings`, `doc/crossings.rst`).
 
 ## 3 Commands
 
@@ -99,7 +107,8 @@ with
 
 which print the SNDR, SFDR and weight error of four seeds from dout and from
 the unrounded sum with the loop on and off, and the code-density linearity
-(76 s), and the review and start-up cases (about six minutes on two cores).
+(76 s), and the review and start-up cases (about ten minutes on two cores
+while the CI run shared the machine).
 
 The controller goes through the kit's stock OpenROAD flow in `build/flow` with
 `make flow` (about 6 minutes on 2 cores). The drawn core is written to
