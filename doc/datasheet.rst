@@ -909,3 +909,5 @@ specification is met in the run of section 4. What remains is listed below.
 * The switches, arrays and controller are not drawn, so the converter has no
   extracted figures beyond the comparator core.
 * Offset and gain error are untrimmed and reported only.
+* The whole CI took 33 minutes on 8 cores in the run of section 4, against
+  the specification's aim of 30 minutes.

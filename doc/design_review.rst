@@ -298,7 +298,10 @@ extracted, switches and arrays as schematics), and controller figures from
      - Each bench's run time was measured; the whole-circuit stimulus at
        S = 16 converts only the end levels, and the DAC and injection
        controls reach the analog pins from their bridges through 300 ohm.
-     - The wall time of the clean-clone CI run, given in the README.
+     - The clean-clone CI run of commit da42f36 took 33 minutes on 8 cores
+       with the start-up, linearity and offset work in it; the rest over the
+       specification's aim of 30 minutes stands in ``signoff/pending`` as
+       ``ci_time``.
    * - R22
      - A code-density test of dout measures its half-code rounding, with
        53 empty half-code bins and a DNL of one half code either way.
@@ -322,5 +325,6 @@ extracted, switches and arrays as schematics), and controller figures from
        array cannot give; the held cases at ff keep up to 0.87 code.
      - Model cases at every corner, each at S exact and 2 codes above and
        below (listed misses at ff up to 0.87 code and at tt up to 0.51 code,
-       in ``signoff/pending`` as ``startup_held_inputs``); three attempts
-       are recorded in ``doc/design_failures.rst``.
+       none at ss, in the clean-clone run of commit da42f36; in
+       ``signoff/pending`` as ``startup_held_inputs``); three attempts are
+       recorded in ``doc/design_failures.rst``.

@@ -80,14 +80,14 @@ is drawn by the model. Comparator noise is an estimate: ngspice has no
 periodic noise analysis and its devices are silent in transient, so the
 benches integrate the preamplifier's `.noise` density over 1/(2 T_int).
 
-Three items stay open in `signoff/pending`. Held inputs near mid-scale from
+Four items stay open in `signoff/pending`. Held inputs near mid-scale from
 reset leave the calibrated scale up to 0.87 code off at ff after the start-up
 calibration, because the dither moves the held value by whole and half codes
 only; these are 11 listed misses of the model cases. The input multiplexer is
 not built, and the arrays and switches are not drawn. The whole CI took 33
 minutes on 8 cores (31 minutes of it in the two sign-off runs, of which the
-planted faults took 7.5), within the 40 minutes set for it, against the
-specification's aim of 30. The block benches were last run at the corner crossings on
+planted faults took 7.5), against the specification's aim of 30 minutes, and
+this stands in `signoff/pending` as `ci_time`. The block benches were last run at the corner crossings on
 commit aa6fcdb (`make crossings`, `doc/crossings.rst`).
 
 ## 3 Commands
@@ -107,8 +107,8 @@ with
 
 which print the SNDR, SFDR and weight error of four seeds from dout and from
 the unrounded sum with the loop on and off, and the code-density linearity
-(76 s), and the review and start-up cases (about ten minutes on two cores
-while the CI run shared the machine).
+(76 s), and the review and start-up cases (the bench model_cases took about
+ten minutes at each corner in the CI run, its characterisation included).
 
 The controller goes through the kit's stock OpenROAD flow in `build/flow` with
 `make flow` (about 6 minutes on 2 cores). The drawn core is written to
