@@ -18,8 +18,10 @@ are schematics. Notes 28 to 31 come from ``signoff sim`` runs of the model
 benches at the corner named, with the core extracted, notes 32 to 34 from
 runs of the controller's flow (``flow/run.py``), and notes 35 to 37 from the
 controller testbench and from runs of the model harness
-(``build/model/model_tb``) on the design estimate of its parameters, and note
-38 from ``signoff sim`` runs of the bench ``model_cases``.
+(``build/model/model_tb``) on the design estimate of its parameters, note 38
+from ``signoff sim`` runs of the bench ``model_cases``, notes 39 to 41 from
+``signoff sim`` runs of the bench ``model`` at tt, and note 42 from the
+clean-clone run of ``bash .ci/run`` on commit 7958181.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -438,3 +440,41 @@ model cases at tt, ss and ff.
 The remaining fraction needs a dither finer than half a code, which the array
 and the injection network cannot give. The misses are listed in the model
 cases and stand in ``signoff/pending``.
+
+39 Last ramp sample written twice
+=================================
+
+The first code-density case of the model testbench stopped with "stream
+sample 262143 arrived as sample 262144": the ramp ended with its last tag
+still set, so the capture took that sample's word a second time. One untagged
+sample now follows the ramp.
+
+40 Whole-code bins on the calibrated sum
+========================================
+
+Binned in whole codes, the calibrated sum gave a DNL of 0.90 and an INL of
+0.62 code at tt, and 0.86 and 0.61 with the weights frozen through the ramp.
+The calibrated weights are scaled to the injected step, which sits 0.3 %
+below 16 array units, so the converter's own step is 1.0031 codes and a
+whole-code bin holds two levels or none about every 330 codes. The code
+density now bins on the step and phase that the record itself shows; with
+design weights these are exactly one code centred on whole codes.
+
+41 Code density on a converter that misses the ends of its span
+================================================================
+
+With the planted MSB count slip, the model bench stopped before printing any
+figure, because the code-density measurement refused a record that reached
+codes -469 to 578 only. The sndr row of that fault then had no value instead
+of its 25 dB. The ramp is driven beyond full scale, so the measurement now
+counts the inner codes that the record never reaches as missing codes, and
+the fault reads 25.0 dB again at tt.
+
+42 Agreement deck without the start-up column
+=============================================
+
+The first clean-clone CI run of this work failed the row model_agreement at
+every corner: the whole-circuit reader, shared by ``scripts/adc_post.py`` and
+``scripts/agreement_bench.py``, had gained a start-up column that only
+``tb/adc.spice`` wrote. ``tb/agreement.spice`` now writes it, and a test
+checks that both decks write every column that the reader needs.

@@ -243,11 +243,12 @@ module sar_ctrl (
   // ----------------------------------------------------------------------------
 
   // During the start-up phase a random pattern of the dithered bits replaces
-  // the sampling pattern, and the injection capacitors take a random sampling
-  // state on each side. It is taken only when the held value stays inside
-  // the span, estimated from this sample's own last trial, and when the jump
-  // from that trial leaves the floating plates inside the rails. Otherwise
-  // the pattern is kept, or the sampling pattern is taken back.
+  // the sampling pattern, and the injection and one-unit capacitors take a
+  // random sampling state on each side. It is taken only when the held value
+  // stays inside the span, estimated from this sample's own last trial, and
+  // when the jump from that trial leaves the floating plates inside the
+  // rails. Otherwise the pattern is kept, or the sampling pattern is taken
+  // back.
   logic [11:0]        pattern;
   logic [11:0]        candidate;
   logic [11:0]        next_pattern;

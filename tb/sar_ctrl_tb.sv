@@ -175,14 +175,12 @@ module sar_ctrl_tb;
   logic [11:0] record_pattern [RECORDS];
   logic [3:0]  record_injection [RECORDS];
   logic [3:0]  record_lsb [RECORDS];
-  real         record_dither  [RECORDS];
 
   // Start-up phase as seen from the outputs and the bench's own update count
   int          phase_count [7];
   int          phase_samples;
   bit          phase_ended;
   int          dithered_samples;
-  logic [11:0] held_pattern;
   real         held_dither;
   real         last_held;      // units, held input plus dither of the last sample
   real         last_input;     // units, held input of the last sample
@@ -267,13 +265,11 @@ module sar_ctrl_tb;
   always @(negedge sample)
     if (rst_n) begin
       held_vin              = vin;
-      held_pattern          = dac_p;
       held_dither           = pattern_value(dac_p, dac_n) - injection_scale * injection_value(inj_p, inj_n);
       record_vin[slot]      = vin;
       record_pattern[slot]  = dac_p;
       record_injection[slot] = {inj_p, inj_n};
       record_lsb[slot]       = {dac_p[1:0], dac_n[1:0]};
-      record_dither[slot]   = held_dither;
       check_pattern();
       last_held    = 2.0 * vin / CODE_V + held_dither;
       last_input   = 2.0 * vin / CODE_V;
