@@ -93,7 +93,7 @@ layout:
 	$(PYTHON_EXE) layout/sar_core.py $(BUILD)/gds/sar_core.gds
 
 layout-image: layout
-	$(PYTHON_EXE) layout/sar_core_image.py $(BUILD)/gds/sar_core.gds doc/sar_core_layout.png
+	$(PYTHON_EXE) layout/image.py $(BUILD)/gds/sar_core.gds doc/sar_core_layout.png 480 820
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim

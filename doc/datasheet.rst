@@ -686,7 +686,7 @@ All figures come from the model in the clean-clone run of bash .ci/run on commit
 The table and the plots of sections 5 and 6 are written by
 ``scripts/datasheet.py`` (``make datasheet``) from the folders that this run
 left in ``build/signoff``. The layout picture of section 7 is drawn by
-``layout/sar_core_image.py`` (``make layout-image``) from the GDS that
+``layout/image.py`` (``make layout-image``) from the GDS that
 ``make layout`` writes.
 
 5 Calibration

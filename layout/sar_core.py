@@ -3,29 +3,12 @@
 # sar_core.py  drawn comparator core from the kit's PCells
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-
-TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path[:0] = [os.path.join(TECH, "python"),
-                os.path.join(TECH, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db      # noqa: E402
-import sg13g2_pycell_lib     # noqa: E402,F401  registers the library SG13_dev
+import draw
+from draw import db, nm
 
 # ------------------------------------------------------------------------------
-# Layers and floorplan
+# Floorplan
 # ------------------------------------------------------------------------------
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
-    "nwell": (31, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-CUTS   = {"m1": ("via1", 0.19), "m2": ("via2", 0.19), "m3": ("via3", 0.19),
-          "m4": ("via4", 0.19), "m5": ("topvia1", 0.42)}
 
 UNIT      = 3.4     # capacitor pitch: TopMetal1 needs 1.64 um width and space
 MIM       = 1.15
@@ -46,67 +29,15 @@ Y_SPINE   = -8.00   # integration spines meet their risers
 X_SUPPLY  = 18.5    # vss lines down both sides
 WALL      = (1.05, 1.35)  # vss walls on Metal5 and Metal4, out from the end column
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("sar_core")
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, name, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, 2)).insert(db.Box(nm(x) - 50, nm(y) - 50, nm(x) + 50, nm(y) + 50))
-    top.shapes(layout.layer(number, 25)).insert(db.Text(name, db.Trans(nm(x), nm(y))))
-
-
-def place(cell, transform):
-    top.insert(db.CellInstArray(cell.cell_index(), transform))
-
-
-def via(x, y, lower, upper, pads=(), pad=0.40):
-    """Cuts from lower to upper metal, with square pads on the metals named."""
-    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-        cut, size = CUTS[metal]
-        square(cut, x, y, size)
-    for metal in pads:
-        square(metal, x, y, 0.29 if metal == "m1" else pad)
-
+drawing = draw.Drawing("sar_core")
+layout, top = drawing.layout, drawing.top
+rect, square, label, place, via, mos, tie_strip = (drawing.rect, drawing.square, drawing.label,
+                                                    drawing.place, drawing.via, drawing.mos,
+                                                    drawing.tie_strip)
 
 # ------------------------------------------------------------------------------
-# Transistors and channels
+# Channels
 # ------------------------------------------------------------------------------
-
-# (sx, sy) -> (quarter turns, mirror about x before turning)
-ORIENT = {(1, 1): (0, False), (-1, 1): (2, True), (1, -1): (0, True), (-1, -1): (2, False)}
-
-
-def mos(kind, w, l, left, edge, sx, sy):
-    """One finger; left is the active's left edge, edge its source/drain side."""
-    width = l + 0.68
-    x0 = left if sx > 0 else left + width
-    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": "1"})
-    place(cell, db.Trans(*ORIENT[(sx, sy)], nm(x0), nm(edge)))
-
-    # gate contact beyond the active, on the side away from the channel
-    gate = 0.34 + l / 2
-    for layer, half, low, high in (("poly", 0.15, 0.10, 0.48), ("cont", 0.08, 0.25, 0.41),
-                                   ("m1", 0.08, 0.20, 0.46)):
-        rect(layer, x0 + sx * (gate - half), edge + sy * (w + low),
-             x0 + sx * (gate + half), edge + sy * (w + high))
-    return {"S": x0 + sx * 0.15, "D": x0 + sx * (l + 0.53), "G": x0 + sx * gate,
-            "edge": edge, "pad": edge + sy * (w + 0.46), "sy": sy}
-
 
 TRACKS = {}
 SPANS = {}
@@ -165,18 +96,6 @@ def draw_tracks():
         if high - low < 0.6:
             low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
         rect("m2", low, y - width / 2, high, y + width / 2)
-
-
-def tie_strip(x1, x2, y, implant):
-    """Substrate or well tie under a supply track, joined to it by the supply stubs."""
-    rect("activ", x1, y - 0.18, x2, y + 0.18)
-    rect("m1", x1 + 0.02, y - 0.13, x2 - 0.02, y + 0.13)
-    if implant:
-        rect("psd", x1 - 0.03, y - 0.21, x2 + 0.03, y + 0.21)
-    x = x1 + 0.12
-    while x + 0.28 <= x2:
-        square("cont", x + 0.08, y, 0.16)
-        x += 0.36
 
 
 channel("cn", Y_NMOS + 0.55, TRACK,
@@ -516,6 +435,4 @@ for net, name in (("comp", "cn"), ("vrefl", "cn"), ("vss", "cn"), ("vrefh", "cp"
 label("m5", "inp", -8.0, Y_ROUTE)
 label("m5", "inn", 8.0, Y_ROUTE)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sar_core.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
+drawing.write("build/gds/sar_core.gds")
