@@ -63,10 +63,14 @@ offset-spread: venv layout
 test: venv cosim layout model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sar_core.toml | tee $(BUILD)/signoff_core.log
+	signoff run signoff/sar_bootstrap.toml | tee $(BUILD)/signoff_bootstrap.log
+	signoff run signoff/sar_dac.toml | tee $(BUILD)/signoff_dac.log
 	signoff run signoff/sar_adc.toml | tee $(BUILD)/signoff.log
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 $(BUILD)/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 $(BUILD)/signoff_bootstrap.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 $(BUILD)/signoff_dac.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # ------------------------------------------------------------------------------
@@ -79,21 +83,32 @@ RUN ?= the last sign-off run in $(BUILD)/signoff
 
 datasheet: venv
 	$(PYTHON) scripts/datasheet.py table --config signoff/sar_core.toml --run-folder $(BUILD)/signoff/sar_core \
+	    --config signoff/sar_bootstrap.toml --run-folder $(BUILD)/signoff/sar_bootstrap \
+	    --config signoff/sar_dac.toml --run-folder $(BUILD)/signoff/sar_dac \
 	    --config signoff/sar_adc.toml --run-folder $(BUILD)/signoff/sar_adc --run "$(RUN)" doc/datasheet.rst
 	$(PYTHON) scripts/datasheet.py plots --run-folder $(BUILD)/signoff/sar_adc --run "$(RUN)" --out doc
 
 # ------------------------------------------------------------------------------
-# Drawn comparator core
+# Drawn blocks
 # ------------------------------------------------------------------------------
 
-# Always redrawn (about a second), so a patched script in a fault copy can
-# never leave an older GDS in place.
+# Always redrawn and extracted (a few seconds), so a patched script in a fault
+# copy can never leave an older GDS or netlist in place. The arrays are given
+# to signoff as Magic's netlist with each weight's parallel units merged into
+# one instance, which simulates many times faster than unit by unit.
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
 	$(PYTHON_EXE) layout/sar_core.py $(BUILD)/gds/sar_core.gds
+	$(PYTHON_EXE) layout/sar_bootstrap.py $(BUILD)/gds/sar_bootstrap.gds
+	$(PYTHON_EXE) layout/sar_dac.py $(BUILD)/gds/sar_dac.gds
+	signoff extract signoff/sar_dac.toml sar_dac -D merged= --to $(BUILD)/extracted/magic \
+	    --out $(BUILD)/signoff/sar_dac_magic > /dev/null
+	python3 scripts/merge_units.py $(BUILD)/extracted/magic/sar_dac.spice $(BUILD)/extracted/sar_dac_merged.spice
 
 layout-image: layout
 	$(PYTHON_EXE) layout/image.py $(BUILD)/gds/sar_core.gds doc/sar_core_layout.png 480 820
+	$(PYTHON_EXE) layout/image.py $(BUILD)/gds/sar_bootstrap.gds doc/sar_bootstrap_layout.png 480 610
+	$(PYTHON_EXE) layout/image.py $(BUILD)/gds/sar_dac.gds doc/sar_dac_layout.png 520 645
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim

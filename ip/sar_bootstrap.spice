@@ -78,12 +78,4 @@ Xdis_cap      dis_mid      vss       cap_cmim w=2.6u l=2.6u
 * R_on Ct near 4 ns at ss, -40 C against 20 ns; kept small for its charge
 Xswitch       vout         gate      vin        vss      sg13_lv_nmos w=1.0u  l=0.13u ng=1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-Xw_gate       gate         vss       cparasitic c=3f
-Xw_boost_t    boost_t      vss       cparasitic c=2f
-Xw_boost_b    boost_b      vss       cparasitic c=2f
-
 .ends sar_bootstrap

@@ -33,10 +33,11 @@ Xpre_in_n    dp    inn   tail  vss  sg13_lv_nmos  w=8.0u  l=0.26u  ng=4
 Xpre_rst_p   dn    clki  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 Xpre_rst_n   dp    clki  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 
-* Integration capacitors of 17 fF set the charge that the pair must remove,
-* and so the noise bandwidth. They cost about 1 uA at 24 decisions a sample.
-Xint_dn      dn    vss   cap_cmim  w=1.15u  l=1.15u  m=8
-Xint_dp      dp    vss   cap_cmim  w=1.15u  l=1.15u  m=8
+* Integration capacitors set the charge that the pair must remove, and so the
+* noise bandwidth. The drawn dn and dp wiring adds 23 fF to the 8.7 fF here,
+* and each femtofarad costs about 0.07 uA at 24 decisions a sample.
+Xint_dn      dn    vss   cap_cmim  w=1.15u  l=1.15u  m=4
+Xint_dp      dp    vss   cap_cmim  w=1.15u  l=1.15u  m=4
 
 * ------------------------------------------------------------------------------
 * Latch

@@ -30,8 +30,8 @@ Xc0          top       bot0     cap_cmim      w=1.15u l=1.15u m=1    mm_ok=0
 * Bottom-plate drivers
 * ------------------------------------------------------------------------------
 
-* Widths follow the weight. An MSB step settles with a 1.8 ns time constant
-* at ss, -40 C, against the 3.9 ns budget.
+* Widths follow the weight. On the drawn array the MSB step settles to 0.25
+* code within the 15.6 ns low phase at ss, -40 C (row dac_settling_time).
 Xd11a_p      bot11a    ctl11     vrefh     vdd      sg13_lv_pmos  w=2.4u  l=0.13u ng=2
 Xd11a_n      bot11a    ctl11     vrefl     vss      sg13_lv_nmos  w=0.8u  l=0.13u ng=1
 Xd10_p       bot10     ctl10     vrefh     vdd      sg13_lv_pmos  w=1.8u  l=0.13u ng=2
@@ -100,42 +100,5 @@ Xd11b_ne     d11b_nm   drv_en    vrefl     vss      sg13_lv_nmos  w=0.7u  l=0.13
 * input gate
 Xtg_n        bot11b    tg        vin       vss      sg13_lv_nmos  w=1.0u  l=0.13u ng=1
 Xtg_p        bot11b    tg_b      vin       vdd      sg13_lv_pmos  w=2.0u  l=0.13u ng=2
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* Each drawn unit carries 0.287 fF from its top-plate finger to its bottom
-* plate and lines, the mean per unit of the extracted injection array in
-* sar_core when it was drawn with 1.15 um units on the same 3.4 um pitch.
-* Both sides of every weight and of the injected step then scale alike.
-Xu_bot11a    top       bot11a   cparasitic    c=102f
-Xu_bot11b    top       bot11b   cparasitic    c=42.8f
-Xu_bot10     top       bot10    cparasitic    c=78.6f
-Xu_bot9      top       bot9     cparasitic    c=42.8f
-Xu_bot8      top       bot8     cparasitic    c=23.2f
-Xu_bot7      top       bot7     cparasitic    c=12.6f
-Xu_bot6      top       bot6     cparasitic    c=6.89f
-Xu_bot5      top       bot5     cparasitic    c=3.73f
-Xu_bot4      top       bot4     cparasitic    c=2.01f
-Xu_bot3      top       bot3     cparasitic    c=1.15f
-Xu_bot2      top       bot2     cparasitic    c=0.574f
-Xu_bot1      top       bot1     cparasitic    c=0.287f
-Xu_bot0      top       bot0     cparasitic    c=0.287f
-
-Xw_top       top       vss      cparasitic    c=20f
-Xw_bot11a    bot11a    vss      cparasitic    c=8f
-Xw_bot11b    bot11b    vss      cparasitic    c=4f
-Xw_bot10     bot10     vss      cparasitic    c=6f
-Xw_bot9      bot9      vss      cparasitic    c=4f
-Xw_bot8      bot8      vss      cparasitic    c=3f
-Xw_bot7      bot7      vss      cparasitic    c=2f
-Xw_bot6      bot6      vss      cparasitic    c=2f
-Xw_bot5      bot5      vss      cparasitic    c=1f
-Xw_bot4      bot4      vss      cparasitic    c=1f
-Xw_bot3      bot3      vss      cparasitic    c=1f
-Xw_bot2      bot2      vss      cparasitic    c=1f
-Xw_bot1      bot1      vss      cparasitic    c=1f
-Xw_bot0      bot0      vss      cparasitic    c=1f
 
 .ends sar_dac

@@ -24,7 +24,8 @@ BUSES     = {"bot_px": 30.4, "bot_nx": 29.7, "bot_py": 29.0, "bot_ny": 28.3}
 X_INJ     = -15.875
 Y_INJ     = 32.10
 X_INT     = -5.675
-Y_INT     = -43.10
+Y_INT     = -29.50    # integration array, its top row kept below the spines
+INT_ROWS  = "LRRL"
 Y_SPINE   = -8.00   # integration spines meet their risers
 X_SUPPLY  = 18.5    # vss lines down both sides
 WALL      = (1.05, 1.35)  # vss walls on Metal5 and Metal4, out from the end column
@@ -387,10 +388,10 @@ for y in dummy_heights:
 
 # Integration: two columns in the same rows, dn on the left comb; one bottom
 # plate at vss under them and the dummy rows
-dummy_heights = cap_array(X_INT, Y_INT, 2, ROWS)
+dummy_heights = cap_array(X_INT, Y_INT, 2, INT_ROWS)
 rect("m5", X_INT + UNIT - 0.6, dummy_heights[0], X_INT + 2 * UNIT + 1.75, dummy_heights[1])
 
-y_bar = Y_INT + 4 * UNIT + MIM + (UNIT - MIM) / 2
+y_bar = Y_INT + len(INT_ROWS) // 2 * UNIT + MIM + (UNIT - MIM) / 2
 rect("m4", -X_SUPPLY - 0.2, y_bar - 0.2, X_SUPPLY + 0.2, y_bar + 0.2)
 via(X_INT + UNIT + MIM + (UNIT - MIM) / 2, y_bar, "m4", "m5")
 for x in (-X_SUPPLY, X_SUPPLY):
@@ -399,7 +400,7 @@ for x in (-X_SUPPLY, X_SUPPLY):
 
 for side, net, column in ((-1, "dn", "L1"), (1, "dp", "R1")):
     x = X_INT + MIM / 2 if side < 0 else -X_INT - MIM / 2
-    rect("m5", x - 0.6, Y_INT + 9 * UNIT, x + 0.6, Y_SPINE + 0.3)
+    rect("m5", x - 0.6, Y_INT + (len(INT_ROWS) + 1) * UNIT, x + 0.6, Y_SPINE + 0.3)
     via(x, Y_SPINE, "m3", "m5", ["m3", "m4"])
     jog(x, drain(column, "pmos"), Y_SPINE)
 

@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import linearity
+import model_characterise
 import spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,6 +79,11 @@ LISTED_MISSES = {
 DESIGN_PARAMS = ROOT / "model" / "design.params"
 CASE_PARAMS = {"r10": DESIGN_PARAMS}
 
+# Units of each array group and of the injection pair that sets S = 32
+GROUP_UNITS = {"11a": 354, "11b": 149, "10": 274, "9": 149, "8": 81, "7": 44, "6": 24,
+               "5": 13, "4": 7, "3": 4, "2": 2, "1": 1, "0": 1}
+INJECTION_UNITS = 32
+
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
@@ -110,6 +116,24 @@ def parse_figures(text, required=()):
     if missing:
         raise BenchError(f"no line for {', '.join(missing)}")
     return figures
+
+
+def array_weight_lines(values):
+    """Each group's weight in codes scaled to the injected step, as the loop should find it"""
+    try:
+        step = values["share_x"] + values["share_y"]
+        shares = {group: values[f"share_{group}"] for group in GROUP_UNITS}
+    except KeyError as error:
+        raise BenchError(f"parameters lack {error.args[0]}")
+    if any(not values[key] > 0 for key in ("share_x", "share_y")) or any(not share > 0 for share in shares.values()):
+        raise BenchError("every injection and array share must be positive")
+    lines = [f"array_weight_{group}_codes = {INJECTION_UNITS * share / step:.4f}"
+             for group, share in shares.items()]
+    msb = INJECTION_UNITS * (shares["11a"] + shares["11b"]) / step
+    lines.append(f"array_weight_11_codes = {msb:.4f}")
+    unit = sum(shares.values()) / sum(GROUP_UNITS.values())
+    lines.append(f"injected_step_units = {step / unit:.4f}")
+    return lines
 
 
 def worst(values, lowest):
@@ -310,7 +334,11 @@ def main(argv=None):
             for line in details:
                 print(line, file=sys.stderr)
         else:
-            lines = seeds_bench(BINARY, params, work)
+            values = model_characterise.read_parameters(params)
+            lines = array_weight_lines(values) + seeds_bench(BINARY, params, work)
+    except model_characterise.ParameterError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
     except BenchError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

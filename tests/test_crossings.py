@@ -29,7 +29,9 @@ def runs_of(logs):
 
 @pytest.fixture
 def sampler_only(monkeypatch):
+    # The logs below ran the switch as a schematic, so only the core is drawn here
     monkeypatch.setattr(crossings, "BENCHES", {"sampler": ("sar_bootstrap", [])})
+    monkeypatch.setattr(crossings, "drawn_cells", lambda: {"sar_core"})
 
 
 # ------------------------------------------------------------------------------

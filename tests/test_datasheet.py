@@ -213,3 +213,72 @@ def test_loop_table_needs_its_rows():
     rows = [row for row in LOOP_CONFIG_ROWS if row["name"] != "inl_loop_off"]
     with pytest.raises(InputError, match="inl_loop_off"):
         datasheet.loop_table(rows, {})
+
+
+# ------------------------------------------------------------------------------
+# Current table and figure of merit
+# ------------------------------------------------------------------------------
+
+def test_walden_figure_of_merit():
+    # 61.96 dB is ten effective bits, 2^10 steps at 1 MS/s
+    assert datasheet.walden_fom_fj(10.24, 61.96) == pytest.approx(10.0, rel=1e-6)
+    assert datasheet.walden_fom_fj(20.48, 61.96) == pytest.approx(20.0, rel=1e-6)
+    assert datasheet.walden_fom_fj(10.24, 61.96 + 6.02) == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("power", [0.0, -1.0])
+def test_walden_figure_of_merit_needs_power(power):
+    with pytest.raises(InputError):
+        datasheet.walden_fom_fj(power, 60.0)
+
+
+CURRENT_VALUES = "".join(f"{name},tt_1p20v_27c,{value},uA,extracted\n" for name, value in (
+    ("current_arrays", 15.9), ("current_array_logic", 0.07), ("current_comparator", 5.49),
+    ("current_injection", 1.13), ("current_switches", 0.22), ("current_total", 22.8),
+    ("power", 10.24), ("sndr", 61.96)))
+
+
+def test_current_table_takes_the_typical_figures(tmp_path):
+    values = datasheet.read_values(write(tmp_path, "values.csv", HEADER + CURRENT_VALUES
+                                         + "sndr,ss_1p08v_m40c,58.0,dB,model\n"))
+    table = datasheet.current_table(values)
+    assert table[0] == ["Both arrays, reference (uA)", "15.9"]
+    assert table[2] == ["Comparator core (uA)", "5.49"]
+    assert table[-1] == ["Walden figure of merit, model SNDR (fJ/step)", "10.0"]
+
+
+def test_current_table_needs_every_row(tmp_path):
+    text = HEADER + CURRENT_VALUES.replace("current_switches", "other_row")
+    with pytest.raises(InputError, match="current_switches"):
+        datasheet.current_table(datasheet.read_values(write(tmp_path, "values.csv", text)))
+
+
+# ------------------------------------------------------------------------------
+# Weight table
+# ------------------------------------------------------------------------------
+
+def write_corner_params(folder, corner, share_4_scale):
+    params = datasheet.read_params(DESIGN_PARAMS)
+    params["share_4"] *= share_4_scale
+    path = folder / "spec" / "model" / corner / "model.params"
+    path.parent.mkdir(parents=True)
+    lines = [f"{key} = {int(value) if key == 'decision_points' else repr(value)}" for key, value in params.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_weight_table_scales_each_corner(tmp_path):
+    for corner, scale in zip(datasheet.CORNERS, (1.0, 1.1, 0.9)):
+        write_corner_params(tmp_path, corner, scale)
+    table = {line[0]: line[1:] for line in datasheet.weight_table(str(tmp_path))}
+    design = datasheet.read_params(DESIGN_PARAMS)
+    w7 = 32 * design["share_4"] / (design["share_x"] + design["share_y"])
+    assert table["W7"][0] == "7"
+    assert [float(cell) for cell in table["W7"][1:]] == pytest.approx([w7, 1.1 * w7, 0.9 * w7], abs=1e-3)
+    assert table["W0"][0] == "503"
+    assert "W0, 354-unit part" in table and "Injected step (array units)" in table
+
+
+def test_weight_table_needs_every_corner(tmp_path):
+    write_corner_params(tmp_path, datasheet.CORNERS[0], 1.0)
+    with pytest.raises(InputError):
+        datasheet.weight_table(str(tmp_path))

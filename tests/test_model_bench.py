@@ -11,6 +11,60 @@ import pytest
 import model_bench
 
 # ------------------------------------------------------------------------------
+# Array weights from the shares
+# ------------------------------------------------------------------------------
+
+def design_shares(scale=1e-3):
+    values = {f"share_{group}": units * scale for group, units in model_bench.GROUP_UNITS.items()}
+    values["share_x"] = values["share_y"] = 16 * scale
+    return values
+
+
+def weight_figures(values):
+    return model_bench.parse_figures("\n".join(model_bench.array_weight_lines(values)))
+
+
+def test_design_shares_give_design_weights():
+    figures = weight_figures(design_shares())
+    for group, units in model_bench.GROUP_UNITS.items():
+        assert figures[f"array_weight_{group}_codes"] == pytest.approx(units, abs=1e-4)
+    assert figures["array_weight_11_codes"] == pytest.approx(503, abs=1e-4)
+    assert figures["injected_step_units"] == pytest.approx(32, abs=1e-4)
+
+
+def test_weights_scale_to_the_injected_step():
+    values = design_shares()
+    values["share_x"] *= 2
+    values["share_y"] *= 2
+    figures = weight_figures(values)
+    assert figures["array_weight_10_codes"] == pytest.approx(137, abs=1e-4)
+    assert figures["injected_step_units"] == pytest.approx(64, abs=1e-4)
+
+
+def test_one_heavy_group_moves_its_weight_alone():
+    values = design_shares()
+    values["share_4"] *= 1.1
+    figures = weight_figures(values)
+    assert figures["array_weight_4_codes"] == pytest.approx(7.7, abs=1e-4)
+    assert figures["array_weight_5_codes"] == pytest.approx(13, abs=1e-4)
+
+
+@pytest.mark.parametrize("change", [{"share_x": 0.0}, {"share_7": -1e-3}])
+def test_weights_refuse_a_share_that_is_not_positive(change):
+    values = design_shares()
+    values.update(change)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.array_weight_lines(values)
+
+
+def test_weights_refuse_a_missing_share():
+    values = design_shares()
+    del values["share_0"]
+    with pytest.raises(model_bench.BenchError, match="share_0"):
+        model_bench.array_weight_lines(values)
+
+
+# ------------------------------------------------------------------------------
 # Figure lines
 # ------------------------------------------------------------------------------
 
