@@ -96,11 +96,17 @@ datasheet: venv
 # copy can never leave an older GDS or netlist in place. The arrays are given
 # to signoff as Magic's netlist with each weight's parallel units merged into
 # one instance, which simulates many times faster than unit by unit.
+# The kit's PCell library writes a fixed file name in the temporary folder and
+# removes it, so two trees drawing at once (the planted faults) each get their
+# own folder.
+PCELLS := TMPDIR=$(abspath $(BUILD))/tmp $(PYTHON_EXE)
+
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
-	$(PYTHON_EXE) layout/sar_core.py $(BUILD)/gds/sar_core.gds
-	$(PYTHON_EXE) layout/sar_bootstrap.py $(BUILD)/gds/sar_bootstrap.gds
-	$(PYTHON_EXE) layout/sar_dac.py $(BUILD)/gds/sar_dac.gds
+	mkdir -p $(BUILD)/tmp
+	$(PCELLS) layout/sar_core.py $(BUILD)/gds/sar_core.gds
+	$(PCELLS) layout/sar_bootstrap.py $(BUILD)/gds/sar_bootstrap.gds
+	$(PCELLS) layout/sar_dac.py $(BUILD)/gds/sar_dac.gds
 	signoff extract signoff/sar_dac.toml sar_dac -D merged= --to $(BUILD)/extracted/magic \
 	    --out $(BUILD)/signoff/sar_dac_magic > /dev/null
 	python3 scripts/merge_units.py $(BUILD)/extracted/magic/sar_dac.spice $(BUILD)/extracted/sar_dac_merged.spice

@@ -298,15 +298,17 @@ rounds away; a monitor channel that averages many samples should read it.
 4 Electrical characteristics
 ============================
 
-The table below gives every row of the two sign-off configurations
-(``signoff/sar_core.toml`` and ``signoff/sar_adc.toml``) with its limit and
-its worst figure at each corner, from the run named in it. The corners are tt
+The table below gives every row of the four sign-off configurations
+(``signoff/sar_core.toml``, ``signoff/sar_bootstrap.toml``,
+``signoff/sar_dac.toml`` and ``signoff/sar_adc.toml``) with its limit and its
+worst figure at each corner, from the run named in it. The corners are tt
 (1.20 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 85 C). A dash marks a
 corner at which the row is not held, and a row with samples gives the worst of
 its fixed-seed mismatch samples at tt. The source names where the figure comes
 from: the model runs on parameters that its bench simulates at the corner,
-sar_core is the extracted layout in every bench that holds it, and the
-switches and arrays are schematics with estimated wire loads.
+and the core, the arrays and the switches are extracted layouts in every
+bench that holds them. The top-level wiring between the blocks is still an
+estimate (``ip/sar_adc.spice``).
 
 .. begin generated characteristics
 
@@ -685,7 +687,7 @@ All figures come from the model in the clean-clone run of bash .ci/run on commit
 
 The table and the plots of sections 5 and 6 are written by
 ``scripts/datasheet.py`` (``make datasheet``) from the folders that this run
-left in ``build/signoff``. The layout picture of section 7 is drawn by
+left in ``build/signoff``. The layout pictures of section 7 are drawn by
 ``layout/image.py`` (``make layout-image``) from the GDS that
 ``make layout`` writes.
 
@@ -843,23 +845,63 @@ density of the preamplifier from ``.noise`` at its integration operating
 point and integrate it over 1/(2 T_int). The latch's own noise is not in the
 figure.
 
-7 Drawn core
-============
+7 Drawn blocks
+==============
 
-The comparator core is drawn by ``layout/sar_core.py``. It measures 37.5 by
-109.9 um (4121 um2) and passes the kit's DRC and an LVS match. The input pair
-is split into eight 2 um units in the order A B B A B A A B with a dummy at
-each end, the latch devices are mirrored about the centre line, and the four
-16-unit injection capacitors share one 8 by 8 array with a dummy ring, in
-which X and Y units alternate in every row and column. The injection units are
-1.17 um squares, so that their step matches 16 array units once the drawn
-coupling is counted. The picture is drawn by ``make layout-image``.
+The comparator core, the arrays and the switches are drawn by short KLayout
+scripts from the kit's PCells (``layout/sar_core.py``, ``layout/sar_dac.py``
+and ``layout/sar_bootstrap.py``), and each passes the kit's DRC and an LVS
+match in its own sign-off configuration, with one row of the project on the
+block alone. Every bench that holds a drawn block simulates its extracted
+netlist. The pictures are drawn by ``make layout-image``.
+
+The core measures 37.5 by 96.3 um (3611 um2). The input pair is split into
+eight 2 um units in the order A B B A B A A B with a dummy at each end, the
+latch devices are mirrored about the centre line, and the four 16-unit
+injection capacitors share one 8 by 8 array with a dummy ring, in which X and
+Y units alternate in every row and column. The injection units are 1.17 um
+squares, so that their step matches 16 array units once the drawn coupling is
+counted. Its row is the decision time (core_decision_time).
 
 .. image:: sar_core_layout.png
    :alt: layout of the comparator core
 
-The switches, arrays and controller are not drawn. Their figures come from
-schematics with estimated wire loads.
+One array measures 126.1 by 154.1 um (19428 um2) and is used for both sides.
+Its 1103 units sit on a 34 by 33 grid of 3.4 um pitch, set by the width and
+space of TopMetal1, inside a dummy ring that stands 1.5 um beyond the pitch.
+Every place and its half turn about the centre hold the same weight, so each
+weight is centred on the array. Columns 0 to 12 of each half hold one weight
+each (bot10 and bot9 outside, the two parts of the MSB inside), and the
+middle columns hold the rest. The small weights, whose lines toggle at every
+step of a conversion, sit in the low rows of the two middle columns, mirrored
+about the vertical centre line, so that their lines from the buses stay
+short. Each column carries the Metal4 lines of its weights under the bottom
+plates. The top plate is a TopMetal1 finger over every row, joined by two
+spines over the dummy columns. A vss wall on Metal4 and Metal5 stands between
+each spine and the end column. The twelve drivers, sized as in the schematic,
+and the split part's delay chain, gates and transmission gate form a row
+under the array. Its row is the settling of the MSB and 7-unit steps within
+the 15.6 ns low phase (dac_settling_time), on a top plate loaded with the
+injection capacitors and the 45-unit budget of the rest.
+
+.. image:: sar_dac_layout.png
+   :alt: layout of one capacitor array
+
+The switch measures 28.1 by 35.6 um. The switch device sits at the right edge
+next to vout, which leaves on TopMetal1 toward the array's top plate, and vin
+arrives on Metal5 at the same edge. The two devices whose body is the boosted
+node sit in their own n-well tied to boost_t. Its row is the tracking error
+187.5 ns after the switch closes on a full-scale step (switch_tracking_error).
+
+.. image:: sar_bootstrap_layout.png
+   :alt: layout of the sampling switch
+
+The array is given to the sign-off as Magic's extraction with the parallel
+units of each weight merged into one instance (``scripts/merge_units.py``),
+every parasitic kept. A cap_cmim carries an internal node, so 1122 units one
+by one simulate about a hundred times slower than a few instances with m.
+The controller is not drawn, and the wiring between the blocks in
+``ip/sar_adc.spice`` keeps its estimated loads.
 
 8 Controller implementation
 ===========================

@@ -21,7 +21,11 @@ controller testbench and from runs of the model harness
 (``build/model/model_tb``) on the design estimate of its parameters, note 38
 from ``signoff sim`` runs of the bench ``model_cases``, notes 39 to 41 from
 ``signoff sim`` runs of the bench ``model`` at tt, and note 42 from the
-clean-clone run of ``bash .ci/run`` on commit 7958181.
+clean-clone run of ``bash .ci/run`` on commit 7958181. Notes 43 to 47 come
+from the array's extraction (``signoff extract``) and from ``signoff sim``
+runs at tt, with every block extracted, of drawing states that were not
+committed, and the figures of the drawing as committed, with note 48, from the
+clean-clone run of ``bash .ci/run`` on commit e89ba83.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -478,3 +482,93 @@ every corner: the whole-circuit reader, shared by ``scripts/adc_post.py`` and
 ``scripts/agreement_bench.py``, had gained a start-up column that only
 ``tb/adc.spice`` wrote. ``tb/agreement.spice`` now writes it, and a test
 checks that both decks write every column that the reader needs.
+
+43 Array pattern that spread every weight over every column
+============================================================
+
+The first drawn array spread the units of every weight over all 34 columns,
+so five bottom-plate lines ran under each column 0.21 um apart. Magic
+extracted 952 fF between bot10 and the two parts of the MSB, and the MSB step
+of the bench ``dac_settling`` took 20 ns at tt to come within 0.25 code,
+because bot10's driver had to recover from the kick. Columns 0 to 12 of each
+half now hold one weight each, with the MSB parts grouped inside and bot10
+and bot9 outside, and the smaller weights share columns 13 to 16. bot10 to
+MSB fell to 12.5 fF and the step to 7.0 ns at tt and 14.4 ns at ss.
+
+44 Bit 1 of the drawn array read 1.3 % heavy
+=============================================
+
+The top-plate spines run over the dummy columns, whose units are shorted to
+them, so their Metal5 sat 1.05 um from the bottom plates of the end columns,
+all of which hold bot10. bot10 then carried 0.297 fF of top-plate coupling a
+unit against 0.265 fF for the MSB. The model bench at tt read W0 at 500.07
+and W1 at 275.90 codes against 503 and 274, and the bench ``adc`` missed the
+row injected_shift with 4 LSB at S = 32, because the design weights no longer
+matched the drawn array where the two conversions part at the MSB. The spine
+columns now stand 1.5 um further out than the grid, with a vss wall on
+Metal5 between them and the end columns, and the exit of the top plate runs
+over the left spine alone. bot10 reads 0.263 fF a unit, and the extraction
+gives W0 and W1 as 502.98 and 273.68 mean units.
+
+45 Reference current of the drawn arrays
+=========================================
+
+With the drawn arrays the bench ``current`` at tt read 28.9 uA of reference
+current for both arrays, against 15.9 uA for the schematic arrays. Copies of
+the run with parts of the extracted parasitics removed gave 13.7 uA with
+none, 17.2 uA without the couplings between bottom-plate nets, and 23.7 uA
+without the 122 fF of couplings among bot0 to bot7 alone. Those are the
+centring bits of section 2.2 of the architecture, which toggle at every step
+of a conversion and often against each other, and their lines from the buses
+up to the centre rows of columns 16 and 17 held four to thirteen times their
+own capacitance (bot3 61 fF against 8.7 fF). Placing their lines apart in
+the column cut the reference current to 27.5 uA only. The small weights now
+take the low rows of columns 16 and 17, mirrored about the vertical centre
+line rather than turned about the centre, so their lines are short, and bot8
+fills the top rows of both columns. bot3 now carries 23 fF and bot5 49 fF
+instead of 106 fF.
+
+46 Charge of the extracted comparator
+======================================
+
+The extracted core drew 5.48 uA at tt in the bench ``current``, against
+3.20 uA for its schematic in a copy of the same run. In the schematic run the
+preamplifier reset took 1.76 uA, the latch 0.76 uA and the clock buffers
+0.53 uA. The extraction puts 23 fF of wiring on each of dn and dp, more than
+the 17 fF of integration capacitance drawn there, because the integration
+array sits 30 um below the pair. The integration capacitors were halved to
+four units a side, so that the wiring does most of the integrating. The
+noise estimate at ff rose from 0.118 to 0.136 LSB rms against 0.3 (stretch
+0.2), the decision time at ss fell from 3.15 to 2.84 ns, and the core shrank
+from 4121 to 3611 um2.
+
+47 Top-plate capacitance of the drawn array
+============================================
+
+Magic extracts 109 fF between the top plate of the first drawn array and
+vss, against the 20 fF that the schematic estimated, so the model bench at tt
+measured 2.93 pF of top-plate capacitance against 2.85 pF. The code of a
+full-scale input rises with it, and the review cases ``r1_offset_plus`` and
+``r1_offset_minus`` of the bench ``model_cases`` (+-0.89 V with a 27 mV
+comparator offset) reached an end code in 32 of their 64 conversions. Three
+changes to the drawing were tried. The spine columns moved 1.5 um out and the
+exit of the top plate was cut back to the left spine, which took the
+extraction from 114 fF (with the wall of note 44) to 98 fF. The dummy rows
+moved 1.5 um out as well, 93 fF. The spare places were shorted to the top
+plate, with the fingers no longer broken round them, which gave 95 fF and
+put 0.4 code of error on bit 3's weight, so that change was taken back. With
+93 fF both cases still reach the end code at ff and the positive one at tt.
+They are listed misses of the bench, and the pending list holds them. Most
+of what remains lies under the fingers and spines, where the top plate faces
+the substrate and the vss walls, and a lower figure needs a shield scheme or
+a tighter ring rather than a change of placement.
+
+48 Comparator preset of the model characterisation at ss
+=========================================================
+
+After the integration capacitors were halved (note 46), the model
+characterisation stopped at ss with 'comp was not preset to the other
+level'. Its deck lifted the preset capacitors on the first clock edge
+itself, through a kit buffer, and the faster comparator decided before the
+lift reached it. The preset now rises 3 ns before that edge, as it does in
+the comparator bench.

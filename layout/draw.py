@@ -41,6 +41,8 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.tracks = {}    # (channel, net): (y, width) of a Metal2 track
+        self.spans = {}     # (channel, net): x of every tap on it
 
     def rect(self, layer, x1, y1, x2, y2):
         box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
@@ -95,6 +97,43 @@ class Drawing:
         while x + 0.28 <= x2:
             self.square("cont", x + 0.08, y, 0.16)
             x += 0.36
+
+    # Metal2 channel tracks
+
+    def tap(self, name, net, x):
+        self.spans.setdefault((name, net), []).append(x)
+        return self.tracks[(name, net)][0]
+
+    def stub(self, device, terminal, name, net):
+        x = device[terminal]
+        y = self.tap(name, net, x)
+        self.rect("m1", x - 0.08, device["edge"] + device["sy"] * 0.1, x + 0.08, y)
+        self.via(x, y, "m1", "m2", ["m1"])
+
+    def gate_stub(self, device, name, net):
+        x = device["G"]
+        y = self.tap(name, net, x)
+        self.rect("m1", x - 0.08, device["pad"], x + 0.08, y)
+        self.via(x, y, "m1", "m2", ["m1"])
+
+    def gate_link(self, nmos, pmos, taps):
+        x = nmos["G"]
+        self.rect("m1", x - 0.08, nmos["pad"], x + 0.08, pmos["pad"])
+        for name, net in taps:
+            self.via(x, self.tap(name, net, x), "m1", "m2", ["m1"])
+
+    def draw_tracks(self):
+        """Each track from its first tap to its last; nets sharing a row must not overlap."""
+        drawn = {}
+        for (name, net), xs in self.spans.items():
+            y, width = self.tracks[(name, net)]
+            low, high = min(xs) - 0.25, max(xs) + 0.25
+            if high - low < 0.6:
+                low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
+            for other, (other_low, other_high) in drawn.get(y, {}).items():
+                assert high + 0.21 <= other_low or other_high + 0.21 <= low, (name, net, other)
+            drawn.setdefault(y, {})[net] = (low, high)
+            self.rect("m2", low, y - width / 2, high, y + width / 2)
 
     def write(self, default):
         output = sys.argv[1] if len(sys.argv) > 1 else default

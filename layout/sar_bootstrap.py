@@ -26,8 +26,8 @@ rect, square, label, place, via, tie_strip = (drawing.rect, drawing.square, draw
 # Channels
 # ------------------------------------------------------------------------------
 
-TRACKS = {}
-SPANS = {}
+TRACKS, SPANS = drawing.tracks, drawing.spans
+tap, draw_tracks = drawing.tap, drawing.draw_tracks
 
 
 def channel(name, start, step, nets, supplies=()):
@@ -37,20 +37,6 @@ def channel(name, start, step, nets, supplies=()):
         y += step
     for net in supplies:
         TRACKS[(name, net)] = (y + 0.16 * step, 0.60)
-
-
-def tap(name, net, x):
-    SPANS.setdefault((name, net), []).append(x)
-    return TRACKS[(name, net)][0]
-
-
-def draw_tracks():
-    for (name, net), xs in SPANS.items():
-        y, width = TRACKS[(name, net)]
-        low, high = min(xs) - 0.25, max(xs) + 0.25
-        if high - low < 0.6:
-            low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
-        rect("m2", low, y - width / 2, high, y + width / 2)
 
 
 # NMOS drains and sources above their row, PMOS ones below theirs, gates in

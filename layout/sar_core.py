@@ -40,8 +40,9 @@ rect, square, label, place, via, mos, tie_strip = (drawing.rect, drawing.square,
 # Channels
 # ------------------------------------------------------------------------------
 
-TRACKS = {}
-SPANS = {}
+TRACKS, SPANS = drawing.tracks, drawing.spans
+tap, stub, gate_stub, gate_link, draw_tracks = (
+    drawing.tap, drawing.stub, drawing.gate_stub, drawing.gate_link, drawing.draw_tracks)
 
 
 def channel(name, start, step, rows, supply):
@@ -54,32 +55,6 @@ def channel(name, start, step, rows, supply):
     TRACKS[(name, supply)] = (y + 0.16 * step, 0.60)
 
 
-def tap(name, net, x):
-    SPANS.setdefault((name, net), []).append(x)
-    return TRACKS[(name, net)][0]
-
-
-def stub(device, terminal, name, net):
-    x = device[terminal]
-    y = tap(name, net, x)
-    rect("m1", x - 0.08, device["edge"] + device["sy"] * 0.1, x + 0.08, y)
-    via(x, y, "m1", "m2", ["m1"])
-
-
-def gate_stub(device, name, net):
-    x = device["G"]
-    y = tap(name, net, x)
-    rect("m1", x - 0.08, device["pad"], x + 0.08, y)
-    via(x, y, "m1", "m2", ["m1"])
-
-
-def gate_link(nmos, pmos, taps):
-    x = nmos["G"]
-    rect("m1", x - 0.08, nmos["pad"], x + 0.08, pmos["pad"])
-    for name, net in taps:
-        via(x, tap(name, net, x), "m1", "m2", ["m1"])
-
-
 def jog(x1, x2, y):
     rect("m3", min(x1, x2) - 0.12, y - 0.15, max(x1, x2) + 0.12, y + 0.15)
 
@@ -88,15 +63,6 @@ def riser(net, x, y1, y2, names):
     rect("m3", x - 0.14, min(y1, y2) - 0.15, x + 0.14, max(y1, y2) + 0.15)
     for name in names:
         via(x, tap(name, net, x), "m2", "m3")
-
-
-def draw_tracks():
-    for (name, net), xs in SPANS.items():
-        y, width = TRACKS[(name, net)]
-        low, high = min(xs) - 0.25, max(xs) + 0.25
-        if high - low < 0.6:
-            low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
-        rect("m2", low, y - width / 2, high, y + width / 2)
 
 
 channel("cn", Y_NMOS + 0.55, TRACK,

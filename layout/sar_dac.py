@@ -259,8 +259,9 @@ for x in WALLS:
 
 # Horizontal Metal2 tracks. Each channel row may hold several nets whose
 # spans do not overlap, which draw_tracks checks.
-TRACKS = {}
-SPANS = {}
+TRACKS, SPANS = drawing.tracks, drawing.spans
+tap, stub, gate_stub, gate_link, draw_tracks = (
+    drawing.tap, drawing.stub, drawing.gate_stub, drawing.gate_link, drawing.draw_tracks)
 
 
 def channel(name, rows):
@@ -290,27 +291,6 @@ for name, nets in (("gn", ["drv_en"]), ("gn", ["tg"]), ("gm", ["atten"]),
     gate_y -= TRACK
 
 
-def tap(name, net, x):
-    SPANS.setdefault((name, net), []).append(x)
-    return TRACKS[(name, net)][0]
-
-
-def draw_tracks():
-    drawn = {}
-    for (name, net), xs in SPANS.items():
-        y, width = TRACKS[(name, net)]
-        low, high = min(xs) - 0.25, max(xs) + 0.25
-        if high - low < 0.6:
-            low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
-        for other, (other_low, other_high) in drawn.get(y, {}).items():
-            assert high + 0.21 <= other_low or other_high + 0.21 <= low, (name, net, other)
-        drawn.setdefault(y, {})[net] = (low, high)
-        rect("m2", low, y - width / 2, high, y + width / 2)
-
-# ------------------------------------------------------------------------------
-# Transistors
-# ------------------------------------------------------------------------------
-
 def mos(kind, w, l, left, edge, sx, sy):
     """One finger; as draw.Drawing.mos, and also for the kit's dog-bone under 0.3 um."""
     narrow = w < 0.3
@@ -333,27 +313,6 @@ def mos(kind, w, l, left, edge, sx, sy):
     return {"S": x0 + sx * 0.15, "D": x0 + sx * (l + (0.59 if narrow else 0.53)),
             "G": x0 + sx * gate, "edge": edge, "pad": edge + sy * (start + 0.28), "sy": sy,
             "left": left, "right": left + width}
-
-
-def stub(device, terminal, name, net):
-    x = device[terminal]
-    y = tap(name, net, x)
-    rect("m1", x - 0.08, device["edge"] + device["sy"] * 0.1, x + 0.08, y)
-    via(x, y, "m1", "m2", ["m1"])
-
-
-def gate_stub(device, name, net):
-    x = device["G"]
-    y = tap(name, net, x)
-    rect("m1", x - 0.08, device["pad"], x + 0.08, y)
-    via(x, y, "m1", "m2", ["m1"])
-
-
-def gate_link(nmos, pmos, taps):
-    x = nmos["G"]
-    rect("m1", x - 0.08, nmos["pad"], x + 0.08, pmos["pad"])
-    for name, net in taps:
-        via(x, tap(name, net, x), "m1", "m2", ["m1"])
 
 
 def riser(net, x, names):

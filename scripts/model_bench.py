@@ -64,7 +64,11 @@ STARTUP_PREFIXES = ("r11_", "r12_", "startup_")
 # stays nearly fixed and biases the calibrated scale: W0 ends up to 0.87 code
 # off at ff on a held input of 20 mV. The R11 inputs held for 10000 samples
 # after the phase add the noise-flip pull of R11 (0.60 to 0.62 code at ff).
+# The drawn arrays put about 93 fF of wiring between each top plate and vss,
+# which raises the code of a full-scale input, so +-0.89 V with a 27 mV
+# comparator offset reaches an end code at tt and ff (R1).
 LISTED_MISSES = {
+    "r1_offset_plus", "r1_offset_minus",
     "r11_constant_s_exact", "r11_constant_s_plus2", "r11_constant_s_minus2",
     "r11_two_level_s_exact", "r11_two_level_s_minus2",
     "r12_constant_midscale_s_exact", "r12_constant_midscale_s_plus2", "r12_constant_midscale_s_minus2",

@@ -8,6 +8,7 @@ model characterisation, comparator trip point and decision times
 .param period      = 31.25n
 .param edge        = 100p
 .param t_open      = 1n
+.param t_preset    = 2n
 .param t_first     = 5n
 .param t_restore   = 't_first + period/2 + 1n'
 
@@ -27,9 +28,10 @@ Rrefl    refl_src  vrefl  2
 
 * Rest of each side's array, bottom plates held at the low reference, and a
 * 96-unit part of it that a buffer lifts on one side for the first decision.
-* That presets the output latch with about 90 mV of the other sign. It falls
-* back after the clock does, so the held difference is restored before the
-* decision under test.
+* That presets the output latch with about 90 mV of the other sign. It rises
+* 3 ns before the first clock edge, because a lift on that edge reached the
+* core after the decision at ss, -40 C, and it falls back after the clock
+* does, so the held difference is restored before the decision under test.
 Xarray_p   inp  plate      cap_cmim w=1.15u l=1.15u m=1024
 Xarray_n   inn  plate      cap_cmim w=1.15u l=1.15u m=1024
 Xpreset_p  inp  preset_p   cap_cmim w=1.15u l=1.15u m=96
@@ -63,8 +65,8 @@ Vreset   reset_src  0  pwl(0 0 1n 0 '1n+edge' 'vdd')
 Rreset   reset_src  reset_in  100
 Xrst_buf reset_b    reset_in  vdd  0  sg13g2_buf_1
 
-Vpre_p   pre_p_src  0  pwl(0 0 't_first' 0 't_first+edge' 'preset_high * vdd' 't_restore' 'preset_high * vdd' 't_restore+edge' 0)
-Vpre_n   pre_n_src  0  pwl(0 0 't_first' 0 't_first+edge' '(1 - preset_high) * vdd' 't_restore' '(1 - preset_high) * vdd' 't_restore+edge' 0)
+Vpre_p   pre_p_src  0  pwl(0 0 't_preset' 0 't_preset+edge' 'preset_high * vdd' 't_restore' 'preset_high * vdd' 't_restore+edge' 0)
+Vpre_n   pre_n_src  0  pwl(0 0 't_preset' 0 't_preset+edge' '(1 - preset_high) * vdd' 't_restore' '(1 - preset_high) * vdd' 't_restore+edge' 0)
 Rpre_p   pre_p_src  pre_p_in  100
 Rpre_n   pre_n_src  pre_n_in  100
 Xpre_p   preset_p   pre_p_in  vdd  0  sg13g2_buf_1

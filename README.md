@@ -19,24 +19,32 @@ cal_short.
 The signal path is shown below. Each side has its own bootstrapped switch and
 array of 1103 units (503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1, with the MSB
 split into 354 and 149 units). The comparator core holds the injection
-capacitors on both inputs. The core is drawn (`layout/sar_core.py`), and the
-switches, arrays and controller are not drawn yet.
+capacitors on both inputs. The core, the arrays and the switches are drawn
+(`layout/sar_core.py`, `layout/sar_dac.py`, `layout/sar_bootstrap.py`), and
+every bench simulates their extracted netlists. The controller is not drawn.
 
 ```
 vinp ─┬─[sar_bootstrap]──── top_p ─┬─[sar_dac P]◄── dac_p[11:0], atten
       └──────────────────── vin ───┘      │
                                       [sar_core]─── comp ──► sar_ctrl ──► dout[11:0]
-      ┌──────────────────── vin ───┐  drawn │  ▲ comp_clk, inj_p[1:0], inj_n[1:0]
+      ┌──────────────────── vin ───┐        │  ▲ comp_clk, inj_p[1:0], inj_n[1:0]
 vinn ─┴─[sar_bootstrap]──── top_n ─┴─[sar_dac N]◄── dac_n[11:0], atten
               ▲ sample                        vrefh 1.05 V, vrefl 0.15 V
 ```
 
-The drawn core measures 37.5 by 109.9 um (4121 um2). The input pair is split
+The drawn core measures 37.5 by 96.3 um (3611 um2). The input pair is split
 into eight 2 um units in the order A B B A B A A B with a dummy at each end,
 the latch devices are mirrored about the centre line, and the four 16-unit
 injection capacitors share one 8 by 8 array with a dummy ring, in which X and
-Y units alternate in every row and column. The layout is shown in
-`doc/sar_core_layout.png`, which `make layout-image` draws from the GDS.
+Y units alternate in every row and column. Each array measures 126.1 by
+154.1 um (19428 um2): its 1103 units sit on a 34 by 33 grid inside a dummy
+ring, every place and its half turn about the centre hold the same weight,
+the small weights sit low in the two middle columns, mirrored, so that their
+bottom-plate lines stay short, and the twelve drivers and the split part's
+gate logic form a row under the array. The switch measures 28.1 by 35.6 um.
+The layouts are shown in `doc/sar_core_layout.png`, `doc/sar_dac_layout.png`
+and `doc/sar_bootstrap_layout.png`, which `make layout-image` draws from the
+GDS.
 
 ## 2 Results
 
@@ -111,9 +119,13 @@ the unrounded sum with the loop on and off, and the code-density linearity
 ten minutes at each corner in the CI run, its characterisation included).
 
 The controller goes through the kit's stock OpenROAD flow in `build/flow` with
-`make flow` (about 6 minutes on 2 cores). The drawn core is written to
-`build/gds/sar_core.gds` by `make layout`, with the Python that `$PYTHON_EXE`
-names (it needs the klayout module). The block benches at the corner crossings
+`make flow` (about 6 minutes on 2 cores). `make layout` writes the drawn
+blocks to `build/gds`, with the Python that `$PYTHON_EXE` names (it needs the
+klayout module), and the array's netlist to `build/extracted`: Magic's
+extraction through `signoff extract`, with each weight's parallel units
+merged into one instance by `scripts/merge_units.py`, because a cap_cmim
+carries an internal node and 1122 separate units simulate about a hundred
+times slower. The block benches at the corner crossings
 run by `make crossings` (about an hour) and rewrite `doc/crossings.rst`. The
 comparator's offset spread with 32 mismatch samples on the schematic, the
 extracted core and each device group runs by `make offset-spread` (about an
@@ -148,14 +160,15 @@ The project needs the tools below. The Python packages are installed into
 | Yosys with read_slang | lint of the controller (`make lint`) |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD | the controller's flow (`flow/run.py`) |
 | Python 3 with numpy, matplotlib and pytest | measurements, the datasheet's table and plots, and their tests |
-| KLayout's Python module, with the kit's PCells | the layout script `layout/sar_core.py` |
+| KLayout's Python module, with the kit's PCells | the layout scripts in `layout/` |
 | KLayout, Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 | signoff | the project's sign-off |
 
 `signoff` is the sign-off command of this machine. `signoff run
-signoff/sar_core.toml` checks the drawn core and `signoff run
-signoff/sar_adc.toml` runs every bench at the three corners, and both judge
-each figure against the locked limits. Only its last line `SIGNOFF PASS` is signed
+signoff/sar_core.toml`, `signoff/sar_dac.toml` and `signoff/sar_bootstrap.toml`
+check the drawn blocks, each with one row on the block alone, and `signoff run
+signoff/sar_adc.toml` runs every bench at the three corners, and all judge
+each figure against their limits, the locked ones where the lock holds them. Only its last line `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, and CI accepts it while the work is incomplete.
 
@@ -166,12 +179,12 @@ The project is arranged as follows.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the analog top level `sar_adc.spice` |
-| `layout/` | the layout script of the comparator core and its image script |
+| `layout/` | the layout scripts of the core, the array and the switch, their shared drawing primitives and the image script |
 | `rtl/` | the controller `sar_ctrl.sv` and its co-simulation wrapper |
 | `model/` | the real-number model of the analog part and the design estimate of its parameters |
 | `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
 | `tb/` | ngspice benches and the SystemVerilog testbenches of the controller and the model |
 | `scripts/` | bench commands, measurements that read the bench output, and the datasheet generator |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the four sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures, corner crossings, offset spread and the plots |
 | `tests/` | tests of the measurements, test cases and planted faults |
