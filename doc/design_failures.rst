@@ -526,7 +526,8 @@ the column cut the reference current to 27.5 uA only. The small weights now
 take the low rows of columns 16 and 17, mirrored about the vertical centre
 line rather than turned about the centre, so their lines are short, and bot8
 fills the top rows of both columns. bot3 now carries 23 fF and bot5 49 fF
-instead of 106 fF.
+instead of 106 fF, and the arrays took 25.0 uA in the clean-clone run of
+commit 9ee8f94.
 
 46 Charge of the extracted comparator
 ======================================
@@ -539,8 +540,9 @@ the 17 fF of integration capacitance drawn there, because the integration
 array sits 30 um below the pair. The integration capacitors were halved to
 four units a side, so that the wiring does most of the integrating. The
 noise estimate at ff rose from 0.118 to 0.136 LSB rms against 0.3 (stretch
-0.2), the decision time at ss fell from 3.15 to 2.84 ns, and the core shrank
-from 4121 to 3611 um2.
+0.2), the decision time at ss fell from 3.15 to 2.84 ns, the core shrank
+from 4121 to 3611 um2, and the core drew 4.55 uA in the clean-clone run of
+commit 9ee8f94.
 
 47 Top-plate capacitance of the drawn array
 ============================================

@@ -35,13 +35,18 @@ belongs to a part not built yet names that part, and the part stands in
        The model cases ``r1_offset_plus`` and ``r1_offset_minus`` convert
        +-0.89 V 64 times with a comparator offset of +27 and -27 mV at the
        input, three times the spread of the extracted core, held to no end
-       code by the row ``model_review_cases``.
+       code by the row ``model_review_cases``. With the drawn arrays the
+       top plate carries about 93 fF more to vss and both cases reach an end
+       code at ff, the positive one at tt; they are listed misses of the
+       bench (``r1_offset_range`` in ``signoff/pending``, three attempts in
+       note 47 of ``doc/design_failures.rst``).
    * - R2
      - A 1.14 um unit is 1.2996 um2, under the 1.30 um2 of rule MIM.f.
      - serious
      - 1.15 um units in every array and injection capacitor.
      - DRC of the drawn core in ``signoff/sar_core.toml``, whose injection
-       and integration units are 1.15 um or larger: 0 errors.
+       and integration units are 1.15 um or larger, and of the drawn array
+       in ``signoff/sar_dac.toml``, 1103 units of 1.15 um: 0 errors each.
    * - R3
      - Injection on the edge that opens the switch leaks 1 to 10 % of the step
        back to the source, signal-dependently.
@@ -56,7 +61,8 @@ belongs to a part not built yet names that part, and the part stands in
      - Array back at the sampling pattern half a cycle before the switch closes;
        discharge path referred to stay within 1.65 V oxide and 1.5 V channel.
      - Bench ``sampler`` prints ``oxide_max_v`` and ``channel_max_v``, held by
-       the rows ``review_r4_oxide`` and ``review_r4_channel`` at every corner.
+       the rows ``review_r4_oxide`` and ``review_r4_channel`` at every corner,
+       on the extracted switches and arrays.
    * - R5
      - With a whole-code S bit 11 differs only through noise, and W11 settles
        about 0.4 code low.
@@ -299,9 +305,14 @@ extracted, switches and arrays as schematics), and controller figures from
        S = 16 converts only the end levels, and the DAC and injection
        controls reach the analog pins from their bridges through 300 ohm.
      - The clean-clone CI run of commit da42f36 took 33 minutes on 8 cores
-       with the start-up, linearity and offset work in it; the rest over the
-       specification's aim of 30 minutes stands in ``signoff/pending`` as
-       ``ci_time``.
+       with the start-up, linearity and offset work in it. With the arrays
+       and switches drawn and extracted in every bench, the array netlist
+       merged by weight (``scripts/merge_units.py``) and the bench
+       ``current`` added, the clean-clone run of commit 9ee8f94 took 38
+       minutes. The new benches took about 20 s (``dac_settling``,
+       ``switch_tracking``) and 4 to 7 minutes (``current``, tt alone) a
+       corner. The rest over the specification's aim of 30 minutes stands in
+       ``signoff/pending`` as ``ci_time``.
    * - R22
      - A code-density test of dout measures its half-code rounding, with
        53 empty half-code bins and a DNL of one half code either way.
