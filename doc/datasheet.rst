@@ -877,8 +877,9 @@ power of one sample.
 
 The first drawn arrays and the comparator as first drawn drew more than the
 table shows. The table below gives that run and the run of section 4, both
-at tt on extracted blocks; the first comes from the bench on the first drawn
-arrays, before the changes of notes 44 to 46 of ``doc/design_failures.rst``.
+at tt on extracted blocks; the first comes from a ``signoff sim`` run of the
+bench on the first drawn arrays, a drawing that was not committed, before the
+changes of notes 44 to 46 of ``doc/design_failures.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -915,7 +916,8 @@ middle columns they cut the arrays' reference current by 3.9 uA. Halving the
 comparator's integration capacitors, whose work the drawn wiring of dn and dp
 now does, saved 0.9 uA. Every row kept its margin: the comparator noise
 estimate at ff rose from 0.118 to 0.136 LSB rms against 0.3. The schematic
-arrays drew 15.9 uA of reference current in the same bench,
+arrays drew 15.9 uA of reference current in a ``signoff sim`` run of the same
+bench at tt before they were drawn,
 so the bottom-plate wiring of the drawn arrays still costs about 9 uA, which
 a further round can take up.
 
@@ -1123,7 +1125,9 @@ One array measures 126.1 by 154.1 um (19428 um2) and is used for both sides.
 Its 1103 units sit on a 34 by 33 grid of 3.4 um pitch, set by the width and
 space of TopMetal1, inside a dummy ring that stands 1.5 um beyond the pitch.
 Every place and its half turn about the centre hold the same weight, so each
-weight is centred on the array. Columns 0 to 12 of each half hold one weight
+weight is centred on the array, except the 26 places of the small weights
+and the 26 of bot8 in the two middle columns, which are mirrored about the
+vertical centre line. Columns 0 to 12 of each half hold one weight
 each (bot10 and bot9 outside, the two parts of the MSB inside), and the
 middle columns hold the rest. The small weights, whose lines toggle at every
 step of a conversion, sit in the low rows of the two middle columns, mirrored

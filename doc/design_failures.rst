@@ -24,8 +24,8 @@ from ``signoff sim`` runs of the bench ``model_cases``, notes 39 to 41 from
 clean-clone run of ``bash .ci/run`` on commit 7958181. Notes 43 to 47 come
 from the array's extraction (``signoff extract``) and from ``signoff sim``
 runs at tt, with every block extracted, of drawing states that were not
-committed, and the figures of the drawing as committed, with note 48, from the
-clean-clone run of ``bash .ci/run`` on commit e89ba83.
+committed, and the figures of the drawing as committed, with notes 48 and 49,
+from the clean-clone run of ``bash .ci/run`` on commit e89ba83.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -574,3 +574,14 @@ level'. Its deck lifted the preset capacitors on the first clock edge
 itself, through a kit buffer, and the faster comparator decided before the
 lift reached it. The preset now rises 3 ns before that edge, as it does in
 the comparator bench.
+
+49 Two planted faults drawing at once
+=====================================
+
+In the same run the planted fault msb_count_slip was not judged, because its
+build stopped in the kit's PCell library with 'No such file or directory:
+/tmp/via_stack_code_pre.py'. The library writes that file under a fixed name
+in the temporary folder and removes it after use, and the copy of the fault
+unbootstrapped_switch was drawing at the same moment. ``make layout`` now runs
+the layout scripts with TMPDIR in the tree's own build folder, and both faults
+were caught in the clean-clone run of commit 9ee8f94.

@@ -59,7 +59,8 @@ def gap_x(column):
 # ------------------------------------------------------------------------------
 
 # Every place (c, r) of the left half and its half turn (33 - c, 32 - r)
-# hold the same weight, so each weight is centred on the array. An odd
+# hold the same weight, so each weight is centred on the array, except the
+# mirrored places of columns 16 and 17 below. An odd
 # weight shares one such pair with another odd weight (9 with 8, 11b with a
 # spare). Columns 0 to 12 each hold one weight: 10 and 9 outside, the MSB
 # parts inside. The MSB then borders bot10 at one column edge a side, since

@@ -38,8 +38,8 @@ the latch devices are mirrored about the centre line, and the four 16-unit
 injection capacitors share one 8 by 8 array with a dummy ring, in which X and
 Y units alternate in every row and column. Each array measures 126.1 by
 154.1 um (19428 um2): its 1103 units sit on a 34 by 33 grid inside a dummy
-ring, every place and its half turn about the centre hold the same weight,
-the small weights sit low in the two middle columns, mirrored, so that their
+ring, every place and its half turn about the centre hold the same weight
+except in the two middle columns, where the small weights sit low, mirrored about the vertical centre line, so that their
 bottom-plate lines stay short, and the twelve drivers and the split part's
 gate logic form a row under the array. The switch measures 28.1 by 35.6 um.
 The layouts are shown in `doc/sar_core_layout.png`, `doc/sar_dac_layout.png`
@@ -98,12 +98,14 @@ mismatch itself. Comparator noise is an estimate: ngspice has no periodic
 noise analysis and its devices are silent in transient, so the benches
 integrate the preamplifier's `.noise` density over 1/(2 T_int).
 
-Five items stay open in `signoff/pending`. Two start-up cases of held inputs
+Six items stay open in `signoff/pending`. Two start-up cases of held inputs
 stay just outside 0.5 code (0.50 code at tt, 0.62 code at ss), because the
 dither moves the held value by whole and half codes. The drawn arrays put
 about 93 fF between each top plate and vss, so +-0.89 V with a 27 mV
 comparator offset reaches an end code at ff and tt. Both are listed misses of
-the model cases. The input multiplexer is not built. The whole CI took 38
+the model cases. On the drawn arrays the calibrated converter is not more
+linear than with design weights at ss (`linearity_gain_ss`). The input
+multiplexer is not built. The whole CI took 38
 minutes on 8 cores, against the specification's aim of 30 minutes, and this
 stands in `signoff/pending` as `ci_time`. A row starting with 'tool:' records
 that signoff calls the netlist of the models configuration's deck rows
