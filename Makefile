@@ -7,7 +7,7 @@ RTL   := rtl/sar_ctrl.sv
 COSIM := rtl/sar_ctrl_cosim.v
 
 # Port order that the d_cosim node lists rely on
-COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
+COSIM_PORTS := VL_DATA(,inputs,29,0)VL_DATA(8,dither,6,0)VL_DATA(16,result,13,0)VL_DATA(,controls,30,0)VL_DATA(,weight,19,0)
 
 .PHONY: all venv cosim logic lint test-logic test convert crossings offset-spread layout layout-image model flow datasheet clean
 

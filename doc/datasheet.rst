@@ -16,8 +16,11 @@ sample is held on two capacitor arrays of redundant radix-1.84 weights and
 converted twice, with a comparator shift of S = 16 or 32 codes injected before
 the second conversion. An LMS loop in the controller trims the twelve digital
 weights in the background until the two results differ by exactly S (offset
-double conversion), so no calibration phase or test signal is needed. The
-output is the mean of both conversions, kept to half a code. The comparator
+double conversion), with no test signal. A start-up calibration after reset
+takes the weights from their design values to within half a code on any held
+input within +-0.8 V, and the background loop then tracks them on the
+converted signal. The output is the mean of both conversions, kept to half a
+code. The comparator
 core, the capacitor arrays and the sampling switches are drawn, and every
 figure on transistors comes from their extracted netlists.
 
@@ -51,7 +54,9 @@ into 354 and 149 units. During tracking the 149-unit part is joined to the
 input of its side, which scales the input by (Ct - 149 Cu) / Ct and keeps
 full scale inside the span of the array. The comparator core (``sar_core``)
 holds a double-tail comparator with an SR output latch and the injection
-network, two 16-unit capacitors (X and Y) on each input. The controller
+network, two 16-unit capacitors (X and Y) on each input. A sub-code dither
+block (``sar_dither``) on each top plate adds a random fraction of a code to
+the held value during the start-up calibration (3.4). The controller
 (``sar_ctrl``) sequences both conversions, forms the output and runs the LMS
 loop.
 
@@ -197,44 +202,57 @@ with the sample, so a change never applies the new S to an old sample.
 ------------------------
 
 Each weight W_k learns only from samples whose two conversions differ in bit
-k, which happens while the held value sits within about S codes of one of bit
-k's thresholds. A held or slowly moving input visits few thresholds, so the
-controller runs a start-up calibration in which the sampling pattern of the
-354-unit part of the MSB and of bits 10 to 4 is replaced by a random pattern,
-applied to both sides in opposition. The held value then carries a known
-shift of -472 to +474 codes. Both conversions see the same held value, so
-eps is unchanged, and every weight meets its thresholds whatever the input.
+k, which happens while the held value sits within about S/2 codes of one of
+bit k's thresholds. A held or slowly moving input visits few thresholds, so
+the controller runs a start-up calibration in which it places the held value
+in the threshold windows of each weight in turn. The sampling pattern of the
+354-unit part of the MSB and of bits 10 to 4 is replaced by a placed pattern,
+applied to both sides in opposition, which shifts the held value by -472 to
++474 codes. Both conversions see the same held value, so eps is unchanged,
+and every weight meets its thresholds whatever the input.
+
+For each sample the controller takes the next weight of W0 to W6 still short
+of updates, converts a random point within the reach of the next sample in
+design weights, one step a cycle, and takes that conversion's trial at the
+weight's step as the threshold. The target is the middle of the threshold's
+window, clamped into two bounds computed from the last trial of the sample
+just converted with design weights. The held value, estimated as the input
+of the sample before plus the new shift, must stay within 510 codes of
+mid-scale, leaving room for S/2 and a 3-sigma comparator offset in the span
+of 551.5 codes. The jump from the last trial to the new pattern, which moves
+the floating top plates before the switch closes, must stay within 520
+codes, so that every plate stays between vss and vdd at 1.08 V. Both are
+clamped with a margin of 8 codes, and the pattern is then found by a
+successive approximation of the dithered bits in design weights, one bit a
+cycle, to within 3 codes. A target that the jump bound clamps is kept for up
+to 16 samples while the held value walks toward it. The exact bounds are
+checked again on the last trial, and a pattern that fails them is refused:
+the last pattern is kept, or the sampling pattern is taken back.
+
 The sampling states of the X and Y injection capacitors and of the two
-one-unit capacitors are also flipped at random, side by side, which shifts
-the held value by multiples of eight injection units and by half codes.
-Without them a held input would keep its fraction of a code, both
-conversions would end on the same residues, and the calibrated scale would
-follow their difference rather than S.
+one-unit capacitors are flipped at random, side by side, which shifts the
+held value by multiples of eight injection units and by half codes, and each
+side's ``sar_dither`` moves it by a fraction of a code. Its capacitor of one
+unit (P) or two units (N) sits at one of eight string levels between vrefl
+and vrefh while the switch tracks, chosen by three random bits a side, and at
+vrefl from the hold edge. The two sides together cover more than one code in
+steps of at most 1/16 code (section 7), so a held input no longer keeps its
+fraction of a code and both conversions do not end on fixed residues. The
+injection capacitors take the state that extends the reach when the
+dithered bits alone cannot meet a target. Samples of the phase are
+converted at S = 32 whatever shift_sel asks, and are flagged not valid; an
+over-range sample does not update.
 
-A random pattern is taken only under two bounds, both computed from the last
-trial of the sample just converted, with design weights. The held value,
-estimated as that sample's input plus the new shift, must stay within 510
-codes of mid-scale, leaving room for S/2 and a 3-sigma comparator offset in
-the span of 551.5 codes. The jump from the last trial to the new pattern,
-which moves the floating top plates before the switch closes, must stay
-within 520 codes, so that every plate stays between vss and vdd at 1.08 V.
-Otherwise the pattern of the last sample is kept, or the sampling pattern is
-taken back. Samples of the phase are flagged not valid, and an over-range
-sample does not update.
-
-The estimates count the X and Y flips at eight codes and the one-unit flips at
-half a code. The controller counts the updates of each of W0 to W6 in the
-phase. The first
-1024 updates of every weight are taken with mu = 2^-3, because the scale error
-of W0 reaches eps only through S and settles with about 1000 updates of W0 at
-mu = 2^-6. The phase ends once each weight has had 3072 updates, or after
-2^18 samples, and cal_short reports a weight left short. A held input beyond
-about 0.8 V from mid-scale keeps W0's window out of reach under the jump
-bound, so the mid-scale input is the preferred input for the phase. On a held
-input the remaining fraction of a code still biases the scale: in the model
-cases W0 ends up to 0.87 code off at ff on a held 20 mV input, against the
-0.5 code of the weight row (section 4). The events that start, stop or touch
-the phase are given below.
+A common scale error of W0 to W6 reaches eps only through S, so the phase
+takes its first 2^14 samples with mu = 2^-2 and the next 2^14 with mu = 2^-3
+before it counts any update. It then counts the updates of each of W0 to W6,
+those of W0 only in samples placed with the dithered bits unsaturated, and
+ends once each weight has had 3072 updates, or after 2^18 samples, and
+cal_short reports a weight left short. On the model, held inputs within
++-0.8 V finish within 2^16 samples at every corner, and held inputs at +-0.85
+and +-0.9 V, where W0's window lies beyond the reach of the dither, end with
+cal_short set (section 5). The events that start, stop or touch the phase are
+given below.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,14 @@ clean-clone run of ``bash .ci/run`` on commit 7958181. Notes 43 to 47 come
 from the array's extraction (``signoff extract``) and from ``signoff sim``
 runs at tt, with every block extracted, of drawing states that were not
 committed, and the figures of the drawing as committed, with notes 48 and 49,
-from the clean-clone run of ``bash .ci/run`` on commit e89ba83.
+from the clean-clone run of ``bash .ci/run`` on commit e89ba83. Notes 50 to
+53 come from ``signoff sim signoff/sar_adc.toml dither`` at the corner named,
+with the arrays, switches and core extracted and the dither blocks as
+schematics, and notes 54 to 61 from runs of the model harness
+(``build/model/model_tb``) with the parameter files that the bench
+``model_cases`` wrote at each corner in the clean-clone run of commit f637ba7,
+with the dither shares of ``model/design.params`` added, and from the
+controller testbench.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -585,3 +592,119 @@ in the temporary folder and removes it after use, and the copy of the fault
 unbootstrapped_switch was drawing at the same moment. ``make layout`` now runs
 the layout scripts with TMPDIR in the tree's own build folder, and both faults
 were caught in the clean-clone run of commit 9ee8f94.
+
+50 Gate kick in the dither selector
+===================================
+
+The first selector of ``sar_dither`` drove the true phase of its transmission
+gates straight from the select pins and the inverted phase from a local
+inverter. The inverter's delay let the tree's channel charge kick the inverted
+phase 0.14 V below vss, and a device saw 1.46 V across its channel at ff
+against the 1.5 V of R4. The true phase now passes through an always-on
+transmission gate of matched delay, and the worst channel voltage is 1.39 V.
+
+51 Leakage of a second inverter in the dither selector
+======================================================
+
+A second local inverter for the true phase also removed the kick (1.40 V),
+but its off PMOS raised the current of both blocks with en low from 5 to
+22 nA at ff. Gating both phases with en through a NAND and a NOR cut the
+leakage and made the kick worse (1.49 V), through the slow en_b and the NOR's
+series pull-up. The pass gate of note 50 replaced both.
+
+52 Idle current of the dither read too early
+============================================
+
+The bench first read the idle current 1.5 cycles after en fell and found
+10 nA at tt. The string's taps were still discharging (14 ns time constant)
+and their junctions to the n-well drew from vdd. The bench now holds en low
+after the last dithered sample and reads 5.5 cycles later, 0.11 nA.
+
+53 Run time of the dither bench
+===============================
+
+A print step of 0.2 ns capped the simulator's internal step, and the bench
+took 5.5 minutes at tt. A 5 ns print step gives the same shifts to four
+digits in about 2.5 minutes.
+
+54 Placed patterns that stay in W0's window
+===========================================
+
+The first placed patterns targeted the weight with the fewest updates, in the
+window nearest the held value. A sample in W0's window splits both
+conversions at the MSB and updates nearly every lower weight as well, so W0
+stayed the weight with the fewest updates and every sample went to its
+window. The phase ended after about 3100 samples, and with the injected step
+2 codes below S the weights kept their design scale (W0 32 codes off at a
+held 0 V). The target now moves on to the next weight short of updates each
+sample.
+
+55 Seven fixed places of the held value
+=======================================
+
+With the windows taken in turn but each at the threshold nearest the held
+value, the held value cycled through seven fixed places. The few bit patterns
+seen there were met by weights near their design values, and W0 still ended
+33 codes off with the step 2 codes below S. The threshold now comes from a
+conversion in design weights of a random point within the next sample's
+reach, and W0 ended 0.76 code off.
+
+56 Random point outside the reach
+=================================
+
+The random point was the low end of the reach plus the range times a random
+fraction, and the range was cast to 11 bits before its extension. SystemVerilog
+keeps the sign through a size cast, so a range above 1023 became negative and
+the product ran to the top of the span, where every threshold was clamped
+away. The range is now taken as unsigned before the product.
+
+57 Target search reading past W6
+================================
+
+The search for the next weight added the cycle's offset with a three-bit
+subtraction inside a four-bit cast, which Verilator evaluated at four bits, so
+the target could become 7 and the phase ran to its end with W0 at 1024
+updates. The offset is now formed in its own three-bit variable.
+
+58 Counts that end the phase before the scale settles
+=====================================================
+
+Placed patterns reach each weight's count of 3072 updates within 8000 to
+16000 samples, while the common scale of W0 to W6, which reaches eps only
+through S, settles with a time constant of about 7000 samples at mu = 2^-3.
+The scale stayed 6 % off with the step 2 codes off S. The phase now runs
+2^14 samples at mu = 2^-2 and 2^14 at 2^-3 before it counts any update.
+
+59 Far windows of a held input near full scale
+==============================================
+
+At -0.8 V the reach of the next sample covers only the lower part of the
+span, and a target whose window lay beyond the span was clamped, never
+reached and kept for good, so the phase stalled on one weight. A clamped
+target is now kept for at most 16 samples while the held value walks toward
+it, one outside the span is dropped at once, and the injection capacitors
+take the state that extends the reach when the dithered bits alone cannot
+meet a target.
+
+60 Phases that finish beyond W0's reach
+=======================================
+
+With the reach extended, held inputs at +-0.85 and +-0.9 V finished the
+phase with every count met and W0 1.2 to 4.1 codes off, because W0's window
+was then met only at its edge, with the dithered bits saturated. W0 first
+counted only samples placed in its own window, which left the tone of the
+sndr row short of W0's count for the whole 2^18 samples (its input moves too
+fast for the placement), so its record started inside the phase. W0 now
+counts updates only from samples whose placed pattern was taken with the
+dithered bits unsaturated: the tone finishes, and the held inputs beyond
+W0's reach end with cal_short set.
+
+61 Slow scale at S = 16
+=======================
+
+In the controller testbench the held inputs at S = 16 with the step 2 codes
+off ended 1.7 to 8.3 codes off. eps carries half the scale signal at S = 16,
+and the scale settles four times more slowly. The phase now converts at
+S = 32 whatever shift_sel asks, as its words are not valid anyway, and the
+weights keep the scale of the 32-code step.
+

@@ -339,3 +339,88 @@ extracted, switches and arrays as schematics), and controller figures from
        none at ss, in the clean-clone run of commit da42f36; in
        ``signoff/pending`` as ``startup_held_inputs``); three attempts are
        recorded in ``doc/design_failures.rst``.
+
+5 Findings of the review of the start-up phase
+==============================================
+
+The start-up phase as first built was measured on the model with the block
+parameters of a clean-clone sign-off run, on held levels and records that the
+project's own cases did not use. R23 above is confirmed there and gains the
+test below. The fixes are the sub-code dither block ``sar_dither`` and placed
+patterns in the controller. The figures below come from the model harness with
+the parameter files of the bench ``model_cases`` at each corner (the blocks
+extracted and characterised in the clean-clone run of commit f637ba7, the
+dither shares from ``model/design.params``) and from the controller
+testbench; the sign-off rows named hold them in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23 (test)
+     - A held input keeps its fraction of a code on held levels other than
+       the project's cases (W0 0.70 code off at ss on -0.37 V).
+     - serious
+     - Each side's ``sar_dither`` puts a capacitor of one unit (P) or two
+       units (N) at one of eight string levels while the switch tracks and at
+       vrefl from the hold, chosen by three random bits a side. The held
+       value moves by about 1/16 code a level on P and 1/8 code on N, so the
+       pairs cover more than one code in steps of at most 1/16 code and the
+       fraction is spread evenly. The half-code flips stay.
+     - Bench ``dither`` at every corner (rows ``dither_largest_step``,
+       ``dither_span``, ``dither_settling``, ``dither_idle_current`` and the
+       R4 rows ``review_r4_dither_oxide`` and ``review_r4_dither_channel``);
+       the held grid of ``model_cases`` at -0.8 to +0.8 V in 0.2 V steps, at
+       S exact and 2 codes off, at every corner, held by
+       ``model_review_cases``.
+   * - R24
+     - A random pattern clusters the dither about zero, so a held input
+       beyond about +-0.5 V seldom reaches W0's window and the phase took
+       70000 to 148000 samples where it finished.
+     - serious
+     - Placed patterns: the controller takes the threshold window of a
+       target weight and finds the pattern by a successive approximation of
+       the dithered bits in design weights, one bit a cycle. The target
+       weights are taken in turn (note 54), the threshold from a conversion
+       of a random point within the next sample's reach (note 55), and the
+       phase runs 2^15 samples at the larger steps before it counts updates
+       (note 58). W0 counts only samples placed with the bits unsaturated
+       (note 60), and the phase converts at S = 32 (note 61).
+     - The held grid finishes within 40300 to 49200 samples at every corner
+       with every weight within 0.42 code, held by ``model_review_cases``
+       (the grid case fails beyond 65536 samples or 0.5 code); held inputs
+       at +-0.85 and +-0.9 V end with cal_short set. The controller
+       testbench prints samples, cal_short and refused patterns of held
+       0.02, +-0.36, +-0.6 and +-0.8 V at S = 16 and 32.
+   * - R25
+     - The linearity rows held what the running loop does on the slow ramp,
+       which more than doubled the code-density INL at ss.
+     - serious
+     - The code-density rows are kept apart for the loop running, the
+       weights frozen after calibration and the loop off, and a static sweep
+       of 8192 levels with noise off gives the transfer's INL with the
+       calibrated weights frozen and with design weights. The monitor mode
+       that updates only on calibration samples comes with the multiplexer.
+     - Rows ``dnl``, ``inl`` (running), ``dnl_frozen``, ``inl_frozen``,
+       ``missing_codes_frozen``, ``static_inl``, ``static_dnl`` and
+       ``static_inl_loop_off`` at every corner, beside the loop-off rows.
+   * - R27
+     - Placed targets with the accept-or-keep rule lock the phase: a target
+       that takes the held value to one end of the span refuses W0's
+       pattern for the rest of the phase.
+     - serious
+     - The target is clamped into the span and into the jump bound from the
+       last trial, with a margin of 16 D units for the estimate and the
+       placing error, so a placed pattern is seldom refused and never
+       repeats a refused one. The next input is taken from the sample
+       before, which also serves an input that alternates between two
+       levels (R11).
+     - The controller testbench counts refused patterns (at most 23 in a
+       phase of the held cases) and checks every dithered sample's span and
+       jump; the model cases print ``refused_patterns`` for each start-up
+       case.

@@ -5,11 +5,13 @@
 .include sar_bootstrap.spice
 .include sar_dac.spice
 .include sar_core.spice
+.include sar_dither.spice
 
 .subckt sar_adc vinp vinn sample atten comp_clk
 + dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ inj_p1 inj_p0 inj_n1 inj_n0 comp vrefh vrefl vdd vss
++ inj_p1 inj_p0 inj_n1 inj_n0 dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
++ comp vrefh vrefl vdd vss
 
 * ------------------------------------------------------------------------------
 * Positive side
@@ -28,6 +30,15 @@ Xswitch_n vinn top_n sample vdd vss sar_bootstrap
 Xdac_n    top_n vinn
 +         dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 +         atten vrefh vrefl vdd vss sar_dac
+
+* ------------------------------------------------------------------------------
+* Sub-code dither
+* ------------------------------------------------------------------------------
+
+* One unit on P moves the held value 1/16 code a level, two units on N 1/8
+* code, so the two sides together cover a code in sixteenths.
+Xdither_p top_p dith_p2 dith_p1 dith_p0 dith_en vrefh vrefl vdd vss sar_dither units=1
+Xdither_n top_n dith_n2 dith_n1 dith_n0 dith_en vrefh vrefl vdd vss sar_dither units=2
 
 * ------------------------------------------------------------------------------
 * Comparator and injection

@@ -14,6 +14,8 @@ module sar_adc_model (
     input  logic [11:0] dac_n,
     input  logic [1:0]  inj_p,
     input  logic [1:0]  inj_n,
+    input  logic [2:0]  dith_p,
+    input  logic [2:0]  dith_n,
     output logic        comp
 );
 
@@ -74,6 +76,7 @@ module sar_adc_model (
   real vrefh_v;
   real vrefl_v;
   real share [GROUPS];
+  real share_dither [2];
   real top_capacitance_f;
   real sampler_gain;
   real sampler_offset_v;
@@ -255,6 +258,8 @@ module sar_adc_model (
     comparator_noise_v  = take("comparator_noise_v");
     for (int group = 0; group < GROUPS; group++)
       share[group] = take_positive({"share_", group_name(group)});
+    share_dither[P] = take_positive("share_dither_p");
+    share_dither[N] = take_positive("share_dither_n");
 
     if (!(vrefh_v > vrefl_v))
       $fatal(1, "parameter file: vrefh_v must be above vrefl_v");
@@ -417,12 +422,22 @@ module sar_adc_model (
     return (control(group, side) === 1'b1) ? vrefl_v : vrefh_v;
   endfunction
 
+  // one of eight string taps from vrefl, vrefl itself from the hold edge
+  function automatic real dither_bottom(input int side);
+    logic [2:0] level;
+    level = (side == P) ? dith_p : dith_n;
+    if ($isunknown(level))
+      return vrefl_v;
+    return vrefl_v + (vrefh_v - vrefl_v) * real'(level) / 8.0;
+  endfunction
+
   // ----------------------------------------------------------------------------
   // Hold
   // ----------------------------------------------------------------------------
 
   real held_top    [2];
   real held_bottom [2][GROUPS];
+  real held_dither [2];
   logic last_sample;
 
   initial last_sample = 1'b0;
@@ -443,9 +458,11 @@ module sar_adc_model (
       held_top[N] += sigma * gaussian(SAMPLING_STREAM);
     end
 
-    for (int side = P; side <= N; side++)
+    for (int side = P; side <= N; side++) begin
       for (int group = 0; group < GROUPS; group++)
         held_bottom[side][group] = bottom(group, side);
+      held_dither[side] = dither_bottom(side);
+    end
   endtask
 
   // only a clean fall holds, not the first known level of a four-state simulator
@@ -462,7 +479,7 @@ module sar_adc_model (
   // top_s = held top_s + sum of c_j,s (Vbot_j,s - held Vbot_j,s)
   function automatic real top_plate(input int side);
     real top;
-    top = held_top[side];
+    top = held_top[side] + share_dither[side] * (dither_bottom(side) - held_dither[side]);
     for (int group = 0; group < GROUPS; group++)
       top += coupling(group, side) * (bottom(group, side) - held_bottom[side][group]);
     return top;

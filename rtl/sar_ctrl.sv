@@ -16,6 +16,9 @@ module sar_ctrl (
     output logic [11:0] dac_n,
     output logic [1:0]  inj_p,
     output logic [1:0]  inj_n,
+    output logic [2:0]  dith_p,
+    output logic [2:0]  dith_n,
+    output logic        dith_en,
     output logic [11:0] dout,
     output logic        dout_valid,
     output logic        over_range,
@@ -95,8 +98,9 @@ module sar_ctrl (
   localparam int          SPAN_LIMIT    = 1020;                // |x + dither| <= 510 codes
   localparam int          JUMP_LIMIT    = 1040;                // plate jump <= 520 codes
   localparam int          UPDATE_TARGET = 3072;
-  localparam int          COARSE_TARGET = 1024;
-  localparam int          COARSE_SHIFT  = 3;                   // mu = 2^-3 until COARSE_TARGET
+  localparam int          COARSE_BITS   = 15;                  // 2^15 samples at the larger step
+  localparam int          FIRST_SHIFT   = 2;                   // mu = 2^-2 in the first quarter
+  localparam int          COARSE_SHIFT  = 3;                   // mu = 2^-3 in the second
   localparam int          PHASE_BITS    = 18;                  // longest phase, 2^18 samples
   localparam logic [15:0] RANDOM_SEED   = 16'hace1;
 
@@ -161,6 +165,8 @@ module sar_ctrl (
   logic       current_cal;
   logic       current_valid;
   logic       current_phase;
+  logic       current_placed;
+  logic       pattern_placed;
   logic       in_phase;
   logic       phase_started;
 
@@ -175,16 +181,18 @@ module sar_ctrl (
       current_cal   <= 1'b0;
       current_valid <= 1'b0;
       current_phase <= 1'b0;
+      current_placed <= 1'b0;
     end else begin
       cycle  <= cycle + 5'd1;
       sample <= (cycle == 5'd31) || (cycle < 5'd5);
 
       // Sample boundary: mode pins and valid bit join the new sample
       if (cycle == 5'd31) begin
-        current_shift <= shift_sel;
+        current_shift <= shift_sel || in_phase;
         current_cal   <= cal_en;
         current_valid <= primed;
         current_phase <= in_phase;
+        current_placed <= pattern_placed;
         primed        <= 1'b1;
       end
     end
@@ -232,6 +240,7 @@ module sar_ctrl (
   logic        finished_valid;
   logic        finished_over;
   logic        finished_phase;
+  logic        finished_placed;
 
   assign first_decision  = cycle >= 5'd7  && cycle <= 5'd18;
   assign second_decision = cycle >= 5'd20;
@@ -242,18 +251,20 @@ module sar_ctrl (
   // Sampling pattern of the next sample
   // ----------------------------------------------------------------------------
 
-  // During the start-up phase a random pattern of the dithered bits replaces
-  // the sampling pattern, and the injection and one-unit capacitors take a
-  // random sampling state on each side. It is taken only when the held value
-  // stays inside the span, estimated from this sample's own last trial, and
-  // when the jump from that trial leaves the floating plates inside the
-  // rails. Otherwise the pattern is kept, or the sampling pattern is taken
-  // back.
+  // During the start-up phase the dithered bits place the held value of the
+  // next sample in a threshold window of one of W0 to W6 in turn,
+  // and the injection and one-unit capacitors take a random sampling state
+  // on each side. The dither capacitors add a random fraction of a code.
+  // The pattern is taken only when the held value stays inside the span,
+  // estimated from this sample's own last trial, and when the jump from that
+  // trial leaves the floating plates inside the rails. Otherwise the pattern
+  // is kept, or the sampling pattern is taken back.
   logic [11:0]        pattern;
   logic [11:0]        candidate;
   logic [11:0]        next_pattern;
   logic [7:0]         flips;
   logic [7:0]         next_flips;
+  logic               next_dithered;
   logic [1:0]         lsb_p;
   logic [1:0]         lsb_n;
   logic [15:0]        random;
@@ -270,12 +281,16 @@ module sar_ctrl (
   logic signed [13:0] candidate_jump;
   logic               candidate_fits;
   logic               pattern_fits;
+  logic [11:0]        update_count [7];
+  logic [7:0]         placed_bits;
+  logic [7:0]         placed_flips;
+  logic               next_placed;
 
-  assign candidate      = (SAMPLING_PATTERN & ~DITHER_BITS) | {random[7:0], 4'b0000};
+  assign candidate      = (SAMPLING_PATTERN & ~DITHER_BITS) | {placed_bits, 4'b0000};
   assign last_value     = trial_value(trial) - (current_shift ? 14'sd32 : 14'sd0);
   assign held_estimate  = last_value - dither_value(pattern) - flip_value(flips);
-  assign candidate_held = held_estimate + dither_value(candidate) + flip_value(random[15:8]);
-  assign candidate_jump = last_value - dither_value(candidate) - flip_value(random[15:8]);
+  assign candidate_held = held_estimate + dither_value(candidate) + flip_value(placed_flips);
+  assign candidate_jump = last_value - dither_value(candidate) - flip_value(placed_flips);
   assign candidate_fits = magnitude(candidate_held) <= 14'(SPAN_LIMIT)
                           && magnitude(candidate_jump) <= 14'(JUMP_LIMIT);
   assign pattern_fits   = magnitude(last_value) <= 14'(SPAN_LIMIT);
@@ -288,12 +303,14 @@ module sar_ctrl (
   assign phase_next = start_next || (in_phase && current_cal && !all_counted && !phase_timeout);
 
   always_comb begin
-    next_pattern = SAMPLING_PATTERN;
-    next_flips   = 8'b0000_0000;
+    next_pattern  = SAMPLING_PATTERN;
+    next_flips    = 8'b0000_0000;
+    next_dithered = 1'b0;
     if (phase_next && !sample_over) begin
+      next_dithered = 1'b1;
       if (candidate_fits) begin
         next_pattern = candidate;
-        next_flips   = random[15:8];
+        next_flips   = placed_flips;
       end else if (pattern_fits) begin
         next_pattern = pattern;
         next_flips   = flips;
@@ -305,6 +322,7 @@ module sar_ctrl (
     if (!rst_n) begin
       pattern       <= SAMPLING_PATTERN;
       flips         <= 8'b0000_0000;
+      pattern_placed <= 1'b0;
       random        <= RANDOM_SEED;
       armed         <= 1'b1;
       start_request <= 1'b0;
@@ -313,6 +331,7 @@ module sar_ctrl (
     end else if (second_decision && step == 4'd11 && primed) begin
       pattern       <= next_pattern;
       flips         <= next_flips;
+      pattern_placed <= next_placed && next_dithered && candidate_fits;
       random        <= next_random(random);
       armed         <= 1'b0;
       start_request <= (start_request || cal_start) && !start_next;
@@ -320,6 +339,186 @@ module sar_ctrl (
       phase_started <= start_next;
     end else if (cal_start)
       start_request <= 1'b1;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Placed patterns
+  // ----------------------------------------------------------------------------
+
+  // The target weight moves on to the next weight still short of updates, one
+  // count read a cycle after the updates, once its window has been reached;
+  // a target clamped by the jump bound is kept for up to 16 samples, so that
+  // the held value walks toward a far window, and one outside the span is
+  // dropped at once. A sample in W0's window also
+  // updates most lower weights, so a rule that always targets the weight
+  // with the fewest updates stays on W0; taking the windows in turn gives
+  // each weight its own samples. The threshold comes from a conversion in
+  // design weights, one step a cycle, of a random point within the reach of
+  // the next sample, and the target takes the held value to the middle of
+  // that threshold's window, where the two conversions decide the step
+  // apart. The window nearest the held value would do as well for the
+  // counts, but the held value then cycles through seven fixed places and
+  // the few bit patterns seen there leave the scale of the weights open.
+  //
+  // The next sample's input is taken as that of the sample before this one,
+  // which is the same for a held input and right for one that alternates
+  // between two levels. The target is clamped into the span and the jump
+  // bound with a margin for the estimate and the placing error, so that a
+  // pattern is seldom refused.
+  // The dithered bits then approach it one bit a cycle in design weights
+  // while conversion 2 runs. The sub-code dither is left out of the
+  // estimate; it moves the held value by at most about a code.
+  localparam int          PLACE_MARGIN  = 16;                  // D units
+  localparam int          PATTERN_BASE  = 944;                 // 2 sum(w s) of the sampling pattern
+  localparam int          PATTERN_TOTAL = 946;                 // sum of the dithered weights
+  localparam int          PLACE_ROUND   = 3;                   // error within 3 weight units
+  localparam logic [15:0] POINT_SEED    = 16'h5a3c;
+
+  logic [2:0]         target_step;
+  logic [2:0]         search_step;
+  logic               target_found;
+  logic               target_reached;
+  logic [3:0]         target_wait;
+  logic [15:0]        point_random;
+  logic signed [13:0] point;
+  logic [11:0]        probe;
+  logic signed [13:0] probe_value;
+  logic               probe_decision;
+  logic [2:0]         probe_step;
+  logic signed [13:0] threshold;
+  logic signed [13:0] present;
+  logic signed [13:0] input_estimate;
+  logic signed [13:0] input_held;
+  logic signed [13:0] next_centre;
+  logic signed [13:0] next_low;
+  logic signed [13:0] next_high;
+  logic [22:0]        point_offset;
+  logic signed [13:0] window;
+  logic signed [13:0] reach_low;
+  logic signed [13:0] reach_high;
+  logic signed [13:0] target;
+  logic signed [13:0] placed_shift;
+  logic signed [13:0] needed_shift;
+  logic [7:0]         chosen_flips;
+  logic signed [13:0] place_sum;
+  logic [10:0]        place_goal;
+  logic [10:0]        place_total;
+  logic [2:0]         place_bit;
+  logic [10:0]        place_weight;
+
+  function automatic logic [10:0] placed_weight(input logic [2:0] bit_index);
+    return (bit_index == 3'd0) ? 11'd354 : 11'(step_units(4'(bit_index)));
+  endfunction
+
+  function automatic logic signed [13:0] clamp(input logic signed [13:0] value,
+                                               input logic signed [13:0] low,
+                                               input logic signed [13:0] high);
+    return (value < low) ? low : (value > high) ? high : value;
+  endfunction
+
+  // Reach of the next sample from this one: the plates jump from about
+  // x + shift to the next pattern, so its held value stays within the jump
+  // bound of 2x + shift, and inside the span.
+  assign next_centre  = 14'(2 * input_held) + dither_value(pattern) + flip_value(flips);
+  assign next_low     = clamp(next_centre - 14'(JUMP_LIMIT - PLACE_MARGIN),
+                              14'(-(SPAN_LIMIT - PLACE_MARGIN)), 14'(SPAN_LIMIT - PLACE_MARGIN));
+  assign next_high    = clamp(next_centre + 14'(JUMP_LIMIT - PLACE_MARGIN),
+                              14'(-(SPAN_LIMIT - PLACE_MARGIN)), 14'(SPAN_LIMIT - PLACE_MARGIN));
+  assign point_offset = 23'($unsigned(11'(next_high - next_low))) * 23'(point_random[11:0]);
+
+  // Conversion 1 of a held point compares point - 32 with each trial
+  assign probe_step     = 3'(cycle - 5'd1);
+  assign probe_value    = trial_value(probe);
+  assign probe_decision = point - 14'sd32 > probe_value;
+
+  // Window middle: S = 32 holds the conversions 32 D units either side of
+  // the held value, S = 16 holds them at -32 and 0.
+  assign window         = threshold + (current_shift ? 14'sd0 : 14'sd16);
+  assign input_estimate = present - dither_value(pattern) - flip_value(flips);
+  assign reach_low      = present + input_held - 14'(JUMP_LIMIT - PLACE_MARGIN);
+  assign reach_high     = present + input_held + 14'(JUMP_LIMIT - PLACE_MARGIN);
+  assign target         = clamp(clamp(window, reach_low, reach_high),
+                                14'(-(SPAN_LIMIT - PLACE_MARGIN)), 14'(SPAN_LIMIT - PLACE_MARGIN));
+  // The injection capacitors take a random state, or all four the one that
+  // extends the reach when the dithered bits alone cannot meet the target
+  assign needed_shift   = target - input_held - flip_value({random[15:12], 4'b0000});
+  assign chosen_flips   = {random[15:12],
+                           (needed_shift > 14'sd948) ? 4'b1100
+                           : (needed_shift < -14'sd944) ? 4'b0011 : random[11:8]};
+  assign placed_shift   = target - input_held - flip_value(chosen_flips) + 14'(PATTERN_BASE);
+  assign place_sum      = clamp(placed_shift >>> 1, 14'sd0, 14'(PATTERN_TOTAL));
+  assign place_bit      = 3'(cycle - 5'd20);
+  assign place_weight   = placed_weight(place_bit);
+
+  // cycle 20 + c reads the weight c + 1 places after the last target
+  always_comb begin
+    logic [2:0] offset;
+    logic [3:0] next;
+    offset      = cycle[2:0] - 3'd4;
+    next        = {1'b0, target_step} + {1'b0, offset} + 4'd1;
+    search_step = (next >= 4'd7) ? 3'(next - 4'd7) : 3'(next);
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      target_step   <= 3'd6;
+      target_found  <= 1'b0;
+      target_reached <= 1'b1;
+      target_wait   <= '0;
+      next_placed    <= 1'b0;
+      point_random  <= POINT_SEED;
+      point         <= '0;
+      probe         <= FIRST_TRIAL;
+      threshold     <= '0;
+      present       <= '0;
+      input_held    <= '0;
+      place_goal    <= '0;
+      place_total   <= '0;
+      placed_bits   <= '0;
+      placed_flips  <= '0;
+    end else begin
+      // Target weight
+      if (cycle >= 5'd20 && cycle <= 5'd26 && !(target_found && cycle != 5'd20) && target_reached
+          && update_count[search_step] != 12'(UPDATE_TARGET)) begin
+        target_step  <= search_step;
+        target_found <= 1'b1;
+      end else if (cycle == 5'd20)
+        target_found <= 1'b0;
+
+      // Threshold of a random point
+      if (cycle == 5'd0) begin
+        point        <= next_low + 14'(point_offset[22:12]);
+        point_random <= next_random(point_random);
+        probe        <= FIRST_TRIAL;
+      end
+      if (cycle >= 5'd1 && cycle <= 5'd7) begin
+        if (probe_step == target_step)
+          threshold <= probe_value;
+        probe <= next_trial(probe, 4'(probe_step), probe_decision);
+      end
+
+      // Held value of this sample from conversion 1
+      if (first_decision && step == 4'd11)
+        present <= trial_value(trial) + 14'sd32;
+      if (cycle == 5'd19) begin
+        target_reached <= target == window || magnitude(window) > 14'(SPAN_LIMIT - PLACE_MARGIN)
+                          || &target_wait || update_count[target_step] == 12'(UPDATE_TARGET);
+        target_wait    <= target_reached ? 4'd0 : target_wait + 4'd1;
+        next_placed     <= place_sum == placed_shift >>> 1;
+        input_held   <= input_estimate;
+        place_goal   <= place_sum[10:0];
+        place_total  <= '0;
+        placed_bits  <= '0;
+        placed_flips <= chosen_flips;
+      end
+
+      // Dithered bits, one a cycle
+      if (cycle >= 5'd20 && cycle <= 5'd27
+          && place_total + place_weight <= place_goal + 11'(PLACE_ROUND)) begin
+        place_total             <= place_total + place_weight;
+        placed_bits[~place_bit] <= 1'b1;
+      end
+    end
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -332,6 +531,9 @@ module sar_ctrl (
       y_n            <= 1'b0;
       lsb_p          <= 2'b00;
       lsb_n          <= 2'b00;
+      dith_p         <= 3'b000;
+      dith_n         <= 3'b000;
+      dith_en        <= 1'b0;
       first_bits     <= '0;
       plus_bits      <= '0;
       minus_bits     <= '0;
@@ -340,12 +542,16 @@ module sar_ctrl (
       finished_valid <= 1'b0;
       finished_over  <= 1'b0;
       finished_phase <= 1'b0;
+      finished_placed <= 1'b0;
     end else if (cycle == 5'd6) begin
       // Hold: first trial and injection of conversion 1
       atten  <= 1'b0;
       trial  <= FIRST_TRIAL;
       lsb_p  <= 2'b00;
       lsb_n  <= 2'b00;
+      dith_p <= 3'b000;
+      dith_n <= 3'b000;
+      dith_en <= 1'b0;
       x_p    <= 1'b0;
       x_n    <= 1'b0;
       y_p    <= 1'b0;
@@ -369,6 +575,7 @@ module sar_ctrl (
       finished_valid <= current_valid;
       finished_over  <= sample_over;
       finished_phase <= current_phase;
+      finished_placed <= current_placed;
       trial          <= next_pattern;
       atten          <= 1'b1;
       lsb_p          <= {next_flips[7], next_flips[5]};
@@ -377,6 +584,9 @@ module sar_ctrl (
       x_n            <= !next_flips[2];
       y_p            <= next_flips[1];
       y_n            <= next_flips[0];
+      dith_p         <= next_dithered ? random[2:0] : 3'b000;
+      dith_n         <= next_dithered ? random[5:3] : 3'b000;
+      dith_en        <= next_dithered;
     end
   end
 
@@ -416,7 +626,8 @@ module sar_ctrl (
   logic signed [25:0] fine_total;
   logic               counting;
   logic               coarse;
-  logic               all_coarse;
+  logic               first_part;
+  logic               fine_part;
   logic               update_allowed;
   logic signed [21:0] adjusted;
   logic [19:0]        updated;
@@ -484,7 +695,9 @@ module sar_ctrl (
       dout_fine     <= fine_total[6 +: 16];
       dout_valid    <= finished_valid && !finished_phase;
       over_range    <= finished_over;
-      update        <= coarse ? 20'((eps + 26'sd4) >>> COARSE_SHIFT) : 20'((eps + 26'sd32) >>> MU_SHIFT);
+      update        <= (coarse && first_part) ? 20'((eps + (26'sd1 <<< (FIRST_SHIFT - 1))) >>> FIRST_SHIFT)
+                       : coarse ? 20'((eps + (26'sd1 <<< (COARSE_SHIFT - 1))) >>> COARSE_SHIFT)
+                       : 20'((eps + 26'sd32) >>> MU_SHIFT);
       update_enable <= update_allowed;
       counting      <= update_allowed && finished_phase;
     end
@@ -494,28 +707,32 @@ module sar_ctrl (
   // Update counts and status of the start-up phase
   // ----------------------------------------------------------------------------
 
-  // Only updates of dithered samples count. The phase ends once each of W0
-  // to W6 has had UPDATE_TARGET of them, or after 2^18 samples; cal_busy
-  // falls after the last dithered sample's updates, and cal_short then
-  // reports a weight left short.
-  logic [11:0]           update_count [7];
+  // Only updates of dithered samples in the second part of the phase count,
+  // and those of W0 only in samples whose placed pattern was taken with its
+  // dithered bits unsaturated. A held input beyond W0's reach then meets
+  // W0's window only at its edge, with the bits saturated, and ends the
+  // phase short.
+  // The phase ends once each of W0 to W6 has had UPDATE_TARGET of them, or
+  // after 2^18 samples; cal_busy falls after the last dithered sample's
+  // updates, and cal_short then reports a weight left short.
   logic [PHASE_BITS-1:0] phase_samples;
 
   always_comb begin
     all_counted = 1'b1;
-    all_coarse  = 1'b1;
-    for (int k = 0; k < 7; k++) begin
+    for (int k = 0; k < 7; k++)
       if (update_count[k] != 12'(UPDATE_TARGET))
         all_counted = 1'b0;
-      if (update_count[k] < 12'(COARSE_TARGET))
-        all_coarse = 1'b0;
-    end
   end
 
-  // The scale error of W0 to W6 reaches eps only through S, so it settles
-  // with about 1000 updates of W0 at mu = 2^-6. The phase takes its first
-  // COARSE_TARGET updates of each weight at a larger step.
-  assign coarse = finished_phase && !all_coarse;
+  // A common scale error of W0 to W6 reaches eps only through S, about 5 %
+  // of the length of the weight vector, so it settles over thousands of
+  // samples at mu = 2^-3 however quickly the windows are visited. The phase
+  // takes its first 2^(COARSE_BITS - 1) samples at mu = 2^-2, as many again
+  // at 2^-3 to let the noise of the larger step settle, and counts the
+  // updates after them.
+  assign first_part = !(|phase_samples[PHASE_BITS-1:COARSE_BITS-1]);
+  assign fine_part  = |phase_samples[PHASE_BITS-1:COARSE_BITS];
+  assign coarse     = finished_phase && !fine_part;
 
   assign phase_timeout = &phase_samples;
 
@@ -537,7 +754,8 @@ module sar_ctrl (
       if (in_phase)
         cal_busy <= 1'b1;
     end else if (update_cycle) begin
-      if (counting && plus_bit != minus_bit && update_count[serial_step[2:0]] != 12'(UPDATE_TARGET))
+      if (counting && fine_part && plus_bit != minus_bit && (serial_step != 4'd0 || finished_placed)
+          && update_count[serial_step[2:0]] != 12'(UPDATE_TARGET))
         update_count[serial_step[2:0]] <= update_count[serial_step[2:0]] + 12'd1;
     end else if (cycle == 5'd24 && cal_busy && !current_phase) begin
       cal_busy  <= 1'b0;

@@ -8,7 +8,8 @@ The function, offset and gain figures come from the controller's output word.
 The comparator decisions, taken at each falling edge of its clock and read with
 design weights, give the injected shift and the end codes, and every word is
 checked against them. The function levels are converted at S = 32 alone, the
-shift at which their rows apply.
+shift at which their rows apply. In the start-up run the dither selects, read
+at the hold edge, show whether the sub-code dither reached the converter.
 """
 
 import os
@@ -40,7 +41,11 @@ WORD_BITS = 12
 LEVEL_MARGIN = 0.1
 
 WORD_COLUMNS = ("word_valid", "word_over") + tuple(f"word{bit}" for bit in range(WORD_BITS - 1, -1, -1))
-COLUMNS = ("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift", "startup") + WORD_COLUMNS
+# sub-code dither selects of each side and its enable, at the converter's pins
+DITHER_SELECTS = ("dith_p2", "dith_p1", "dith_p0", "dith_n2", "dith_n1", "dith_n0")
+DITHER_COLUMNS = DITHER_SELECTS + ("dith_en",)
+COLUMNS = (("time", "comp_clk", "comp", "sample", "vin_diff", "top_diff", "shift", "startup")
+           + WORD_COLUMNS + DITHER_COLUMNS)
 
 
 # ------------------------------------------------------------------------------
@@ -127,6 +132,8 @@ def conversions(waves):
         record = {
             "start": start,
             "vin": value_at(time, waves["vin_diff"], opened[0]),
+            # the controller clears the dither half a cycle after the hold edge
+            "dither": {name: logic_at(waves, name, opened[0], logic_high) for name in DITHER_COLUMNS},
             "minus": bits[:DECISIONS].astype(int),
             "plus": bits[DECISIONS:].astype(int),
             "step_v": value_at(time, waves["top_diff"], rises[DECISIONS] - settle)
@@ -164,23 +171,35 @@ def decided_code(record, shift):
     return mean - WEIGHT_SUM / 2 + correction + RECONSTRUCTION
 
 
+def sub_code_dithered(record):
+    """dith_en high and a level other than 0 on either side at the hold edge."""
+    bits = record["dither"]
+    return bool(bits["dith_en"]) and any(bits[name] for name in DITHER_SELECTS)
+
+
+def phase_shift(record, shift):
+    """A sample of the start-up phase (dith_en high at its hold edge) converts at S = 32."""
+    return 32 if record["dither"]["dith_en"] else shift
+
+
 def startup_figures(records, shift, first_valid):
     """Samples of the start-up phase: dithered, inside the span, S apart, flagged not valid."""
     if shift not in (16, 32):
         raise InputError(f"shift {shift} is neither 16 nor 32")
     dithered = [record for record in records
-                if abs(decided_code(record, shift) - record["vin"] / LSB_V) > DITHER_CODES]
+                if abs(decided_code(record, phase_shift(record, shift)) - record["vin"] / LSB_V) > DITHER_CODES]
     result = {
         "dithered_samples": len(dithered),
-        "dither_shift_error_lsb": max((abs(code(record["plus"]) - code(record["minus"]) - shift)
-                                       for record in dithered), default=0),
+        "dither_shift_error_lsb": max((abs(code(record["plus"]) - code(record["minus"])
+                                           - phase_shift(record, shift)) for record in dithered), default=0),
         "dither_end_code_conversions": sum(is_end_code(record["minus"]) + is_end_code(record["plus"])
                                            for record in dithered),
         "dither_valid_words": sum(record["valid"] for record in records),
-        "dither_dout_mismatches": sum(abs(record["dout"] - decided_code(record, shift)) > 0.5
+        "dither_dout_mismatches": sum(abs(record["dout"] - decided_code(record, phase_shift(record, shift))) > 0.5
                                       for record in records),
-        "dither_largest_shift_codes": max((abs(decided_code(record, shift) - record["vin"] / LSB_V)
-                                           for record in dithered), default=0),
+        "dither_largest_shift_codes": max((abs(decided_code(record, phase_shift(record, shift))
+                                               - record["vin"] / LSB_V) for record in dithered), default=0),
+        "dither_levels_seen": sum(sub_code_dithered(record) for record in dithered),
         "first_sample_valid": first_valid,
     }
     return result

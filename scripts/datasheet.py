@@ -8,6 +8,7 @@ import csv
 import os
 import re
 import sys
+import textwrap
 import tomllib
 
 import numpy as np
@@ -36,6 +37,7 @@ SOURCE = {
     "switch_tracking":  "extracted switch",
     "dac_settling":     "extracted array",
     "model_cases":      "model, extracted blocks simulated at the corner",
+    "dither":           "schematic dither blocks, other blocks extracted",
     "logic":            "RTL",
     "flow":             "routed controller",
 }
@@ -247,17 +249,185 @@ def weight_table(folder):
     return table
 
 
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+# Figures that have no row are read from the logs that a run leaves in its
+# bench's folder: the command's output, or the deck's and its script's.
+BENCH_LOGS = ("command.log", "post.log", "run.log")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def bench_folder(run_folders, bench, corner):
+    """The one folder of a bench at a corner among the run folders."""
+    found = [os.path.join(folder, "spec", bench, corner) for folder in run_folders]
+    found = [folder for folder in found if os.path.isdir(folder)]
+    if not found:
+        raise InputError(f"no run of bench {bench} at {corner} in {', '.join(run_folders)}")
+    if len(found) > 1:
+        raise InputError(f"bench {bench} at {corner} ran in more than one folder: {', '.join(found)}")
+    return found[0]
+
+
+def bench_figures(folder, names):
+    """Each named figure, printed exactly once in the logs of a bench's run."""
+    logs = [os.path.join(folder, name) for name in BENCH_LOGS if os.path.isfile(os.path.join(folder, name))]
+    if not logs:
+        raise InputError(f"{folder}: no {', '.join(BENCH_LOGS)}")
+    wanted = set(names)
+    printed = {name: [] for name in names}
+    for log in logs:
+        try:
+            with open(log, errors="replace") as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise InputError(f"{log}: {error.strerror}")
+        for number, line in enumerate(lines, start=1):
+            match = FIGURE.match(line)
+            if match and match.group(1) in wanted:
+                printed[match.group(1)].append((log, number, match.group(2)))
+
+    figures = {}
+    for name in names:
+        if len(printed[name]) != 1:
+            raise InputError(f"{folder}: {name} printed {len(printed[name])} times, expected once")
+        log, number, text = printed[name][0]
+        try:
+            value = float(text)
+        except ValueError:
+            raise InputError(f"{log}: line {number}: {name} is '{text}', not a number")
+        if not np.isfinite(value):
+            raise InputError(f"{log}: line {number}: {name} is not finite")
+        figures[name] = value
+    return figures
+
+
+def corner_figures(run_folders, bench, names):
+    return {corner: bench_figures(bench_folder(run_folders, bench, corner), names) for corner in CORNERS}
+
+
+# ------------------------------------------------------------------------------
+# Linearity, dither and start-up tables
+# ------------------------------------------------------------------------------
+
+# Rows of the linearity table: figure, weights, figure of bench model
+CALIBRATED = "frozen after calibration"
+DESIGN = "design (loop off)"
+LINEARITY_ROWS = [
+    ("Code density, largest abs(DNL) (LSB)", "loop running", "dnl_lsb"),
+    ("Code density, largest abs(INL) (LSB)", "loop running", "inl_lsb"),
+    ("Code density, missing codes",          "loop running", "missing_codes"),
+    ("Code density, largest abs(DNL) (LSB)", CALIBRATED,     "dnl_frozen_lsb"),
+    ("Code density, largest abs(INL) (LSB)", CALIBRATED,     "inl_frozen_lsb"),
+    ("Code density, missing codes",          CALIBRATED,     "missing_codes_frozen"),
+    ("Code density, largest abs(DNL) (LSB)", DESIGN,         "dnl_off_lsb"),
+    ("Code density, largest abs(INL) (LSB)", DESIGN,         "inl_off_lsb"),
+    ("Code density, missing codes",          DESIGN,         "missing_codes_off"),
+    ("Static sweep, largest abs(INL) (LSB)", CALIBRATED,     "static_inl_lsb"),
+    ("Static sweep, largest abs(DNL) (LSB)", CALIBRATED,     "static_dnl_lsb"),
+    ("Static sweep, input levels",           CALIBRATED,     "static_levels"),
+    ("Static sweep, largest abs(INL) (LSB)", DESIGN,         "static_inl_off_lsb"),
+    ("Static sweep, largest abs(DNL) (LSB)", DESIGN,         "static_dnl_off_lsb"),
+    ("Static sweep, input levels",           DESIGN,         "static_levels_off"),
+]
+
+
+def linearity_table(run_folders):
+    """Table lines of the code-density and static linearity: figure, weights, tt, ss, ff."""
+    figures = corner_figures(run_folders, "model", [name for _, _, name in LINEARITY_ROWS])
+    return [[figure, weights] + [number_text(figures[corner][name]) for corner in CORNERS]
+            for figure, weights, name in LINEARITY_ROWS]
+
+
+DITHER_LEVELS = range(1, 8)
+DITHER_ROWS = [(f"Shift at level {level}, {side.upper()} side (codes)", f"shift_{side}_{level}_codes")
+               for level in DITHER_LEVELS for side in ("p", "n")] + [
+    ("Span of the shift (codes)",                     "span_codes"),
+    ("Largest step between levels (codes)",           "largest_step_codes"),
+    ("Settling error at the end of tracking (codes)", "settle_error_codes"),
+    ("Current when idle (nA)",                        "idle_current_na"),
+    ("Largest oxide voltage (V)",                     "oxide_max_v"),
+    ("Largest channel voltage (V)",                   "channel_max_v"),
+]
+
+
+def dither_table(run_folders):
+    """Table lines of the dither block at each corner: figure, tt, ss, ff."""
+    figures = corner_figures(run_folders, "dither", [name for _, name in DITHER_ROWS])
+    return [[figure] + [number_text(figures[corner][name]) for corner in CORNERS]
+            for figure, name in DITHER_ROWS]
+
+
+# Held levels of the start-up grid, each run with the injected step at S and
+# 2 codes above and below
+STARTUP_LEVELS = [("m0p8", "-0.8"), ("m0p6", "-0.6"), ("m0p4", "-0.4"), ("m0p2", "-0.2"), ("0", "0"),
+                  ("p0p2", "+0.2"), ("p0p4", "+0.4"), ("p0p6", "+0.6"), ("p0p8", "+0.8")]
+STARTUP_STEPS = ("s_exact", "s_plus2", "s_minus2")
+STARTUP_FIGURES = ("phase_samples", "worst_lsb", "cal_short", "refused_patterns")
+
+# The phase must finish within 2^16 samples and leave every weight within
+# 0.5 code of its true value
+PHASE_SAMPLES_LIMIT = 2 ** 16
+WEIGHT_ERROR_LIMIT = 0.5
+
+
+def startup_case(stem, step):
+    return f"startup_held_{stem}_{step}"
+
+
+def startup_table(run_folders):
+    """Table lines of the start-up phase on the held grid, each level the worst
+    of its three steps: level, corner, phase samples, weight error, left short,
+    refused patterns; and the cases over the limits."""
+    names = [f"{startup_case(stem, step)}_{figure}"
+             for stem, _ in STARTUP_LEVELS for step in STARTUP_STEPS for figure in STARTUP_FIGURES]
+    figures = corner_figures(run_folders, "model_cases", names)
+
+    table = []
+    over = []
+    for corner in CORNERS:
+        for stem, volts in STARTUP_LEVELS:
+            cases = []
+            for step in STARTUP_STEPS:
+                case = startup_case(stem, step)
+                phase, error, short, refused = (figures[corner][f"{case}_{figure}"] for figure in STARTUP_FIGURES)
+                if short not in (0, 1):
+                    raise InputError(f"{corner}: {case}_cal_short is {short:g}, not 0 or 1")
+                cases.append((phase, error, short, refused))
+                if phase > PHASE_SAMPLES_LIMIT or abs(error) > WEIGHT_ERROR_LIMIT:
+                    note = ", left short" if short else ""
+                    over.append(f"``{case}`` at {corner[:2]} ({number_text(phase)} samples, "
+                                f"{number_text(error)} code{note})")
+            table.append([volts, corner[:2],
+                          number_text(max(case[0] for case in cases)),
+                          number_text(max((case[1] for case in cases), key=abs)),
+                          "yes" if any(case[2] for case in cases) else "no",
+                          number_text(max(case[3] for case in cases))])
+
+    if over:
+        listed = ", ".join(over[:-1]) + (" and " if len(over) > 1 else "") + over[-1]
+        notes = f"The cases over {PHASE_SAMPLES_LIMIT} phase samples or {WEIGHT_ERROR_LIMIT} code are {listed}."
+    else:
+        notes = (f"Every case finishes the phase within {PHASE_SAMPLES_LIMIT} samples and leaves every "
+                 f"weight within {WEIGHT_ERROR_LIMIT} code.")
+    return table, textwrap.wrap(notes, 80, break_on_hyphens=False)
+
+
 def list_table(header, table, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
     for record in [header] + table:
-        lines.append(f"   * - {record[0]}")
-        lines.extend(f"     - {cell}" for cell in record[1:])
+        # A lone dash would open a bullet list in its cell
+        cells = ["\\-" if cell == "-" else cell for cell in record]
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
     return lines
 
 
-def rst_table(table, run, loops=None, weights=None, currents=None):
+def rst_table(table, run, loops=None, weights=None, currents=None, linearity=None, dither=None, startup=None):
     lines = [BEGIN, "", f".. Generated by scripts/datasheet.py from {run}. Do not edit by hand.", ""]
     lines += list_table(["Row", "Limit", "tt", "ss", "ff", "Source"], table, "26 12 10 10 10 32")
+    startup_rows, startup_notes = startup if startup is not None else (None, [])
     extra = [
         (loops, [
             "The table below sets the calibrated converter (loop on) beside the same model",
@@ -267,6 +437,17 @@ def rst_table(table, run, loops=None, weights=None, currents=None):
             "wide (one code with design weights), and INL is read against the best-fit line.",
             f"All figures come from the model in {run}.",
         ], ["Figure", "Loop", "tt", "ss", "ff"], "40 10 12 12 12"),
+        (linearity, [
+            "The table below gives the linearity of the unrounded sum at each corner. All",
+            f"figures come from the model, in the bench ``model`` of {run}. The code-density",
+            "figures come from a ramp of 2^18 samples at seed 1 with noise on, run with the",
+            "loop running through the ramp, with the weights frozen after calibration, and",
+            "with the loop off from reset (design weights). The static figures come from a",
+            "sweep of the levels given, one conversion a level with noise off, on the weights",
+            "frozen after calibration or on the design weights. Static INL is the distance of",
+            "each output value from the best-fit line at the centre of the inputs that give",
+            "it, and static DNL is the width of the inputs of each code against their mean.",
+        ], ["Figure", "Weights", "tt", "ss", "ff"], "40 22 10 10 10"),
         (weights, [
             "The table below gives each weight of the extracted array in codes, scaled to the",
             "injected step as the loop finds it, with the injected step in mean array units,",
@@ -277,10 +458,25 @@ def rst_table(table, run, loops=None, weights=None, currents=None):
             f"``current`` in {run}, with the figure of merit from its power and the model's",
             "SNDR at tt. Both conversions of a sample are counted in the power.",
         ], ["Block", "tt"], "50 20"),
+        (dither, [
+            "The table below gives the shift of the held value at each level of sar_dither,",
+            "with the rest of its bench's figures, at each corner. The figures come from the",
+            f"bench ``dither`` in {run} ({SOURCE['dither']}).",
+        ], ["Figure", "tt", "ss", "ff"], "46 12 12 12"),
+        (startup_rows, [
+            "The table below gives the start-up phase from reset on held inputs over +-0.8 V",
+            "at each corner. Each line is the worst of three runs, with the injected step at S",
+            "and 2 codes above and below: the most phase samples, the largest weight error at",
+            "the end, whether a weight was left short and the most refused patterns. The",
+            f"figures come from the model, in the bench ``model_cases`` of {run}.",
+        ], ["Held input (V)", "Corner", "Phase samples", "Weight error (LSB)", "Left short",
+            "Refused patterns"], "14 10 16 18 12 16", startup_notes),
     ]
-    for rows, intro, header, widths in extra:
+    for rows, intro, header, widths, *after in extra:
         if rows is not None:
             lines += [""] + intro + [""] + list_table(header, rows, widths)
+            if after and after[0]:
+                lines += [""] + after[0]
     lines += ["", END]
     return "\n".join(lines)
 
@@ -363,6 +559,46 @@ def density_curves(folder):
     return curves
 
 
+STATIC_SEED = 1
+
+
+def static_curves(folder):
+    """Static-sweep figures with the weights frozen after calibration and with design weights."""
+    curves = {}
+    for loop, stem in (("on", "static"), ("off", "static_off")):
+        path = os.path.join(folder, f"{stem}_seed{STATIC_SEED}.txt")
+        try:
+            levels, _, total = linearity.read_static_record(path)
+            curves[loop] = linearity.static_analyse(levels, total)
+        except linearity.LinearityError as error:
+            raise InputError(str(error))
+    return curves
+
+
+def static_plot(folder, out, run):
+    """Static INL at tt, calibrated and with design weights."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    curves = static_curves(os.path.join(folder, "spec", "model", TYPICAL))
+    labels = {"on": "calibrated, weights frozen", "off": "design weights (loop off)"}
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for panel, loop in zip(axes, ("on", "off")):
+        curve = curves[loop]
+        panel.plot(curve["values"], curve["inl"], linewidth=0.5)
+        panel.set_ylabel("INL (LSB)")
+        panel.set_title(f"{labels[loop]}: largest {curve['inl_max']:.2f} LSB", fontsize="medium")
+        panel.grid(alpha=0.3)
+    axes[-1].set_xlabel("Output value (codes)")
+    figure.suptitle(f"Model, {TYPICAL}, seed {STATIC_SEED}: static sweep of {curves['on']['levels']} levels")
+    figure.tight_layout()
+    path = os.path.join(out, "datasheet_static_inl.png")
+    save(figure, path, run)
+    plt.close(figure)
+    return path
+
+
 def save(figure, path, run):
     figure.savefig(path, dpi=100, metadata={"Comment": f"Generated by scripts/datasheet.py from {run}"})
 
@@ -442,6 +678,9 @@ def plots_command(arguments):
         save(figure, os.path.join(arguments.out, f"datasheet_{kind}.png"), arguments.run)
         plt.close(figure)
 
+    # Static INL at tt
+    static_plot(folder, arguments.out, arguments.run)
+
 
 # ------------------------------------------------------------------------------
 # Command line
@@ -455,7 +694,9 @@ def table_command(arguments):
             values.setdefault(name, []).extend(found)
     adc_folder = arguments.run_folder[arguments.config.index(arguments.model_config)]
     section = rst_table(characteristics(rows, values), arguments.run, loop_table(rows, values),
-                        weight_table(adc_folder), current_table(values))
+                        weight_table(adc_folder), current_table(values),
+                        linearity_table(arguments.run_folder), dither_table(arguments.run_folder),
+                        startup_table(arguments.run_folder))
     try:
         with open(arguments.datasheet) as handle:
             text = handle.read()

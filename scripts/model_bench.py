@@ -27,11 +27,22 @@ DENSITY_SEED = 1
 TONE_BIN = 401
 RECORD_LENGTH = 8192
 RAMP_LENGTH = 2 ** 18
+STATIC_LEVELS = 8192
 PARALLEL = 2
+
+# Code-density ramps with the loop running, with the weights frozen after the
+# calibration, and with design weights from reset; static sweeps with the
+# calibrated weights frozen and with design weights. Each maps to its suffix.
+DENSITY_LOOPS = {"on": "", "frozen": "_frozen", "off": "_off"}
+STATIC_LOOPS = {"on": "", "off": "_off"}
+
+# The held grid from -0.8 to +0.8 V finishes the phase within 2^16 samples
+GRID_STEMS = tuple(f"startup_held_{level}" for level in (
+    "m0p8", "m0p6", "m0p4", "m0p2", "0", "p0p2", "p0p4", "p0p6", "p0p8"))
 
 STARTUP_STEMS = (
     "r11_constant", "r11_two_level", "r12_sine_100hz", "r12_ramp", "r12_constant_midscale",
-    "startup_held_m0p85", "startup_held_0", "startup_held_p0p02", "startup_held_p0p85",
+    *GRID_STEMS, "startup_held_m0p85", "startup_held_p0p02", "startup_held_p0p85",
     "startup_held_m0p9_s32", "startup_held_p0p9_s32", "startup_held_m0p9_s16", "startup_held_p0p9_s16",
 )
 
@@ -51,29 +62,18 @@ REVIEW_CASES = ["r5", "r6_plus2", "r6_minus2", "r10", "r1_offset_plus", "r1_offs
 # The range cases count conversions at an end code; the others print a worst error
 CASE_FIGURE = {"r1_offset_plus": "end_code_conversions", "r1_offset_minus": "end_code_conversions"}
 
-# The start-up cases also print whether a weight was left short and the
-# fewest updates that any of W0 to W6 had in the phase
-STARTUP_FIGURES = ("cal_short", "fewest_updates")
+# The start-up cases also print whether a weight was left short, the fewest
+# updates that any of W0 to W6 had, the length of the phase and the placed
+# patterns that the bounds refused
+STARTUP_FIGURES = ("cal_short", "fewest_updates", "phase_samples", "refused_patterns")
 
 STARTUP_PREFIXES = ("r11_", "r12_", "startup_")
 
-# Known misses, kept in as listed misses. The start-up dither moves the held
-# value by whole codes, half codes (one-unit capacitors on one side) and
-# multiples of eight injection units, so a held input keeps its fraction of a
-# code within two places. The residue difference of the two conversions then
-# stays nearly fixed and biases the calibrated scale: W0 ends up to 0.87 code
-# off at ff on a held input of 20 mV. The R11 inputs held for 10000 samples
-# after the phase add the noise-flip pull of R11 (0.60 to 0.62 code at ff).
-# The drawn arrays put about 93 fF of wiring between each top plate and vss,
-# which raises the code of a full-scale input, so +-0.89 V with a 27 mV
-# comparator offset reaches an end code at tt and ff (R1).
-LISTED_MISSES = {
-    "r1_offset_plus", "r1_offset_minus",
-    "r11_constant_s_exact", "r11_constant_s_plus2", "r11_constant_s_minus2",
-    "r11_two_level_s_exact", "r11_two_level_s_minus2",
-    "r12_constant_midscale_s_exact", "r12_constant_midscale_s_plus2", "r12_constant_midscale_s_minus2",
-    "startup_held_p0p02_s_exact", "startup_held_p0p02_s_plus2", "startup_held_p0p02_s_minus2",
-}
+# Known misses, kept in as listed misses. The drawn arrays put about 93 fF of
+# wiring between each top plate and vss, which raises the code of a
+# full-scale input, so +-0.89 V with a 27 mV comparator offset reaches an end
+# code at tt and ff (R1).
+LISTED_MISSES = {"r1_offset_plus", "r1_offset_minus"}
 
 # R10 sizes the reconstruction constant, which corrects the digital
 # reconstruction of an array of design ratios. On a simulated array the mean
@@ -210,6 +210,16 @@ def record_spectra(path, seed):
     return figures
 
 
+def static_lines(path, suffix):
+    """Transfer INL and DNL of one static sweep within the inner span"""
+    try:
+        levels, _, sums = linearity.read_static_record(path, STATIC_LEVELS)
+        figures = linearity.static_analyse(levels, sums, limit=linearity.SPAN)
+    except linearity.LinearityError as error:
+        raise BenchError(f"{path.name}: {error}")
+    return linearity.static_figure_lines(figures, suffix)
+
+
 def density_lines(path, suffix):
     """Code-density figures of one ramp record"""
     dout, total = read_record(path, RAMP_LENGTH)
@@ -228,10 +238,14 @@ def seeds_bench(binary, params, work, seeds=SEEDS, density_seed=DENSITY_SEED):
             runs[key] = pool.submit(run_model, binary, params, work, name, arguments)
 
         # Longest first
-        for loop in ("on", "off"):
-            stem = f"density{'_off' if loop == 'off' else ''}_seed{density_seed}"
+        for loop in DENSITY_LOOPS:
+            stem = f"density{DENSITY_LOOPS[loop]}_seed{density_seed}"
             submit(("density", loop), stem, ["+case=density", f"+seed={density_seed}", f"+loop={loop}",
                                             f"+codes={record_file(work, stem)}"])
+        for loop in STATIC_LOOPS:
+            stem = f"static{STATIC_LOOPS[loop]}_seed{density_seed}"
+            submit(("static", loop), stem, ["+case=static", f"+seed={density_seed}", f"+loop={loop}",
+                                           f"+codes={record_file(work, stem)}"])
         for seed in seeds:
             submit(("sndr", "on", seed), f"sndr_seed{seed}",
                    ["+case=sndr", f"+seed={seed}", f"+codes={record_file(work, f'codes_seed{seed}')}"])
@@ -266,11 +280,13 @@ def seeds_bench(binary, params, work, seeds=SEEDS, density_seed=DENSITY_SEED):
         value = worst([figures[name, seed] for seed in seeds], lowest=name != "weight_error_lsb")
         lines.append(f"{name} = {value:.{digits}f}")
 
-    # Code density at one seed
-    for loop in ("on", "off"):
-        suffix = "_off" if loop == "off" else ""
+    # Code density and static sweep at one seed
+    for loop, suffix in DENSITY_LOOPS.items():
         parse_figures(texts[("density", loop)], ("ramp_samples", "over_range_samples"))
         lines += density_lines(work / f"density{suffix}_seed{density_seed}.txt", suffix)
+    for loop, suffix in STATIC_LOOPS.items():
+        parse_figures(texts[("static", loop)], ("static_levels", "over_range_samples"))
+        lines += static_lines(work / f"static{suffix}_seed{density_seed}.txt", suffix)
     return lines
 
 

@@ -30,7 +30,8 @@ PARALLEL = 2
 
 ARRAY_GROUPS = ("11a", "11b", "10", "9", "8", "7", "6", "5", "4", "3", "2", "1", "0")
 INJECTION_GROUPS = ("x", "y")
-SHARE_KEYS = tuple(f"share_{group}" for group in ARRAY_GROUPS + INJECTION_GROUPS)
+DITHER_GROUPS = ("dither_p", "dither_n")
+SHARE_KEYS = tuple(f"share_{group}" for group in ARRAY_GROUPS + INJECTION_GROUPS + DITHER_GROUPS)
 FIXED_KEYS = (("temperature_k", "vrefh_v", "vrefl_v") + SHARE_KEYS
               + ("top_capacitance_f", "sampler_gain", "sampler_offset_v",
                  "comparator_offset_v", "comparator_noise_v", "decision_points"))
@@ -171,9 +172,20 @@ STEP_CONTROLS = {f"dac_p{bit}": str(bit) for bit in range(12)}
 STEP_CONTROLS.update({"inj_p1": "x", "inj_p0": "y"})
 PARTNERS = {f"dac_p{bit}": f"dac_n{bit}" for bit in range(12)}
 PARTNERS.update({"inj_p1": "inj_n1", "inj_p0": "inj_n0"})
-BOUNDARY_CONTROLS = ("sample", "atten")
+
+# Each dither slot moves one side's select from level 0 to level 7 and back
+# while dith_en is high. The top bit is timed, the lower two flip with it.
+DITHER_CONTROLS = {"dith_p2": "dither_p", "dith_n2": "dither_n"}
+DITHER_PARTNERS = {"dith_p2": ("dith_p1", "dith_p0"), "dith_n2": ("dith_n1", "dith_n0")}
+DITHER_ENABLE = "dith_en"
+DITHER_LEVEL_SHARE = 7 / 8
+
+BOUNDARY_CONTROLS = ("sample", "atten", DITHER_ENABLE)
+DITHER_COLUMNS = tuple(DITHER_CONTROLS) + tuple(bit for bits in DITHER_PARTNERS.values() for bit in bits)
 ARRAY_COLUMNS = (("time", "top_p", "top_n") + BOUNDARY_CONTROLS
-                 + tuple(STEP_CONTROLS) + tuple(PARTNERS.values()))
+                 + tuple(STEP_CONTROLS) + tuple(PARTNERS.values()) + DITHER_COLUMNS)
+# edges that bound the level windows
+TIMED_CONTROLS = tuple(STEP_CONTROLS) + BOUNDARY_CONTROLS + tuple(DITHER_CONTROLS)
 
 
 def window_mean(time, value, end):
@@ -208,8 +220,7 @@ def group_steps(waves, supply):
     difference = waves["top_p"] - waves["top_n"]
     threshold = supply / 2
 
-    edges = {name: control_edges(time, waves[name], threshold)
-             for name in tuple(STEP_CONTROLS) + BOUNDARY_CONTROLS}
+    edges = {name: control_edges(time, waves[name], threshold) for name in TIMED_CONTROLS}
     boundaries = sorted(edge for found in edges.values() for edge, _ in found)
 
     steps = {}
@@ -260,6 +271,45 @@ def array_shares(waves, supply, reference):
     shares["11a"] = shares.pop("11") - shares["11b"]
     if shares["11a"] <= 0:
         raise InputError("the MSB moves less than its 149-unit part alone")
+    return shares
+
+
+def dither_shares(waves, supply, reference):
+    """Share of each side's dither capacitor: the differential step over 7/8 of the reference span."""
+    time = waves["time"]
+    difference = waves["top_p"] - waves["top_n"]
+    threshold = supply / 2
+
+    boundaries = sorted(edge for name in TIMED_CONTROLS
+                        for edge, _ in control_edges(time, waves[name], threshold))
+
+    shares = {}
+    for name, group in DITHER_CONTROLS.items():
+        found = control_edges(time, waves[name], threshold)
+        if len(found) != 2 or not found[0][1] or found[1][1]:
+            raise InputError(f"{name} has {len(found)} edges, expected a rise and a fall")
+        for partner in DITHER_PARTNERS[name]:
+            partner_edges = control_edges(time, waves[partner], threshold)
+            if len(partner_edges) != len(found) or any(
+                    abs(edge - partner_edge) > PARTNER_SKEW_S or rising != partner_rising
+                    for (edge, rising), (partner_edge, partner_rising) in zip(found, partner_edges)):
+                raise InputError(f"{partner} does not flip with {name}")
+        others = [bit for other in DITHER_CONTROLS if other != name
+                  for bit in (other,) + DITHER_PARTNERS[other]]
+        steps = []
+        for edge, rising in found:
+            if not np.interp(edge, time, waves[DITHER_ENABLE]) > threshold:
+                raise InputError(f"{DITHER_ENABLE} is low when {name} flips at {edge * 1e9:.1f} ns")
+            if any(np.interp(edge, time, waves[other]) > threshold for other in others):
+                raise InputError(f"the other side's dither is not at level 0 when {name} flips")
+            step = level_step(time, difference, edge, boundaries, name)
+            # a higher level on P raises top_p - top_n, on N it lowers it
+            if (step > 0) != (rising == (group == "dither_p")):
+                raise InputError(f"{name} at {edge * 1e9:.1f} ns moves the top plates the wrong way")
+            steps.append(abs(step))
+        if abs(steps[0] - steps[1]) > STEP_MATCH_SHARE * max(steps) + STEP_MATCH_FLOOR_V:
+            raise InputError(f"group {group} steps {steps[0]:.6g} V out and {steps[1]:.6g} V back")
+        shares[group] = float(np.mean(steps)) / (DITHER_LEVEL_SHARE * reference)
     return shares
 
 
@@ -432,17 +482,37 @@ def comparator_noise(folder):
 # Decks and runs
 # ------------------------------------------------------------------------------
 
-def top_level_text():
-    # the leaf blocks come from the netlist that signoff writes
-    lines = TOP_LEVEL.read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+def subcircuits(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}")
+    return {line.split()[1].lower() for line in lines
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def top_level_text(netlist):
+    # The leaf blocks that the bench lists come from the netlist that signoff
+    # writes. A block it does not list is taken from its schematic, as signoff
+    # does for a plain deck.
+    provided = subcircuits(netlist)
+    text = []
+    for line in TOP_LEVEL.read_text().splitlines():
+        if not line.lower().startswith(".include"):
+            text.append(line)
+            continue
+        block = TOP_LEVEL.parent / line.split()[1]
+        if not subcircuits(block) <= provided:
+            text += block.read_text().splitlines()
+    return "\n".join(text)
 
 
 def build_deck(name, header, netlist, pdk_root):
     lines = (ROOT / "tb" / f"{name}.spice").read_text().splitlines()
+    top_level = top_level_text(netlist)
     body = []
     for line in lines[1:]:
-        body.append(top_level_text() if line.strip() == TOP_INCLUDE else line)
+        body.append(top_level if line.strip() == TOP_INCLUDE else line)
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}",
                       f".include {Path(pdk_root) / STDCELLS}"] + body) + "\n"
     return text.replace("$ROOT", str(ROOT))
@@ -534,6 +604,8 @@ def measure(work, settings):
 
     array = read_named(work / "model_array" / "array_wave.txt", required=ARRAY_COLUMNS, min_rows=100)
     for group, share in array_shares(array, supply, reference).items():
+        values[f"share_{group}"] = share
+    for group, share in dither_shares(array, supply, reference).items():
         values[f"share_{group}"] = share
     values["top_capacitance_f"] = read_top_capacitance(work / "model_array" / "top_capacitance.txt")
 

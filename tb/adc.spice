@@ -101,7 +101,8 @@ Ain  [clk_in rst_src shift_src cal_src comp_logic zero_src] [clk rst_n shift_sel
 Actrl [clk rst_n shift_sel cal_en comp_d zero zero zero zero
 +      zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 +      zero]
-+     [dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++     [dp2 dp1 dp0 dn2 dn1 dn0 den
++      dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 +      sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 +      n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0
 +      r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]
@@ -114,9 +115,10 @@ Aword [dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 +     to_volts
 
 Aout [sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
-+     n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0]
++     n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0 dp2 dp1 dp0 dn2 dn1 dn0 den]
 +    [sample_l atten_l comp_clk_l p11_l p10_l p9_l p8_l p7_l p6_l p5_l p4_l p3_l p2_l p1_l p0_l
-+     n11_l n10_l n9_l n8_l n7_l n6_l n5_l n4_l n3_l n2_l n1_l n0_l ip1_l ip0_l in1_l in0_l]
++     n11_l n10_l n9_l n8_l n7_l n6_l n5_l n4_l n3_l n2_l n1_l n0_l ip1_l ip0_l in1_l in0_l
++     dp2_l dp1_l dp0_l dn2_l dn1_l dn0_l den_l]
 +    to_volts
 
 * ------------------------------------------------------------------------------
@@ -129,7 +131,8 @@ Xb_clk      comp_clk comp_clk_l vdig 0 sg13g2_buf_4
 
 * The DAC and injection controls drive only driver gates, so each comes from
 * its bridge through 300 ohm. Kit buffers here cost 40% of the run time and
-* moved no residue by more than 1 uV.
+* moved no residue by more than 1 uV. The dither controls drive only gates
+* inside sar_dither and are fed the same way.
 Rb_p11      p11_l      dac_p11    300
 Rb_p10      p10_l      dac_p10    300
 Rb_p9       p9_l       dac_p9     300
@@ -158,6 +161,13 @@ Rb_ip1      ip1_l      inj_p1     300
 Rb_ip0      ip0_l      inj_p0     300
 Rb_in1      in1_l      inj_n1     300
 Rb_in0      in0_l      inj_n0     300
+Rb_dp2      dp2_l      dith_p2    300
+Rb_dp1      dp1_l      dith_p1    300
+Rb_dp0      dp0_l      dith_p0    300
+Rb_dn2      dn2_l      dith_n2    300
+Rb_dn1      dn1_l      dith_n1    300
+Rb_dn0      dn0_l      dith_n0    300
+Rb_den      den_l      dith_en    300
 
 * comparator output into the controller's input stage
 Xb_comp     comp_logic comp     vdig 0 sg13g2_buf_1
@@ -169,7 +179,8 @@ Xb_comp     comp_logic comp     vdig 0 sg13g2_buf_1
 Xadc vinp vinn sample atten comp_clk
 +    dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 +    dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+    inj_p1 inj_p0 inj_n1 inj_n0 comp vrefh vrefl vdd 0 sar_adc
++    inj_p1 inj_p0 inj_n1 inj_n0 dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
++    comp vrefh vrefl vdd 0 sar_adc
 
 * Top plates float while reset holds the switch open, and the output latch has
 * no decided state at the operating point.
@@ -184,7 +195,7 @@ Xadc vinp vinn sample atten comp_clk
 save comp_clk comp sample vinp_src vinn_src xadc.top_p xadc.top_n shift_ref startup_ref
 +    vdd#branch vrefh#branch vrefl#branch
 +    word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
-+    word1 word0
++    word1 word0 dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
 
 tran 1n $&t_stop
 
@@ -204,7 +215,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata adc_wave.txt comp_clk comp sample vin_diff top_diff shift startup
 +      word_valid word_over word11 word10 word9 word8 word7 word6 word5 word4 word3 word2
-+      word1 word0
++      word1 word0 dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
 .endc
 
 .end

@@ -42,6 +42,9 @@ Vm_core_refh    vrefh  core_refh    0
 Vm_core_refl    vrefl  core_refl    0
 Vm_switch_p_vdd vdd    switch_p_vdd 0
 Vm_switch_n_vdd vdd    switch_n_vdd 0
+Vm_dither_vdd   vdd    dither_vdd   0
+Vm_dither_refh  vrefh  dither_refh  0
+Vm_dither_refl  vrefl  dither_refl  0
 
 * ------------------------------------------------------------------------------
 * Differential input, 50 ohm each side
@@ -85,16 +88,18 @@ Ain  [clk_in rst_src shift_src cal_src comp_logic zero_src] [clk rst_n shift_sel
 Actrl [clk rst_n shift_sel cal_en comp_d zero zero zero zero
 +      zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 +      zero]
-+     [dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++     [dp2 dp1 dp0 dn2 dn1 dn0 den
++      dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 +      sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 +      n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0
 +      r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]
 +     controller
 
 Aout [sample_d atten_d comp_clk_d p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
-+     n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0]
++     n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ip1 ip0 in1 in0 dp2 dp1 dp0 dn2 dn1 dn0 den]
 +    [sample_l atten_l comp_clk_l p11_l p10_l p9_l p8_l p7_l p6_l p5_l p4_l p3_l p2_l p1_l p0_l
-+     n11_l n10_l n9_l n8_l n7_l n6_l n5_l n4_l n3_l n2_l n1_l n0_l ip1_l ip0_l in1_l in0_l]
++     n11_l n10_l n9_l n8_l n7_l n6_l n5_l n4_l n3_l n2_l n1_l n0_l ip1_l ip0_l in1_l in0_l
++     dp2_l dp1_l dp0_l dn2_l dn1_l dn0_l den_l]
 +    to_volts
 
 * ------------------------------------------------------------------------------
@@ -133,6 +138,13 @@ Rb_ip1      ip1_l      inj_p1     300
 Rb_ip0      ip0_l      inj_p0     300
 Rb_in1      in1_l      inj_n1     300
 Rb_in0      in0_l      inj_n0     300
+Rb_dp2      dp2_l      dith_p2    300
+Rb_dp1      dp1_l      dith_p1    300
+Rb_dp0      dp0_l      dith_p0    300
+Rb_dn2      dn2_l      dith_n2    300
+Rb_dn1      dn1_l      dith_n1    300
+Rb_dn0      dn0_l      dith_n0    300
+Rb_den      den_l      dith_en    300
 
 Xb_comp     comp_logic comp     vdig 0 sg13g2_buf_1
 
@@ -150,6 +162,10 @@ Xdac_n    top_n vinn
 +         atten dac_n_refh dac_n_refl dac_n_vdd 0 sar_dac
 Xcore     top_p top_n comp_clk comp inj_p1 inj_p0 inj_n1 inj_n0 core_refh core_refl core_vdd 0
 +         sar_core
+
+* both dither blocks share one set of ammeters
+Xdither_p top_p dith_p2 dith_p1 dith_p0 dith_en dither_refh dither_refl dither_vdd 0 sar_dither units=1
+Xdither_n top_n dith_n2 dith_n1 dith_n0 dith_en dither_refh dither_refl dither_vdd 0 sar_dither units=2
 
 * wire loads between the blocks, as in sar_adc
 Xwire_top_p top_p    0 cparasitic c=12f
@@ -177,6 +193,7 @@ save sample vdd#branch vrefh#branch vrefl#branch
 +    vm_dac_n_vdd#branch vm_dac_n_refh#branch vm_dac_n_refl#branch
 +    vm_core_vdd#branch vm_core_refh#branch vm_core_refl#branch
 +    vm_switch_p_vdd#branch vm_switch_n_vdd#branch
++    vm_dither_vdd#branch vm_dither_refh#branch vm_dither_refl#branch
 
 tran 1n 4150n
 
@@ -193,6 +210,9 @@ meas tran q_core_refh    integ vm_core_refh#branch    from=$&t_from to=$&t_to
 meas tran q_core_refl    integ vm_core_refl#branch    from=$&t_from to=$&t_to
 meas tran q_switch_p_vdd integ vm_switch_p_vdd#branch from=$&t_from to=$&t_to
 meas tran q_switch_n_vdd integ vm_switch_n_vdd#branch from=$&t_from to=$&t_to
+meas tran q_dither_vdd   integ vm_dither_vdd#branch   from=$&t_from to=$&t_to
+meas tran q_dither_refh  integ vm_dither_refh#branch  from=$&t_from to=$&t_to
+meas tran q_dither_refl  integ vm_dither_refl#branch  from=$&t_from to=$&t_to
 meas tran q_vdd          integ vdd#branch             from=$&t_from to=$&t_to
 meas tran q_refh         integ vrefh#branch           from=$&t_from to=$&t_to
 meas tran q_refl         integ vrefl#branch           from=$&t_from to=$&t_to
@@ -203,7 +223,8 @@ let dac_logic  = (abs(q_dac_p_vdd) + abs(q_dac_n_vdd)) / span
 let core_vdd   = abs(q_core_vdd) / span
 let core_ref   = (abs(q_core_refh) + abs(q_core_refl)) / span
 let switches   = (abs(q_switch_p_vdd) + abs(q_switch_n_vdd)) / span
-let blocks     = dac_ref + dac_logic + core_vdd + core_ref + switches
+let dither     = (abs(q_dither_vdd) + abs(q_dither_refh) + abs(q_dither_refl)) / span
+let blocks     = dac_ref + dac_logic + core_vdd + core_ref + switches + dither
 let total      = (abs(q_vdd) + abs(q_refh) + abs(q_refl)) / span
 let power      = -(vdd_level * q_vdd + vrefh_level * q_refh + vrefl_level * q_refl) / span
 echo "dac_ref_ua = $&dac_ref"
@@ -211,6 +232,7 @@ echo "dac_logic_ua = $&dac_logic"
 echo "core_ua = $&core_vdd"
 echo "injection_ua = $&core_ref"
 echo "switches_ua = $&switches"
+echo "dither_ua = $&dither"
 echo "blocks_ua = $&blocks"
 echo "total_ua = $&total"
 echo "power_uw = $&power"

@@ -5,10 +5,11 @@ model characterisation, top-plate steps of every capacitor group
 
 .include $ROOT/ip/sar_adc.spice
 
-.param tc     = 31.25n
-.param edge   = 100p
-.param slot   = 30n
-.param ac_run = 0
+.param tc          = 31.25n
+.param edge        = 100p
+.param slot        = 30n
+.param dither_slot = 60n
+.param ac_run      = 0
 
 * Sample for six cycles, then atten falls, and one group at a time moves and
 * returns, a slot each way. The 149-unit part is read from the fall of atten,
@@ -16,6 +17,10 @@ model characterisation, top-plate steps of every capacitor group
 * read by moving ctl11 with atten high, because its bottom plate then hangs
 * on the input gate, which at ss, -40 C settles with a 14 ns time constant
 * and set the step out and the step back 2 % apart.
+*
+* Each side's dither then goes from level 0 to level 7 and back while
+* dith_en is high. It gets a longer slot each way, because level 7 settles
+* through about 90 kohm of string.
 .param t_open = '20n + 6 * tc'
 .param t_att  = 't_open + tc'
 .param t_11   = 't_att + slot'
@@ -32,7 +37,9 @@ model characterisation, top-plate steps of every capacitor group
 .param t_0    = 't_1 + 2 * slot'
 .param t_x    = 't_0 + 2 * slot'
 .param t_y    = 't_x + 2 * slot'
-.param t_stop = 't_y + 2 * slot'
+.param t_dp   = 't_y + 2 * slot'
+.param t_dn   = 't_dp + 2 * slot + 2 * dither_slot'
+.param t_stop = 't_dn + 2 * slot + 2 * dither_slot'
 
 .csparam t_stop = 't_stop'
 
@@ -100,6 +107,18 @@ Vin1  in1_src 0 pwl(0 {vdd} 't_x'  {vdd} 't_x + edge'  0     't_x + slot'  0    
 Vip0  ip0_src 0 pwl(0 {vdd} 't_y'  {vdd} 't_y + edge'  0     't_y + slot'  0     't_y + slot + edge'  {vdd})
 Vin0  in0_src 0 pwl(0 0     't_y'  0     't_y + edge'  {vdd} 't_y + slot'  {vdd} 't_y + slot + edge'  0)
 
+* dith_en rises a slot ahead of each side's select and falls a dither slot
+* after the select returns to level 0
+Vden  den_src 0 pwl(0 0
++     't_dp' 0 't_dp + edge' {vdd} 't_dp + slot + 2 * dither_slot' {vdd}
++     't_dp + slot + 2 * dither_slot + edge' 0
++     't_dn' 0 't_dn + edge' {vdd} 't_dn + slot + 2 * dither_slot' {vdd}
++     't_dn + slot + 2 * dither_slot + edge' 0)
+Vdp   dp_src  0 pwl(0 0 't_dp + slot' 0 't_dp + slot + edge' {vdd}
++     't_dp + slot + dither_slot' {vdd} 't_dp + slot + dither_slot + edge' 0)
+Vdn   dn_src  0 pwl(0 0 't_dn + slot' 0 't_dn + slot + edge' {vdd}
++     't_dn + slot + dither_slot' {vdd} 't_dn + slot + dither_slot + edge' 0)
+
 * ------------------------------------------------------------------------------
 * Buffers to the analog pins
 * ------------------------------------------------------------------------------
@@ -134,6 +153,9 @@ Rip1     ip1_src    ip1_in    100
 Rip0     ip0_src    ip0_in    100
 Rin1     in1_src    in1_in    100
 Rin0     in0_src    in0_in    100
+Rden     den_src    den_in    100
+Rdp      dp_src     dp_in     100
+Rdn      dn_src     dn_in     100
 
 Xb_sample  sample   sample_in  vdig 0 sg13g2_buf_4
 Xb_atten   atten    atten_in   vdig 0 sg13g2_buf_4
@@ -166,6 +188,13 @@ Xb_ip1     inj_p1   ip1_in     vdig 0 sg13g2_buf_4
 Xb_ip0     inj_p0   ip0_in     vdig 0 sg13g2_buf_4
 Xb_in1     inj_n1   in1_in     vdig 0 sg13g2_buf_4
 Xb_in0     inj_n0   in0_in     vdig 0 sg13g2_buf_4
+Xb_den     dith_en  den_in     vdig 0 sg13g2_buf_4
+Xb_dp2     dith_p2  dp_in      vdig 0 sg13g2_buf_4
+Xb_dp1     dith_p1  dp_in      vdig 0 sg13g2_buf_4
+Xb_dp0     dith_p0  dp_in      vdig 0 sg13g2_buf_4
+Xb_dn2     dith_n2  dn_in      vdig 0 sg13g2_buf_4
+Xb_dn1     dith_n1  dn_in      vdig 0 sg13g2_buf_4
+Xb_dn0     dith_n0  dn_in      vdig 0 sg13g2_buf_4
 
 * ------------------------------------------------------------------------------
 * Converter, comparator idle with its clock low
@@ -174,7 +203,8 @@ Xb_in0     inj_n0   in0_in     vdig 0 sg13g2_buf_4
 Xadc vinp vinn sample atten comp_clk
 +    dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 +    dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+    inj_p1 inj_p0 inj_n1 inj_n0 comp vrefh vrefl vdd 0 sar_adc
++    inj_p1 inj_p0 inj_n1 inj_n0 dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
++    comp vrefh vrefl vdd 0 sar_adc
 
 Xb_comp  comp_logic comp vdig 0 sg13g2_buf_1
 
@@ -212,7 +242,7 @@ reset
 save xadc.top_p xadc.top_n sample atten
 +    dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 +    dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+    inj_p1 inj_p0 inj_n1 inj_n0
++    inj_p1 inj_p0 inj_n1 inj_n0 dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
 tran 0.5n $&t_stop
 
 let top_p = v(xadc.top_p)
@@ -222,7 +252,7 @@ set wr_vecnames
 wrdata array_wave.txt top_p top_n sample atten
 +      dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 +      dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+      inj_p1 inj_p0 inj_n1 inj_n0
++      inj_p1 inj_p0 inj_n1 inj_n0 dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
 .endc
 
 .end

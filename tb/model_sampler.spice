@@ -56,7 +56,7 @@ Rsample  sample_src sample_in 100
 Xb_sample  sample   sample_in  vdig 0 sg13g2_buf_4
 
 * one driver for each static level: atten high, comp_clk low, the arrays in
-* the sampling pattern and the injection at X +1, Y -1
+* the sampling pattern, the injection at X +1, Y -1 and the dither off
 Xb_high    tie_high vdig       vdig 0 sg13g2_buf_4
 Xb_low     tie_low  0          vdig 0 sg13g2_buf_4
 
@@ -68,7 +68,9 @@ Xb_low     tie_low  0          vdig 0 sg13g2_buf_4
 Xadc vinp vinn sample tie_high tie_low
 +    tie_high tie_low  tie_low  tie_high tie_low  tie_high tie_high tie_low  tie_high tie_low  tie_high tie_low
 +    tie_low  tie_high tie_high tie_low  tie_high tie_low  tie_low  tie_high tie_low  tie_high tie_low  tie_high
-+    tie_low  tie_high tie_high tie_low  comp vrefh vrefl vdd 0 sar_adc
++    tie_low  tie_high tie_high tie_low
++    tie_low  tie_low  tie_low  tie_low  tie_low  tie_low  tie_low
++    comp vrefh vrefl vdd 0 sar_adc
 
 Xb_comp  comp_logic comp vdig 0 sg13g2_buf_1
 

@@ -49,6 +49,9 @@ module model_tb;
   logic [11:0] dac_n;
   logic [1:0]  inj_p;
   logic [1:0]  inj_n;
+  logic [2:0]  dith_p;
+  logic [2:0]  dith_n;
+  logic        dith_en;
   logic [11:0] dout;
   logic        dout_valid;
   logic        over_range;
@@ -119,6 +122,8 @@ module model_tb;
 
   string loop_text;
   bit    loop_on;
+  bit    loop_frozen;
+  bit    stream_levels;
   real   tag_sum [RECORDS];
   int    stream_handle;
   int    streamed;
@@ -145,7 +150,10 @@ module model_tb;
           $fatal(1, "stream sample %0d has no valid output", tag);
         if (tag != streamed)
           $fatal(1, "stream sample %0d arrived as sample %0d", tag, streamed);
-        $fdisplay(stream_handle, "%0d %.10f", int'($signed(dout)), unrounded_sum());
+        if (stream_levels)
+          $fdisplay(stream_handle, "%.9f %0d %.10f", static_level(tag), int'($signed(dout)), unrounded_sum());
+        else
+          $fdisplay(stream_handle, "%0d %.10f", int'($signed(dout)), unrounded_sum());
         streamed++;
         if (over_range)
           stream_over++;
@@ -348,13 +356,15 @@ module model_tb;
   localparam real RAMP_SPAN    = 0.92;      // V, either side of zero
 
   // Code-density ramp after the calibration of case sndr, or from reset with
-  // the loop off. The loop stays as set through the ramp, so the record holds
-  // the converter as it runs.
+  // the loop off. The loop runs through the ramp as the converter runs in the
+  // field, or the weights stay frozen from the end of the calibration.
   task automatic case_density;
+    bit ramp_loop;
     if (codes_path == "")
       $fatal(1, "case density needs +codes=FILE");
     reset_controller();
     run(TONE, converge, loop_on);
+    ramp_loop = loop_on && !loop_frozen;
 
     stream_handle = $fopen(codes_path, "w");
     if (stream_handle == 0)
@@ -362,8 +372,8 @@ module model_tb;
     streamed    = 0;
     stream_over = 0;
     for (int i = 0; i < RAMP_SAMPLES; i++)
-      convert(-RAMP_SPAN + 2.0 * RAMP_SPAN * i / (RAMP_SAMPLES - 1.0), loop_on, i);
-    convert(RAMP_SPAN, loop_on);
+      convert(-RAMP_SPAN + 2.0 * RAMP_SPAN * i / (RAMP_SAMPLES - 1.0), ramp_loop, i);
+    convert(RAMP_SPAN, ramp_loop);
     wait_samples(3);
     $fclose(stream_handle);
     stream_handle = 0;
@@ -372,6 +382,43 @@ module model_tb;
 
     $display("converge_samples = %0d", converge);
     $display("ramp_samples = %0d", RAMP_SAMPLES);
+    $display("over_range_samples = %0d", stream_over);
+  endtask
+
+  // Static sweep: one conversion a level, noise off, the weights frozen after
+  // the calibration of case sndr (or design weights with the loop off). Each
+  // line holds the level in volts, dout and the unrounded sum.
+  localparam int STATIC_LEVELS = 8192;
+
+  function automatic real static_level(input int index);
+    return -RAMP_SPAN + 2.0 * RAMP_SPAN * index / (STATIC_LEVELS - 1.0);
+  endfunction
+
+  task automatic case_static;
+    if (codes_path == "")
+      $fatal(1, "case static needs +codes=FILE");
+    reset_controller();
+    run(TONE, converge, loop_on);
+    freeze();
+    adc.set_noise(1'b0);
+
+    stream_handle = $fopen(codes_path, "w");
+    if (stream_handle == 0)
+      $fatal(1, "%s: cannot write the record", codes_path);
+    stream_levels = 1'b1;
+    streamed      = 0;
+    stream_over   = 0;
+    for (int i = 0; i < STATIC_LEVELS; i++)
+      convert(static_level(i), 1'b0, i);
+    convert(RAMP_SPAN, 1'b0);
+    wait_samples(3);
+    $fclose(stream_handle);
+    stream_handle = 0;
+    if (streamed != STATIC_LEVELS)
+      $fatal(1, "the sweep wrote %0d of %0d levels", streamed, STATIC_LEVELS);
+
+    $display("converge_samples = %0d", converge);
+    $display("static_levels = %0d", STATIC_LEVELS);
     $display("over_range_samples = %0d", stream_over);
   endtask
 
@@ -531,7 +578,10 @@ module model_tb;
   localparam int START_SAMPLES = 3;       // cal_busy rises with the second sample
   localparam int HELD_AT     = 6;
 
+  localparam int GRID_PHASE_LIMIT = 65536;
+
   int  phase_over;
+  int  refused;
   bit  watching;
 
   // over_range of every dithered sample, read where dout is loaded
@@ -541,6 +591,12 @@ module model_tb;
       phase_over++;
   end
 
+  // A placed pattern that the exact bounds refuse, read where it is taken
+  always @(negedge clk)
+    if (watching && rst_n && dut.second_decision && dut.step == 4'd11 && dut.primed && dut.phase_next
+        && !dut.sample_over && !dut.candidate_fits)
+      refused++;
+
   function automatic real startup_level(input int kind, input real level, input int index, input int count);
     if (kind == HELD_AT)
       return level;
@@ -549,8 +605,9 @@ module model_tb;
     return case_level(kind, index, count);
   endfunction
 
+  // A case of the held grid must also finish within GRID_PHASE_LIMIT samples
   task automatic case_startup(input string name, input int kind, input real level, input int count,
-                              input int after, input bit reachable);
+                              input int after, input bit reachable, input bit grid = 1'b0);
     int  index;
     int  phase_samples;
     int  fewest;
@@ -558,6 +615,7 @@ module model_tb;
     real worst;
 
     phase_over    = 0;
+    refused       = 0;
     phase_samples = 0;
     watching      = 1'b1;
     reset_controller();
@@ -587,12 +645,15 @@ module model_tb;
     $display("%s_over_range_samples = %0d", name, phase_over);
     $display("%s_fewest_updates = %0d", name, fewest);
     $display("%s_cal_short = %0d", name, cal_short);
+    $display("%s_refused_patterns = %0d", name, refused);
     $display("%s_worst_lsb = %.4f", name, worst);
 
     // A weight left short must be reported; where W0 is in reach it must not be
-    if ((worst > WEIGHT_LIMIT && !cal_short) || (reachable && cal_short)) begin
+    if ((worst > WEIGHT_LIMIT && !cal_short) || (reachable && cal_short)
+        || (grid && (worst > WEIGHT_LIMIT || phase_samples > GRID_PHASE_LIMIT))) begin
       misses++;
-      $display("miss %s worst_lsb = %.4f cal_short = %0d", name, worst, cal_short);
+      $display("miss %s worst_lsb = %.4f cal_short = %0d phase_samples = %0d", name, worst, cal_short,
+               phase_samples);
     end
   endtask
 
@@ -604,6 +665,15 @@ module model_tb;
       return 2.0;
     if (suffix == "s_minus2")
       return -2.0;
+    return 1.0e9;
+  endfunction
+
+  // Held grid from -0.8 to +0.8 V in steps of 0.2 V
+  function automatic real grid_level(input string stem);
+    string names [9] = '{"m0p8", "m0p6", "m0p4", "m0p2", "0", "p0p2", "p0p4", "p0p6", "p0p8"};
+    foreach (names[k])
+      if (stem == {"startup_held_", names[k]})
+        return -0.8 + 0.2 * k;
     return 1.0e9;
   endfunction
 
@@ -658,8 +728,8 @@ module model_tb;
       case_startup(name, MIDSCALE, 0.0, 1, MIDSCALE_SAMPLES, 1'b1);
     else if (stem == "startup_held_m0p85")
       case_startup(name, HELD_AT, -0.85, 1, AFTER_PHASE, 1'b0);
-    else if (stem == "startup_held_0")
-      case_startup(name, HELD_AT, 0.0, 1, AFTER_PHASE, 1'b1);
+    else if (grid_level(stem) < 1.0e6)
+      case_startup(name, HELD_AT, grid_level(stem), 1, AFTER_PHASE, 1'b1, 1'b1);
     else if (stem == "startup_held_p0p02")
       case_startup(name, HELD_AT, 0.02, 1, AFTER_PHASE, 1'b1);
     else if (stem == "startup_held_p0p85")
@@ -845,6 +915,7 @@ module model_tb;
     next_tag      = -1;
     misses        = 0;
     stream_handle = 0;
+    stream_levels = 1'b0;
     for (int i = 0; i < RECORDS; i++) begin
       record_tag[i] = -1;
       tag_seen[i]   = 1'b0;
@@ -861,14 +932,18 @@ module model_tb;
     void'($value$plusargs("step_codes=%f", step_codes));
     loop_text = "on";
     void'($value$plusargs("loop=%s", loop_text));
-    if (loop_text != "on" && loop_text != "off")
-      $fatal(1, "+loop=%s, expected on or off", loop_text);
-    loop_on = loop_text == "on";
-    if (!loop_on && case_name != "sndr" && case_name != "density")
-      $fatal(1, "+loop=off applies to cases sndr and density");
+    if (loop_text != "on" && loop_text != "off" && loop_text != "frozen")
+      $fatal(1, "+loop=%s, expected on, frozen or off", loop_text);
+    loop_on     = loop_text != "off";
+    loop_frozen = loop_text == "frozen";
+    if (!loop_on && case_name != "sndr" && case_name != "density" && case_name != "static")
+      $fatal(1, "+loop=off applies to cases sndr, density and static");
+    if (loop_frozen && case_name != "density")
+      $fatal(1, "+loop=frozen applies to case density");
     cal_en = loop_on;
     converge = !loop_on ? OFF_LEAD
-             : (case_name == "sndr" || case_name == "density") ? SNDR_CONVERGE : LEVELS_CONVERGE;
+             : (case_name == "sndr" || case_name == "density" || case_name == "static") ? SNDR_CONVERGE
+             : LEVELS_CONVERGE;
     void'($value$plusargs("converge=%d", converge));
     samples = LONG_SAMPLES;
     void'($value$plusargs("samples=%d", samples));
@@ -893,6 +968,8 @@ module model_tb;
       case_weights();
     else if (case_name == "density")
       case_density();
+    else if (case_name == "static")
+      case_static();
     else if (case_name == "levels")
       case_levels();
     else if (case_name == "logic")

@@ -107,8 +107,8 @@ Xbuf_n1      dac_n1    trial_in    vdd 0 sg13g2_buf_4
 
 .include $ROOT/tb/sampler_patterns.spice
 
-* one driver for each static level: the other bits, comp_clk held low and
-* the injection at the sampling pattern
+* one driver for each static level: the other bits, comp_clk held low, the
+* injection at the sampling pattern and the dither off
 Xbuf_high    tie_high  vdd         vdd 0 sg13g2_buf_4
 Xbuf_low     tie_low   0           vdd 0 sg13g2_buf_4
 
@@ -121,7 +121,9 @@ Xbuf_low     tie_low   0           vdd 0 sg13g2_buf_4
 Xadc     inp inn sample atten tie_low
 +        dac_p11 dac_p10 dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 tie_high tie_low  dac_p1 tie_low
 +        dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 tie_low  tie_high dac_n1 tie_high
-+        tie_low  tie_high tie_high tie_low  comp vrefh vrefl vdd 0 sar_adc
++        tie_low  tie_high tie_high tie_low
++        tie_low  tie_low  tie_low  tie_low  tie_low  tie_low  tie_low
++        comp vrefh vrefl vdd 0 sar_adc
 
 Xcomp_ff q q_n 0 comp vdd vdd 0 sg13g2_dfrbp_1
 

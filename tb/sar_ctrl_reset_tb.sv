@@ -7,7 +7,7 @@
 module sar_ctrl_reset_tb;
 
   localparam real CLOCK_PERIOD = 31.25;  // ns
-  localparam int  OUTPUT_BITS  = 83;
+  localparam int  OUTPUT_BITS  = 90;
 
   logic        clk;
   logic        rst_n;
@@ -22,6 +22,9 @@ module sar_ctrl_reset_tb;
   logic [11:0] dac_n;
   logic [1:0]  inj_p;
   logic [1:0]  inj_n;
+  logic [2:0]  dith_p;
+  logic [2:0]  dith_n;
+  logic        dith_en;
   logic [11:0] dout;
   logic        dout_valid;
   logic        over_range;
@@ -40,8 +43,8 @@ module sar_ctrl_reset_tb;
   int                       sample_high;
   bit                       clock_on;
 
-  assign outputs = {cal_busy, cal_short, dout_fine, sample, atten, comp_clk, dac_p, dac_n, inj_p,
-                    inj_n, dout, dout_valid, over_range, w_rdata};
+  assign outputs = {dith_en, dith_p, dith_n, cal_busy, cal_short, dout_fine, sample, atten, comp_clk,
+                    dac_p, dac_n, inj_p, inj_n, dout, dout_valid, over_range, w_rdata};
 
   initial clk = 1'b0;
   always #(CLOCK_PERIOD / 2.0) if (clock_on) clk = ~clk;
@@ -50,6 +53,9 @@ module sar_ctrl_reset_tb;
   always @(negedge comp_clk) comp = ~comp;
 
   function automatic string bit_name(input int index);
+    if (index == 89) return "dith_en";
+    if (index >= 86) return $sformatf("dith_p[%0d]", index - 86);
+    if (index >= 83) return $sformatf("dith_n[%0d]", index - 83);
     if (index == 82) return "cal_busy";
     if (index == 81) return "cal_short";
     if (index >= 65) return $sformatf("dout_fine[%0d]", index - 65);

@@ -35,13 +35,16 @@ Xshare_low   share_low   0    vdd  0  sg13g2_buf_4
 * ------------------------------------------------------------------------------
 
 * switch open, atten high, comparator clock low; P array in the sampling
-* pattern 1001 0110 1010, N array its complement, injection X at +1, Y at -1
+* pattern 1001 0110 1010, N array its complement, injection X at +1, Y at -1,
+* dither off
 Xshare  share_inp share_inn share_low share_high share_low
 +       share_high share_low  share_low  share_high share_low  share_high share_high share_low
 +       share_high share_low  share_high share_low
 +       share_low  share_high share_high share_low  share_high share_low  share_low  share_high
 +       share_low  share_high share_low  share_high
-+       share_low  share_high share_high share_low  share_comp vrefh vrefl vdd 0 sar_adc
++       share_low  share_high share_high share_low
++       share_low  share_low  share_low  share_low  share_low  share_low  share_low
++       share_comp vrefh vrefl vdd 0 sar_adc
 
 Xshare_load  share_q  share_qn  0  share_comp  vdd  vdd  0  sg13g2_dfrbp_1
 

@@ -38,13 +38,24 @@ def word_levels(word):
     return [valid * VDD, over * VDD] + [bit * VDD for bit in bits]
 
 
-def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycles=20, startup=0):
+def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycles=20, startup=0,
+               dither=None):
     """Waveforms of a run: (vin, code of conversion 1, code of conversion 2) per sample.
 
     words maps a sample index to its own (half codes, valid, over) in place of
     the controller's; a trailing sample of tail_cycles carries the last word.
+    dither maps a sample index to its bits dith_p2..0, dith_n2..0, dith_en,
+    set half a cycle before the sample opens and cleared half a cycle after
+    the hold edge.
     """
     words = words or {}
+    dither = dither or {}
+
+    def dither_at(index, cycle, late):
+        if cycle == 31 and late:
+            index, cycle = index + 1, -1
+        held = cycle < 6 or (cycle == 6 and not late)
+        return [bit * VDD for bit in dither.get(index, (0,) * 7)] if held else [0.0] * 7
     due = []
     for index, (vin, minus, plus) in enumerate(samples):
         word = words.get(index, word_of(minus, plus, shift, index))
@@ -58,7 +69,8 @@ def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycle
         return word_levels(current)
 
     # reset: everything low before the first sample
-    points = [[-5e-9, 0.0, 0.0, 0.0, samples[0][0], 0.0, shift, startup] + word_at(-5e-9)]
+    points = [[-5e-9, 0.0, 0.0, 0.0, samples[0][0], 0.0, shift, startup] + word_at(-5e-9)
+              + dither_at(0, -1, False)]
     top_diff_before, top_diff_after = 0.0, step_v
     cycles = [(index, cycle) for index in range(len(samples)) for cycle in range(32)]
     cycles += [(len(samples), cycle) for cycle in range(tail_cycles)]
@@ -74,7 +86,7 @@ def synthesise(samples, shift=32, path=None, step_v=0.05, words=None, tail_cycle
         for when, clk_level in ((rise + 1e-12, 0.0), (rise + 0.1e-9, 1.0 if strobe else 0.0),
                                 (fall, 1.0 if strobe else 0.0), (fall + 0.1e-9, 0.0)):
             points.append([when, clk_level * VDD, comp * VDD, sample * VDD, vin, top, shift, startup]
-                          + word_at(when))
+                          + word_at(when) + dither_at(index, cycle, when > fall))
     data = np.array(points)
     if path is not None:
         with open(path, "w") as handle:
@@ -330,7 +342,7 @@ def test_garbled_file_fails(tmp_path):
     assert adc_post.main(["adc_post.py", str(tmp_path)]) == 1
 
 
-@pytest.mark.parametrize("column", ["top_diff", "word_valid", "word0"])
+@pytest.mark.parametrize("column", ["top_diff", "word_valid", "word0", "dith_p0", "dith_en"])
 def test_missing_column_fails(tmp_path, column):
     path = tmp_path / "adc_wave.txt"
     synthesise(standard(), path=path)
@@ -356,12 +368,19 @@ def dithered(shift=32, offsets=(300, -200), errors=(0, 0)):
     return rows
 
 
-def startup_run(rows, shift=32, valid=False):
+def startup_run(rows, shift=32, valid=False, dither=None):
     words = {index: (*word_of(minus, plus, shift, index)[:1], int(valid and index > 0),
                      word_of(minus, plus, shift, index)[2])
              for index, (_, minus, plus) in enumerate(rows)}
-    records, first_valid = adc_post.conversions(synthesise(rows, shift=shift, words=words, startup=1))
+    waves = synthesise(rows, shift=shift, words=words, startup=1, dither=dither)
+    records, first_valid = adc_post.conversions(waves)
     return adc_post.startup_figures(records, shift, first_valid)
+
+
+# dith_p2..0, dith_n2..0, dith_en
+LEVEL_5_ON_P = (1, 0, 1, 0, 0, 0, 1)
+LEVEL_6_ON_N = (0, 0, 0, 1, 1, 0, 1)
+LEVEL_0_BOTH = (0, 0, 0, 0, 0, 0, 1)
 
 
 def test_startup_dithered_samples_read_their_shift():
@@ -385,6 +404,26 @@ def test_startup_at_s16():
     assert result["dithered_samples"] == 2
 
 
+def test_startup_phase_converts_at_s32_whatever_the_pin():
+    # pin at S = 16, phase samples 32 apart with dith_en high, sample 0 before the phase
+    rows = dithered(shift=32)
+    rows[0] = (0.0, 551 - 8, 551 + 8)
+    words = {index: (*word_of(minus, plus, 32 if index else 16, index)[:1], 0,
+                     word_of(minus, plus, 32 if index else 16, index)[2])
+             for index, (_, minus, plus) in enumerate(rows)}
+    waves = synthesise(rows, shift=16, words=words, startup=1, dither={1: LEVEL_5_ON_P, 2: LEVEL_6_ON_N})
+    records, first_valid = adc_post.conversions(waves)
+    result = adc_post.startup_figures(records, 16, first_valid)
+    assert result["dither_shift_error_lsb"] == 0
+    assert result["dither_dout_mismatches"] == 0
+    assert result["dithered_samples"] == 2
+
+    # the same samples without dith_en are judged at the pin's S = 16
+    waves = synthesise(rows, shift=16, words=words, startup=1)
+    records, first_valid = adc_post.conversions(waves)
+    assert adc_post.startup_figures(records, 16, first_valid)["dither_shift_error_lsb"] == 16
+
+
 def test_startup_sample_at_its_input_is_not_dithered():
     result = startup_run(dithered(offsets=(300, 0)))
     assert result["dithered_samples"] == 1
@@ -392,6 +431,39 @@ def test_startup_sample_at_its_input_is_not_dithered():
 
 def test_startup_valid_words_are_counted():
     assert startup_run(dithered(), valid=True)["dither_valid_words"] == 2
+
+
+def test_startup_dither_levels_seen():
+    assert startup_run(dithered(), dither={1: LEVEL_5_ON_P, 2: LEVEL_6_ON_N})["dither_levels_seen"] == 2
+    assert startup_run(dithered())["dither_levels_seen"] == 0
+
+
+def test_startup_dither_level_zero_is_not_seen():
+    assert startup_run(dithered(), dither={1: LEVEL_0_BOTH, 2: LEVEL_6_ON_N})["dither_levels_seen"] == 1
+
+
+def test_startup_dither_without_enable_is_not_seen():
+    selects_alone = LEVEL_5_ON_P[:6] + (0,)
+    assert startup_run(dithered(), dither={1: selects_alone, 2: LEVEL_6_ON_N})["dither_levels_seen"] == 1
+
+
+def test_startup_dither_read_at_the_hold_edge():
+    # the next sample's bits arrive half a cycle before it opens, and must not count here
+    assert startup_run(dithered(), dither={3: LEVEL_5_ON_P})["dither_levels_seen"] == 0
+    assert startup_run(dithered(), dither={2: LEVEL_5_ON_P})["dither_levels_seen"] == 1
+
+
+def test_startup_dither_on_a_sample_at_its_input_is_not_counted():
+    rows = dithered(offsets=(300, 0))
+    assert startup_run(rows, dither={1: LEVEL_5_ON_P, 2: LEVEL_6_ON_N})["dither_levels_seen"] == 1
+
+
+def test_startup_dither_bit_at_mid_level_fails():
+    rows = dithered()
+    waves = synthesise(rows, startup=1, dither={1: LEVEL_5_ON_P})
+    waves["dith_n1"] = np.full_like(waves["dith_n1"], VDD / 2)
+    with pytest.raises(adc_post.InputError, match="dith_n1"):
+        adc_post.conversions(waves)
 
 
 def test_startup_end_code_is_counted():

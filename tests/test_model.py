@@ -77,9 +77,10 @@ def test_design_levels_known_codes(binary):
 
 
 def test_true_weights_follow_the_injected_step(binary):
-    exact = figures(binary, f"+params={DESIGN}", "+case=weights", "+samples=10", *QUIET)
+    # three samples from reset, before the first update of the start-up phase
+    exact = figures(binary, f"+params={DESIGN}", "+case=weights", "+samples=3", *QUIET)
     assert exact["weight_error_lsb"] < 0.002
-    plus = figures(binary, f"+params={DESIGN}", "+case=weights", "+samples=10", "+step_codes=2", *QUIET)
+    plus = figures(binary, f"+params={DESIGN}", "+case=weights", "+samples=3", "+step_codes=2", *QUIET)
     assert plus["weight_error_0"] == pytest.approx(503 * 2 / 34, abs=0.1)
     assert plus["weight_error_1"] == pytest.approx(274 * 2 / 34, abs=0.1)
 

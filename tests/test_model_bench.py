@@ -127,6 +127,7 @@ STAND_IN = """\
     seed = int(arguments["seed"])
     case = arguments["case"]
     off = arguments.get("loop") == "off"
+    frozen = arguments.get("loop") == "frozen"
 
     def write(total):
         dout = total if off else np.floor(total + 0.5)
@@ -145,11 +146,22 @@ STAND_IN = """\
         codes = np.arange(-525, 526)
         widths = np.ones(codes.size)
         widths[codes == (-37 if off else 100)] = 0.0 if off else 1.5
+        if frozen:
+            widths[codes == 100] = 1.0
         transitions = np.concatenate(([0.0], np.cumsum(widths)))
         position = (np.arange(RAMP) + 0.5) * transitions[-1] / RAMP
         index = np.searchsorted(transitions, position, side="right") - 1
         write(2.0 * codes[index] * (1.0 if off else 1.003))
         print(f"ramp_samples = {RAMP}")
+        print("over_range_samples = 0")
+    elif case == "static":
+        levels = np.linspace(-0.92, 0.92, 8192)
+        codes = np.floor(levels * 560 / 0.92)
+        total = 2.0 * codes + np.where(codes == 100, 0.6 if off else 0.0, 0.0)
+        with open(arguments["codes"], "w") as handle:
+            handle.write("".join(f"{level:.9f} {int(round(value))} {value:.10f}\\n"
+                                 for level, value in zip(levels, total)))
+        print("static_levels = 8192")
         print("over_range_samples = 0")
     elif case == "weights":
         print(f"weight_error_lsb = {0.3 if seed == HEAVY_SEED else 0.1}")
@@ -159,6 +171,8 @@ STAND_IN = """\
         if case.startswith(("r11_", "r12_", "startup_")):
             print(f"{case}_cal_short = {int(case.startswith('startup_held_p0p9'))}")
             print(f"{case}_fewest_updates = 3072")
+            print(f"{case}_phase_samples = 40000")
+            print(f"{case}_refused_patterns = 0")
         if worst > 0.5:
             print(f"miss {case} worst_lsb = {worst}")
         print(f"misses = {int(worst > 0.5)}")
@@ -229,6 +243,22 @@ def test_seeds_bench_code_density(tmp_path):
     assert figures["rounding_off_rms_lsb"] == 0.0
 
 
+def test_seeds_bench_keeps_frozen_and_running_apart(tmp_path):
+    binary, params = stand_in(tmp_path)
+    figures = figures_of(model_bench.seeds_bench(binary, params, tmp_path))
+    assert figures["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert figures["dnl_frozen_lsb"] < 0.05
+    assert figures["missing_codes_frozen"] == 0
+
+
+def test_seeds_bench_static_sweeps(tmp_path):
+    binary, params = stand_in(tmp_path)
+    figures = figures_of(model_bench.seeds_bench(binary, params, tmp_path))
+    assert figures["static_inl_lsb"] < 0.1
+    assert figures["static_inl_off_lsb"] == pytest.approx(0.3, abs=0.1)
+    assert figures["static_levels"] == 8192
+
+
 def test_seeds_bench_fails_on_a_short_ramp(tmp_path):
     binary, params = stand_in(tmp_path, ramp=model_bench.RAMP_LENGTH - 1)
     with pytest.raises(model_bench.BenchError, match="expected"):
@@ -261,6 +291,8 @@ def test_cases_bench_counts_listed_misses(tmp_path):
                        "listed_miss r12_sine_100hz_s_plus2_worst_lsb = 0.9000"]
     assert figures["r12_ramp_s_plus2_fewest_updates"] == 3072
     assert figures["r12_ramp_s_plus2_cal_short"] == 0
+    assert figures["r12_ramp_s_plus2_phase_samples"] == 40000
+    assert figures["r12_ramp_s_plus2_refused_patterns"] == 0
 
 
 def test_cases_bench_reads_the_short_flag_of_a_start_up_case(tmp_path):

@@ -16,11 +16,14 @@ REFERENCE = 0.9
 STEP = 0.1e-9
 RAMP = 100e-12
 SLOT = 30e-9
+DITHER_SLOT = 60e-9
 
 # shares as the array bench found them at the typical corner, rounded
 SHARES = {"11a": 0.303, "11b": 0.1275, "10": 0.2344, "9": 0.1275, "8": 0.0693, "7": 0.0376,
           "6": 0.0205, "5": 0.0111, "4": 0.0060, "3": 0.0034, "2": 0.0017, "1": 0.00086,
           "0": 0.00085, "x": 0.01365, "y": 0.01366}
+# one dither unit on P and two on N, unequal so that a swap of the sides shows
+DITHER_SHARES = {"dither_p": 0.00074, "dither_n": 0.00151}
 # P controls in the sampling pattern 1001 0110 1010, injection X +1 and Y -1
 PATTERN = {f"dac_p{bit}": int(level) for bit, level in zip(range(11, -1, -1), "100101101010")}
 PATTERN.update({"inj_p1": 0, "inj_p0": 1})
@@ -45,18 +48,37 @@ def settle(time, target, tau=0.5e-9):
 # ------------------------------------------------------------------------------
 
 def array_schedule():
-    """Fall of atten and flip times of each P control, as the array bench orders them."""
+    """Fall of atten, flip times of each P control and the dither slots, as the array bench orders them."""
     atten = 238.75e-9
     now = atten + SLOT
     flips = {}
     for name in [f"dac_p{bit}" for bit in range(11, -1, -1)] + ["inj_p1", "inj_p0"]:
         flips[name] = [now, now + SLOT]
         now += 2 * SLOT
-    return flips, atten, now
+    # dith_en rises, the select goes to level 7 and back, dith_en falls
+    dither = {}
+    for side in ("p", "n"):
+        dither[side] = now
+        now += 2 * SLOT + 2 * DITHER_SLOT
+    return flips, atten, dither, now
 
 
-def array_waves(shares=SHARES, sign=1.0, drop_partner=None, skew=0.0, drift=2e-6, atten_sign=1.0):
-    flips, atten_fall, stop = array_schedule()
+def dither_controls(time, starts, enable=True, lazy_bit=None):
+    waves = {"dith_en": np.zeros_like(time)}
+    for side, start in starts.items():
+        select = ramp(time, start + SLOT, 0, SUPPLY) - ramp(time, start + SLOT + DITHER_SLOT, 0, SUPPLY)
+        for bit in (2, 1, 0):
+            name = f"dith_{side}{bit}"
+            waves[name] = np.zeros_like(time) if name == lazy_bit else select
+        if enable:
+            waves["dith_en"] = (waves["dith_en"] + ramp(time, start, 0, SUPPLY)
+                                - ramp(time, start + SLOT + 2 * DITHER_SLOT, 0, SUPPLY))
+    return waves
+
+
+def array_waves(shares=SHARES, sign=1.0, drop_partner=None, skew=0.0, drift=2e-6, atten_sign=1.0,
+                dither=DITHER_SHARES, dither_sign=1.0, enable=True, lazy_bit=None):
+    flips, atten_fall, dither_starts, stop = array_schedule()
     time = np.arange(0, stop, STEP)
     waves = {"time": time}
     waves["sample"] = ramp(time, 20e-9, 0, SUPPLY) - ramp(time, 207.5e-9, 0, SUPPLY)
@@ -81,6 +103,13 @@ def array_waves(shares=SHARES, sign=1.0, drop_partner=None, skew=0.0, drift=2e-6
 
     # the 149-unit part leaves the input for vrefl on P and vrefh on N
     difference -= atten_sign * np.where(time >= atten_fall, shares["11b"] * REFERENCE, 0.0)
+
+    # level 7 lifts a dither bottom plate by 7/8 Vr, on P raising top_p - top_n
+    waves.update(dither_controls(time, dither_starts, enable, lazy_bit))
+    for side, start in dither_starts.items():
+        raised = (time >= start + SLOT) & (time < start + SLOT + DITHER_SLOT)
+        lift = dither_sign * dither[f"dither_{side}"] * 7 / 8 * REFERENCE
+        difference += np.where(raised, lift if side == "p" else -lift, 0.0)
     difference = settle(time, difference) + drift * time / time[-1]
     waves["top_p"] = 0.6 + difference / 2
     waves["top_n"] = 0.6 - difference / 2
@@ -152,11 +181,54 @@ def test_unequal_steps_out_and_back_fail():
         mc.array_shares(array_waves(drift=2e-3), SUPPLY, REFERENCE)
 
 
-def test_array_file_missing_column_fails(tmp_path):
+def test_dither_shares_known_answer():
+    found = mc.dither_shares(array_waves(), SUPPLY, REFERENCE)
+    assert set(found) == set(DITHER_SHARES)
+    for group, share in DITHER_SHARES.items():
+        assert found[group] == pytest.approx(share, rel=1e-3)
+
+
+def test_dither_shares_follow_their_sides():
+    swapped = {"dither_p": DITHER_SHARES["dither_n"], "dither_n": DITHER_SHARES["dither_p"]}
+    found = mc.dither_shares(array_waves(dither=swapped), SUPPLY, REFERENCE)
+    assert found["dither_p"] == pytest.approx(swapped["dither_p"], rel=1e-3)
+    assert found["dither_n"] == pytest.approx(swapped["dither_n"], rel=1e-3)
+
+
+def test_dither_wrong_sign_fails():
+    with pytest.raises(InputError, match="wrong way"):
+        mc.dither_shares(array_waves(dither_sign=-1.0), SUPPLY, REFERENCE)
+
+
+def test_dither_without_enable_fails():
+    with pytest.raises(InputError, match="dith_en"):
+        mc.dither_shares(array_waves(enable=False), SUPPLY, REFERENCE)
+
+
+def test_dither_select_bit_that_never_flips_fails():
+    with pytest.raises(InputError, match="dith_n0"):
+        mc.dither_shares(array_waves(lazy_bit="dith_n0"), SUPPLY, REFERENCE)
+
+
+def test_dither_slot_missing_fails():
     waves = array_waves()
-    del waves["dac_n3"]
+    for bit in (2, 1, 0):
+        waves[f"dith_p{bit}"] = np.zeros_like(waves["time"])
+    with pytest.raises(InputError, match="dith_p2"):
+        mc.dither_shares(waves, SUPPLY, REFERENCE)
+
+
+def test_dither_unequal_steps_out_and_back_fail():
+    with pytest.raises(InputError, match="dither_.* out and"):
+        mc.dither_shares(array_waves(drift=2e-3), SUPPLY, REFERENCE)
+
+
+@pytest.mark.parametrize("column", ["dac_n3", "dith_n1", "dith_en"])
+def test_array_file_missing_column_fails(tmp_path, column):
+    waves = array_waves()
+    del waves[column]
     write_table(tmp_path / "array_wave.txt", waves)
-    with pytest.raises(InputError, match="dac_n3"):
+    with pytest.raises(InputError, match=column):
         mc.read_named(tmp_path / "array_wave.txt", required=mc.ARRAY_COLUMNS)
 
 
@@ -342,6 +414,7 @@ def parameter_values():
               "top_capacitance_f": 2.857e-12, "sampler_gain": 0.9998, "sampler_offset_v": -1e-7,
               "comparator_offset_v": -4.86e-5, "comparator_noise_v": 1.55e-4, "decision_points": 3}
     values.update({f"share_{group}": share for group, share in SHARES.items()})
+    values.update({f"share_{group}": share for group, share in DITHER_SHARES.items()})
     for index, (overdrive, delay) in enumerate(((1e-4, 2.85e-9), (1e-3, 2.62e-9), (5e-2, 2.06e-9))):
         values[f"decision_{index}_overdrive_v"] = overdrive
         values[f"decision_{index}_time_s"] = delay
@@ -355,11 +428,17 @@ def test_parameter_file_round_trip(tmp_path):
     assert "decision_points        = 3\n" in path.read_text()
 
 
-def test_parameter_file_missing_key_fails():
+@pytest.mark.parametrize("key", ["share_7", "share_dither_n"])
+def test_parameter_file_missing_key_fails(key):
     values = parameter_values()
-    del values["share_7"]
-    with pytest.raises(mc.ParameterError, match="share_7"):
+    del values[key]
+    with pytest.raises(mc.ParameterError, match=key):
         mc.format_parameters(values)
+
+
+def test_design_parameters_read():
+    values = mc.read_parameters(mc.ROOT / "model" / "design.params")
+    assert values["share_dither_n"] > values["share_dither_p"] > 0
 
 
 def test_parameter_file_unknown_key_fails():
@@ -387,6 +466,8 @@ def test_physical_ranges_pass():
 
 @pytest.mark.parametrize("key, value", [
     ("share_3", -0.0034),
+    ("share_dither_p", 0.0),
+    ("share_dither_n", 1.2),
     ("share_11a", 0.8),
     ("top_capacitance_f", 2.857e-15),
     ("sampler_gain", 0.5),
@@ -417,15 +498,38 @@ def test_log_errors(tmp_path):
         mc.log_errors(tmp_path / "missing.log")
 
 
-def test_deck_takes_header_netlist_and_top_level():
-    text = mc.build_deck("model_array", "/run/header.spice", "/run/cells.spice", "/pdk")
+def write_netlist(folder, cells):
+    path = folder / "cells.spice"
+    path.write_text("* cells of the bench\n" + "".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    return path
+
+
+def test_deck_takes_header_netlist_and_top_level(tmp_path):
+    netlist = write_netlist(tmp_path, ["sar_bootstrap", "sar_dac", "sar_core"])
+    text = mc.build_deck("model_array", "/run/header.spice", str(netlist), "/pdk")
     lines = text.splitlines()
     assert lines[0].startswith("model characterisation")
-    assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
+    assert lines[1:4] == [".include /run/header.spice", f".include {netlist}",
                           f".include /pdk/{mc.STDCELLS}"]
     assert ".subckt sar_adc" in text
     assert "$ROOT" not in text
     assert not any(line.startswith(".include") and "sar_" in line for line in lines)
+
+
+def test_deck_takes_unlisted_blocks_from_their_schematics(tmp_path):
+    netlist = write_netlist(tmp_path, ["sar_bootstrap", "sar_dac", "sar_core"])
+    text = mc.build_deck("model_array", "/run/header.spice", str(netlist), "/pdk").lower()
+    assert text.count(".subckt sar_dither") == 1
+    assert ".subckt sar_core" not in text
+
+    netlist = write_netlist(tmp_path, ["sar_bootstrap", "sar_dac", "sar_core", "sar_dither"])
+    text = mc.build_deck("model_array", "/run/header.spice", str(netlist), "/pdk").lower()
+    assert ".subckt sar_dither" not in text
+
+
+def test_deck_without_netlist_fails(tmp_path):
+    with pytest.raises(InputError):
+        mc.build_deck("model_array", "/run/header.spice", str(tmp_path / "absent.spice"), "/pdk")
 
 
 def test_every_deck_has_one_thread():

@@ -44,7 +44,8 @@ Aclk   [clk_v rst_v shift_v cal_v zero_v word_v we_v] [clk rst_n shift_sel cal_e
 Actrl [clk rst_n shift_sel cal_en comp word zero word zero
 +      word zero word zero zero word zero word word word zero zero zero zero word word zero word word zero
 +      w_we]
-+     [dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++     [dith_p2 dith_p1 dith_p0 dith_n2 dith_n1 dith_n0 dith_en
++      dout_valid over_range d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 +      sample atten comp_clk p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 +      n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 inj_p1 inj_p0 inj_n1 inj_n0
 +      r19 r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]

@@ -10,18 +10,21 @@ a code, and an LMS loop in the controller trims the twelve digital weights in
 the background until the two results differ by exactly S (offset double
 conversion). A fine output word keeps the mean to 1/32 code for a monitor
 channel that averages. After reset with cal_en high, or on a cal_start pulse,
-a start-up calibration dithers the sampling pattern, so that the weights
-calibrate on held or slow inputs, and reports a weight left short on
-cal_short.
+a start-up calibration places the held value in the threshold windows of each
+weight in turn and adds a sub-code dither, so that the weights calibrate on
+any held input within +-0.8 V in at most 2^16 samples, and reports a weight
+left short on cal_short.
 
 ## 1 Block diagram
 
 The signal path is shown below. Each side has its own bootstrapped switch and
 array of 1103 units (503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1, with the MSB
 split into 354 and 149 units). The comparator core holds the injection
-capacitors on both inputs. The core, the arrays and the switches are drawn
+capacitors on both inputs, and a sub-code dither block (`ip/sar_dither.spice`)
+sits on each top plate. The core, the arrays and the switches are drawn
 (`layout/sar_core.py`, `layout/sar_dac.py`, `layout/sar_bootstrap.py`), and
-every bench simulates their extracted netlists. The controller is not drawn.
+every bench simulates their extracted netlists. The controller and the dither
+blocks are not drawn.
 
 ```
 vinp ─┬─[sar_bootstrap]──── top_p ─┬─[sar_dac P]◄── dac_p[11:0], atten
