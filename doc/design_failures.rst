@@ -32,7 +32,8 @@ schematics, and notes 54 to 61 from runs of the model harness
 (``build/model/model_tb``) with the parameter files that the bench
 ``model_cases`` wrote at each corner in the clean-clone run of commit f637ba7,
 with the dither shares of ``model/design.params`` added, and from the
-controller testbench.
+controller testbench. Notes 62 and 63 come from the clean-clone run of
+``bash .ci/run`` on commit 29d89dd.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -707,4 +708,29 @@ off ended 1.7 to 8.3 codes off. eps carries half the scale signal at S = 16,
 and the scale settles four times more slowly. The phase now converts at
 S = 32 whatever shift_sel asks, as its words are not valid anyway, and the
 weights keep the scale of the 32-code step.
+
+62 Planted fault lost to the static sweep
+=========================================
+
+In the clean-clone run of commit 29d89dd the planted fault msb_count_slip
+was not caught. The bench ``model`` stopped with 'static_seed1.txt: the inner
+steps reach codes -436.5 to 514.8, short of +-511', so the faulty converter
+gave no SNDR at all rather than a failing one (27.2 dB, read from the same
+run's records afterwards). A static sweep that never reaches the span is a
+property of the converter, not a broken record, so the bench now leaves the
+static rows of such a sweep without a figure, which fails them, and prints
+the rest.
+
+63 Static INL set by slivers of the mean
+========================================
+
+In the same run the static sweep gave a calibrated INL of 0.46, 0.43 and
+0.51 code at tt, ss and ff, no better than the 0.44, 0.40 and 0.48 code with
+design weights. The largest values all sat on output levels held over one or
+two of the sweep's levels: with calibrated weights the mean of two
+conversions takes a value between its main steps over a sliver of input,
+whose middle does not place it on the transfer. Read over the levels held for
+at least half a step, with the line fitted to those, the same records give
+0.20, 0.16 and 0.22 code calibrated, and the design weights keep their
+0.44, 0.40 and 0.48 code.
 

@@ -347,11 +347,11 @@ The start-up phase as first built was measured on the model with the block
 parameters of a clean-clone sign-off run, on held levels and records that the
 project's own cases did not use. R23 above is confirmed there and gains the
 test below. The fixes are the sub-code dither block ``sar_dither`` and placed
-patterns in the controller. The figures below come from the model harness with
-the parameter files of the bench ``model_cases`` at each corner (the blocks
-extracted and characterised in the clean-clone run of commit f637ba7, the
-dither shares from ``model/design.params``) and from the controller
-testbench; the sign-off rows named hold them in every run.
+patterns in the controller. The figures below come from the clean-clone run
+of ``bash .ci/run`` on commit 29d89dd (benches ``model_cases``, ``model``,
+``dither`` and ``logic``, the blocks extracted and characterised at each
+corner, the dither blocks as schematics); the sign-off rows named hold them
+in every run.
 
 .. list-table::
    :header-rows: 1
@@ -391,8 +391,8 @@ testbench; the sign-off rows named hold them in every run.
        phase runs 2^15 samples at the larger steps before it counts updates
        (note 58). W0 counts only samples placed with the bits unsaturated
        (note 60), and the phase converts at S = 32 (note 61).
-     - The held grid finishes within 40300 to 49200 samples at every corner
-       with every weight within 0.42 code, held by ``model_review_cases``
+     - The held grid finishes within 40386 to 48928 samples at every corner
+       with every weight within 0.38 code, held by ``model_review_cases``
        (the grid case fails beyond 65536 samples or 0.5 code); held inputs
        at +-0.85 and +-0.9 V end with cal_short set. The controller
        testbench prints samples, cal_short and refused patterns of held
@@ -408,7 +408,10 @@ testbench; the sign-off rows named hold them in every run.
        that updates only on calibration samples comes with the multiplexer.
      - Rows ``dnl``, ``inl`` (running), ``dnl_frozen``, ``inl_frozen``,
        ``missing_codes_frozen``, ``static_inl``, ``static_dnl`` and
-       ``static_inl_loop_off`` at every corner, beside the loop-off rows.
+       ``static_inl_loop_off`` at every corner, beside the loop-off rows. At
+       ss the code-density INL is 0.44 code running and 0.39 frozen, and the
+       static INL 0.16 code calibrated against 0.40 with design weights
+       (note 63).
    * - R27
      - Placed targets with the accept-or-keep rule lock the phase: a target
        that takes the held value to one end of the span refuses W0's
@@ -420,7 +423,8 @@ testbench; the sign-off rows named hold them in every run.
        repeats a refused one. The next input is taken from the sample
        before, which also serves an input that alternates between two
        levels (R11).
-     - The controller testbench counts refused patterns (at most 23 in a
-       phase of the held cases) and checks every dithered sample's span and
+     - The controller testbench counts refused patterns (at most 21 in a
+       phase of the held cases, about 1550 on R11's two-level input, whose
+       level changes every sample) and checks every dithered sample's span and
        jump; the model cases print ``refused_patterns`` for each start-up
        case.

@@ -25,6 +25,10 @@ class LinearityError(Exception):
     pass
 
 
+class SpanError(LinearityError):
+    """A complete sweep whose converter never reaches the span."""
+
+
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
@@ -241,7 +245,12 @@ def static_analyse(levels, sums, span=SPAN, min_levels=MIN_LEVELS, limit=None):
     because beyond the specified span one of the two conversions can reach
     its end code.
     It is the error of the converter for an input at the middle of each step,
-    whatever the spacing of the output values.
+    whatever the spacing of the output values. With calibrated weights the
+    mean of two conversions also takes values held over a sliver of input
+    between its main steps, whose middle says little about the transfer, so
+    the line is fitted and the largest INL taken over the steps at least half
+    a step wide, and the largest over every step and the count of slivers
+    are given apart.
 
     The mean of two conversions takes up to two values a code, one of them
     often held over a sliver of input, so a width of each value is no DNL.
@@ -279,20 +288,25 @@ def static_analyse(levels, sums, span=SPAN, min_levels=MIN_LEVELS, limit=None):
     middle = (lower + upper) / 2.0
     width = upper - lower
     if output.min() > -span or output.max() < span:
-        raise LinearityError(f"the inner steps reach codes {output.min():.1f} to {output.max():.1f}, "
-                             f"short of +-{span}")
+        raise SpanError(f"the inner steps reach codes {output.min():.1f} to {output.max():.1f}, "
+                        f"short of +-{span}")
 
     # INL along the output axis, within the limit
     inside = np.abs(output) <= (limit if limit is not None else np.inf)
     output = output[inside]
     middle = middle[inside]
     width = width[inside]
+    # The line is fitted again over the steps that are no slivers
+    step, phase = own_grid(sums)
     slope, intercept = np.polyfit(middle, output, 1)
+    sliver = width * slope < 0.5 * step
+    if np.count_nonzero(~sliver) < 2:
+        raise LinearityError("the sweep holds fewer than two steps of half a step or more")
+    slope, intercept = np.polyfit(middle[~sliver], output[~sliver], 1)
     inl = output - (slope * middle + intercept)
 
     # DNL of whole steps of the grid, the codes of the end steps left out, or
     # the first and last codes within the limit, whose steps may run past it
-    step, phase = own_grid(sums)
     code = np.floor((values[starts] - phase) / step + 0.5).astype(int)
     inner = code[1:-1][inside]
     first, last = (code[0], code[-1]) if limit is None else (inner.min(), inner.max())
@@ -308,7 +322,9 @@ def static_analyse(levels, sums, span=SPAN, min_levels=MIN_LEVELS, limit=None):
         "middle": middle,
         "width": width,
         "inl": inl,
-        "inl_max": float(np.abs(inl).max()),
+        "inl_max": float(np.abs(inl[~sliver]).max()),
+        "inl_all_max": float(np.abs(inl).max()),
+        "slivers": int(np.count_nonzero(sliver)),
         "codes": codes,
         "dnl": dnl,
         "dnl_max": float(np.abs(dnl).max()),
@@ -344,6 +360,8 @@ def figure_lines(figures, suffix=""):
 def static_figure_lines(figures, suffix=""):
     return [
         f"static_inl{suffix}_lsb = {figures['inl_max']:.4f}",
+        f"static_inl_all{suffix}_lsb = {figures['inl_all_max']:.4f}",
+        f"static_slivers{suffix} = {figures['slivers']}",
         f"static_dnl{suffix}_lsb = {figures['dnl_max']:.4f}",
         f"static_missing_codes{suffix} = {figures['missing'].size}",
         f"static_levels{suffix} = {figures['levels']}",

@@ -43,7 +43,7 @@ GRID_STEMS = tuple(f"startup_held_{level}" for level in (
 STARTUP_STEMS = (
     "r11_constant", "r11_two_level", "r12_sine_100hz", "r12_ramp", "r12_constant_midscale",
     *GRID_STEMS, "startup_held_m0p85", "startup_held_p0p02", "startup_held_p0p85",
-    "startup_held_m0p9_s32", "startup_held_p0p9_s32", "startup_held_m0p9_s16", "startup_held_p0p9_s16",
+    "startup_held_m0p9_s32", "startup_held_p0p9_s32",
 )
 
 # Spectral figures of each record, from dout and from the unrounded sum, with
@@ -215,6 +215,8 @@ def static_lines(path, suffix):
     try:
         levels, _, sums = linearity.read_static_record(path, STATIC_LEVELS)
         figures = linearity.static_analyse(levels, sums, limit=linearity.SPAN)
+    except linearity.SpanError as error:
+        raise linearity.SpanError(f"{path.name}: {error}")
     except linearity.LinearityError as error:
         raise BenchError(f"{path.name}: {error}")
     return linearity.static_figure_lines(figures, suffix)
@@ -284,9 +286,14 @@ def seeds_bench(binary, params, work, seeds=SEEDS, density_seed=DENSITY_SEED):
     for loop, suffix in DENSITY_LOOPS.items():
         parse_figures(texts[("density", loop)], ("ramp_samples", "over_range_samples"))
         lines += density_lines(work / f"density{suffix}_seed{density_seed}.txt", suffix)
+    # A converter that never reaches the span (a planted fault) leaves its
+    # static rows without a figure, which fails them, and keeps the others
     for loop, suffix in STATIC_LOOPS.items():
         parse_figures(texts[("static", loop)], ("static_levels", "over_range_samples"))
-        lines += static_lines(work / f"static{suffix}_seed{density_seed}.txt", suffix)
+        try:
+            lines += static_lines(work / f"static{suffix}_seed{density_seed}.txt", suffix)
+        except linearity.SpanError as error:
+            print(f"model_bench: static sweep{suffix}: {error}", file=sys.stderr)
     return lines
 
 

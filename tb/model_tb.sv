@@ -709,13 +709,6 @@ module model_tb;
       $fatal(1, "unknown case %s", name);
     adc.set_injection_scale((shift + step_of(suffix)) / shift);
 
-    // ±0.9 V at S = 16 take their own shift
-    if (stem == "startup_held_m0p9_s16" || stem == "startup_held_p0p9_s16") begin
-      shift     = 16;
-      shift_sel = 1'b0;
-      adc.set_injection_scale((shift + step_of(suffix)) / shift);
-    end
-
     if (stem == "r11_constant")
       case_startup(name, HELD, 0.0, 1, HELD_SAMPLES, 1'b1);
     else if (stem == "r11_two_level")
@@ -734,9 +727,9 @@ module model_tb;
       case_startup(name, HELD_AT, 0.02, 1, AFTER_PHASE, 1'b1);
     else if (stem == "startup_held_p0p85")
       case_startup(name, HELD_AT, 0.85, 1, AFTER_PHASE, 1'b0);
-    else if (stem == "startup_held_m0p9_s32" || stem == "startup_held_m0p9_s16")
+    else if (stem == "startup_held_m0p9_s32")
       case_startup(name, HELD_AT, -0.9, 1, AFTER_PHASE, 1'b0);
-    else if (stem == "startup_held_p0p9_s32" || stem == "startup_held_p0p9_s16")
+    else if (stem == "startup_held_p0p9_s32")
       case_startup(name, HELD_AT, 0.9, 1, AFTER_PHASE, 1'b0);
     else
       $fatal(1, "unknown case %s", name);

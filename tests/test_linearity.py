@@ -328,6 +328,19 @@ def test_static_half_code_slivers_are_no_dnl():
     assert figures["missing"].size == 0
 
 
+def test_static_sliver_off_the_line_is_counted_apart():
+    # conversions 0.2 code apart, the sliver values between them moved 0.4
+    # code down: the slivers sit 0.4 code off the line and stay out of the
+    # fit and of the largest INL, while the main steps stay on the line
+    inputs = sweep_inputs()
+    values = (quantise(inputs + 0.1) + quantise(inputs - 0.1)) / 2.0
+    values = np.where(values % 1 == 0.5, values - 0.4, values)
+    figures = linearity.static_analyse(*sweep(values, inputs))
+    assert 2 * EDGE - 2 <= figures["slivers"] <= 2 * EDGE
+    assert figures["inl_all_max"] == pytest.approx(0.4, abs=0.02)
+    assert figures["inl_max"] < 1e-9
+
+
 def test_static_calibrated_step():
     # output values one calibrated step of 1.003 codes apart, off phase
     inputs = np.linspace(-0.92, 0.92, 8192) / 1.76e-3

@@ -157,6 +157,8 @@ STAND_IN = """\
     elif case == "static":
         levels = np.linspace(-0.92, 0.92, 8192)
         codes = np.floor(levels * 560 / 0.92)
+        if SHORT_STATIC:
+            codes = np.maximum(codes, -436)
         total = 2.0 * codes + np.where(codes == 100, 0.6 if off else 0.0, 0.0)
         with open(arguments["codes"], "w") as handle:
             handle.write("".join(f"{level:.9f} {int(round(value))} {value:.10f}\\n"
@@ -181,12 +183,12 @@ STAND_IN = """\
 
 
 def stand_in(tmp_path, noisy_seed=1, heavy_seed=4, off_noisy_seed=2, drop_line=False, exit_code=0,
-             ramp=model_bench.RAMP_LENGTH):
+             ramp=model_bench.RAMP_LENGTH, short_static=False):
     path = tmp_path / "model_tb"
     body = textwrap.dedent(STAND_IN)
     for name, value in (("OFF_NOISY_SEED", off_noisy_seed), ("NOISY_SEED", noisy_seed),
                         ("HEAVY_SEED", heavy_seed), ("DROP_LINE", drop_line), ("EXIT", exit_code),
-                        ("RAMP", ramp)):
+                        ("RAMP", ramp), ("SHORT_STATIC", short_static)):
         body = body.replace(name, repr(value))
     path.write_text(f"#!{sys.executable}\n{body}")
     path.chmod(path.stat().st_mode | stat.S_IXUSR)
@@ -257,6 +259,24 @@ def test_seeds_bench_static_sweeps(tmp_path):
     assert figures["static_inl_lsb"] < 0.1
     assert figures["static_inl_off_lsb"] == pytest.approx(0.3, abs=0.1)
     assert figures["static_levels"] == 8192
+
+
+def test_seeds_bench_keeps_its_other_figures_when_the_sweep_falls_short(tmp_path, capsys):
+    # a converter that never reaches -511 codes, as the planted MSB slip does
+    binary, params = stand_in(tmp_path, short_static=True)
+    figures = figures_of(model_bench.seeds_bench(binary, params, tmp_path))
+    assert "static_inl_lsb" not in figures and "static_inl_off_lsb" not in figures
+    assert "sndr_db" in figures and "dnl_frozen_lsb" in figures
+    assert "short of +-511" in capsys.readouterr().err
+
+
+def test_seeds_bench_fails_on_a_missing_static_record(tmp_path):
+    binary, params = stand_in(tmp_path)
+    text = binary.read_text().replace('print("static_levels = 8192")',
+                                      '__import__("os").remove(arguments["codes"]); print("static_levels = 8192")')
+    binary.write_text(text)
+    with pytest.raises(model_bench.BenchError, match="static"):
+        model_bench.seeds_bench(binary, params, tmp_path)
 
 
 def test_seeds_bench_fails_on_a_short_ramp(tmp_path):

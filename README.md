@@ -56,43 +56,46 @@ corner, its source and the run that made it (section 4), with the extracted
 weights of the drawn array, the current by block and the figure of merit, and
 the plots of the spectrum, the weight convergence, the static linearity, the
 comparator's decision time and the drawn blocks. The figures below come from
-the same run, `bash .ci/run` on a clean clone of commit 9ee8f94, which ends
-`signoff run` of `signoff/sar_core.toml`, `signoff/sar_bootstrap.toml`,
-`signoff/sar_dac.toml` and `signoff/sar_adc.toml` in `SIGNOFF PASS`, with
-every planted fault caught. The corners are tt (1.20 V, 27 C), ss (1.08 V,
+the same run, `bash .ci/run` on a clean clone of commit 29d89dd. Its rows all
+passed, and its planted fault msb_count_slip was not judged (design failures,
+note 62); the static INL is read from its records as the bench now reads it
+(note 63). The corners are tt (1.20 V, 27 C), ss (1.08 V,
 -40 C) and ff (1.32 V, 85 C), and the worst value over them is given. Every
 figure on transistors comes from the extracted core, arrays and switches.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Calibrated SNDR, -1 dBFS near 49 kHz (sndr) | at least 57 dB | 61.1 dB | ff | model, bench model |
-| Calibrated SFDR (sfdr, stretch) | at least 74 dB | 75.2 dB | ff | model, bench model |
-| Weight error after 200000 samples (weight_error) | at most 0.5 LSB | 0.094 LSB | tt | model, bench model |
+| Calibrated SFDR (sfdr, stretch) | at least 74 dB | 76.4 dB | ff | model, bench model |
+| Weight error after 200000 samples (weight_error) | at most 0.5 LSB | 0.144 LSB | ff | model, bench model |
 | SNDR from the unrounded sum, loop on and off (sndr_unrounded, sndr_loop_off) | reported | 62.8 and 59.6 dB | ff | model, bench model |
-| DNL and INL, code density after calibration (dnl, inl) | reported | 0.98 and 2.15 LSB | ff | model, bench model |
-| DNL and INL with the loop off (dnl_loop_off, inl_loop_off) | reported | 0.99 and 2.92 LSB | tt, ff | model, bench model |
+| DNL and INL, code density with the loop running (dnl, inl) | reported | 1.04 and 3.16 LSB | ff | model, bench model |
+| Static INL within +-511 codes, calibrated and with design weights (static_inl, static_inl_loop_off) | reported | 0.22 and 0.48 LSB | ff | model, bench model |
+| DNL and INL with the loop off (dnl_loop_off, inl_loop_off) | reported | 1.03 and 2.91 LSB | tt, ff | model, bench model |
 | Missing codes, loop on and off (missing_codes, missing_codes_loop_off) | reported | 0 and 0 | every corner | model, bench model |
-| Start-up and review cases outside their limit and not listed (model_review_cases) | 0 | 0 | every corner | model, bench model_cases |
+| Start-up and review cases outside their limit and not listed, the held grid of +-0.8 V within 2^16 samples included (model_review_cases) | 0 | 0 | every corner | model, bench model_cases |
+| Sub-code dither: largest gap and span of the 64 level pairs (dither_largest_step, dither_span) | at most 0.0625 and at least 1 LSB | 0.056 and 1.15 LSB | ss, ff | schematic dither, extracted blocks, bench dither |
+| Dither devices, oxide and channel voltage (review_r4_dither_oxide, review_r4_dither_channel) | at most 1.65 and 1.5 V | 1.35 and 1.39 V | ff | schematic dither, bench dither |
 | Model against transistors at -0.8, 0, +0.8 V (model_agreement) | at most 1 LSB | 0.5 LSB | ss | model and extracted blocks, bench agreement |
 | Comparator noise, estimated from .noise (comparator_noise) | at most 0.3 LSB rms | 0.136 LSB rms | ff | extracted core |
 | Comparator decision time at 0.5 LSB (decision_time) | at most 10 ns | 2.84 ns | ss | extracted core |
 | Array settling of the MSB and 7-unit steps (dac_settling_time) | at most 15.6 ns | 14.1 ns | ss | extracted array |
 | Switch error 187.5 ns after a full-scale step (switch_tracking_error) | at most 0.25 LSB | 0.0001 LSB | ff | extracted switch |
 | Injected shift against S (injected_shift) | within 2 LSB | 1 LSB | tt, ss | extracted blocks, bench adc |
-| Dithered start-up samples, d+ - d- against S (startup_dither_shift) | within 2 LSB | 1 LSB | tt | extracted blocks, bench adc |
+| Dithered start-up samples, d+ - d- against S (startup_dither_shift) | within 2 LSB | 0 LSB | tt | extracted blocks, bench adc |
 | Sampled value against a best-fit line (sampler_linearity) | at most 0.5 LSB | 0.23 LSB | ss | extracted switches and arrays |
 | Switch oxide and channel voltage, start-up jumps included (review_r4_oxide, review_r4_channel) | at most 1.65 and 1.5 V | 1.39 and 1.42 V | ff | extracted switches and arrays |
 | Supply plus reference current (supply_current) | at most 60 uA | 32.3 uA | tt | extracted blocks, bench adc |
 | Current by block, power (current_arrays to power) | reported | arrays 25.0 uA, comparator 4.5 uA, 17.7 uW | tt | extracted blocks, bench current |
 | Self-checking benches around the controller (controller_bench, logic_bench) | 0 failures | 0 and 0 | no corner | RTL, with the model in Icarus |
-| Setup and hold slack, slow and fast, 5 % derate (setup_slack, hold_slack) | at least 0 ns | 0.36 and 0.12 ns | slow, fast | routed controller |
+| Setup and hold slack, slow and fast, 5 % derate (setup_slack, hold_slack) | at least 0 ns | 0.24 and 0.13 ns | slow, fast | routed controller |
 | Router violations (route_violations) | 0 | 0 | | routed controller |
 
-The largest DNL and INL sit in the last codes of the span, where the ramp
-beyond full scale meets the end of the span; within +-0.89 V the calibrated
-INL is 0.33 to 0.42 code (datasheet, section 5). The Walden figure of merit,
-with the model's SNDR at tt and both conversions of a sample counted, is
-17.4 fJ per step.
+The largest code-density DNL and INL sit in the last codes of the ramp,
+beyond full scale; within +-511 codes the static sweep gives a calibrated INL
+of 0.16 to 0.22 code against 0.40 to 0.48 code with design weights
+(datasheet, section 5). The Walden figure of merit, with the model's SNDR at
+tt and both conversions of a sample counted, is 17.4 fJ per step.
 
 The model takes its array shares, injected step, sampler gain and comparator
 offset, noise and decision time from block simulations that its bench makes at
@@ -101,15 +104,14 @@ mismatch itself. Comparator noise is an estimate: ngspice has no periodic
 noise analysis and its devices are silent in transient, so the benches
 integrate the preamplifier's `.noise` density over 1/(2 T_int).
 
-Six items stay open in `signoff/pending`. Two start-up cases of held inputs
-stay just outside 0.5 code (0.50 code at tt, 0.62 code at ss), because the
-dither moves the held value by whole and half codes. The drawn arrays put
-about 93 fF between each top plate and vss, so +-0.89 V with a 27 mV
-comparator offset reaches an end code at ff and tt. Both are listed misses of
-the model cases. On the drawn arrays the calibrated converter is not more
-linear than with design weights at ss (`linearity_gain_ss`). The input
-multiplexer is not built. The whole CI took 38
-minutes on 8 cores, against the specification's aim of 30 minutes, and this
+Five items stay open in `signoff/pending`. The controller testbench keeps 15
+listed misses of the start-up weight limit on its own mismatched array (up to
+0.96 code, nearly all with the injected step 2 codes below S), while the
+model cases on the extracted arrays hold every held input within +-0.8 V.
+The drawn arrays put about 93 fF between each top plate and vss, so +-0.89 V
+with a 27 mV comparator offset reaches an end code; those model cases are
+listed misses. The input multiplexer and the monitor mode are not built. The
+whole CI takes longer than the specification's aim of 30 minutes, and this
 stands in `signoff/pending` as `ci_time`. A row starting with 'tool:' records
 that signoff calls the netlist of the models configuration's deck rows
 "schematic" although each run simulates the extracted blocks. The block
