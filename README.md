@@ -56,10 +56,10 @@ corner, its source and the run that made it (section 4), with the extracted
 weights of the drawn array, the current by block and the figure of merit, and
 the plots of the spectrum, the weight convergence, the static linearity, the
 comparator's decision time and the drawn blocks. The figures below come from
-the same run, `bash .ci/run` on a clean clone of commit 29d89dd. Its rows all
-passed, and its planted fault msb_count_slip was not judged (design failures,
-note 62); the static INL is read from its records as the bench now reads it
-(note 63). The corners are tt (1.20 V, 27 C), ss (1.08 V,
+the same run, `bash .ci/run` on a clean clone of commit 26429fd, which ends
+`signoff run` of `signoff/sar_core.toml`, `signoff/sar_bootstrap.toml`,
+`signoff/sar_dac.toml` and `signoff/sar_adc.toml` in `SIGNOFF PASS`, with
+every planted fault caught. The corners are tt (1.20 V, 27 C), ss (1.08 V,
 -40 C) and ff (1.32 V, 85 C), and the worst value over them is given. Every
 figure on transistors comes from the extracted core, arrays and switches.
 
@@ -134,9 +134,10 @@ with
     python3 scripts/model_bench.py --params model/design.params --cases
 
 which print the SNDR, SFDR and weight error of four seeds from dout and from
-the unrounded sum with the loop on and off, and the code-density linearity
-(76 s), and the review and start-up cases (the bench model_cases took about
-ten minutes at each corner in the CI run, its characterisation included).
+the unrounded sum with the loop on and off, the code-density linearity with the
+loop running, frozen and off, and the static sweeps
+(96 s), and the review and start-up cases (the bench model_cases took about
+seven minutes at each corner in the CI run, its characterisation included).
 
 The controller goes through the kit's stock OpenROAD flow in `build/flow` with
 `make flow` (about 6 minutes on 2 cores). `make layout` writes the drawn
@@ -158,7 +159,7 @@ start-up patterns of the sampler bench.
 
 The full check installs what it needs, builds the controller library and the
 model, runs the measurement tests and the whole sign-off run, and prints the
-open items of `signoff/pending` (about 40 minutes on 8 cores):
+open items of `signoff/pending` (30 to 47 minutes on 8 cores in the last two clean-clone runs):
 
     bash .ci/run
 
