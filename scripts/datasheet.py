@@ -569,7 +569,7 @@ def static_curves(folder):
         path = os.path.join(folder, f"{stem}_seed{STATIC_SEED}.txt")
         try:
             levels, _, total = linearity.read_static_record(path)
-            curves[loop] = linearity.static_analyse(levels, total)
+            curves[loop] = linearity.static_analyse(levels, total, limit=linearity.SPAN)
         except linearity.LinearityError as error:
             raise InputError(str(error))
     return curves
@@ -586,9 +586,12 @@ def static_plot(folder, out, run):
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for panel, loop in zip(axes, ("on", "off")):
         curve = curves[loop]
-        panel.plot(curve["values"], curve["inl"], linewidth=0.5)
+        wide = curve["width"] * curve["gain"] >= 0.5 * curve["step"]
+        panel.plot(curve["values"][wide], curve["inl"][wide], linewidth=0.5)
+        panel.plot(curve["values"][~wide], curve["inl"][~wide], ".", markersize=1.5, color="0.6")
         panel.set_ylabel("INL (LSB)")
-        panel.set_title(f"{labels[loop]}: largest {curve['inl_max']:.2f} LSB", fontsize="medium")
+        panel.set_title(f"{labels[loop]}: largest {curve['inl_max']:.2f} LSB, "
+                        f"slivers (grey) {curve['inl_all_max']:.2f} LSB", fontsize="medium")
         panel.grid(alpha=0.3)
     axes[-1].set_xlabel("Output value (codes)")
     figure.suptitle(f"Model, {TYPICAL}, seed {STATIC_SEED}: static sweep of {curves['on']['levels']} levels")
