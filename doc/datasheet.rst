@@ -248,10 +248,10 @@ takes its first 2^14 samples with mu = 2^-2 and the next 2^14 with mu = 2^-3
 before it counts any update. It then counts the updates of each of W0 to W6,
 those of W0 only in samples placed with the dithered bits unsaturated, and
 ends once each weight has had 3072 updates, or after 2^18 samples, and
-cal_short reports a weight left short. On the model, held inputs within
-+-0.8 V finish within 2^16 samples at every corner, and held inputs at +-0.85
-and +-0.9 V, where W0's window lies beyond the reach of the dither, end with
-cal_short set (section 5). The events that start, stop or touch the phase are
+cal_short reports a weight left short. On the model, in the run of section
+4, held inputs within +-0.8 V finish within 2^16 samples at every corner, and
+held inputs at +-0.85 and +-0.9 V, where W0's window lies beyond the reach of
+the dither, end with cal_short set (section 5). The events that start, stop or touch the phase are
 given below.
 
 .. list-table::

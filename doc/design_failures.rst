@@ -33,7 +33,8 @@ schematics, and notes 54 to 61 from runs of the model harness
 ``model_cases`` wrote at each corner in the clean-clone run of commit f637ba7,
 with the dither shares of ``model/design.params`` added, and from the
 controller testbench. Notes 62 and 63 come from the clean-clone run of
-``bash .ci/run`` on commit 29d89dd.
+``bash .ci/run`` on commit 29d89dd, and note 64 from ``signoff sim
+signoff/sar_adc.toml adc --corner tt_1p20v_27c --at startup=1``.
 
 1 Operating point of the whole-circuit bench
 ============================================
@@ -733,4 +734,14 @@ whose middle does not place it on the transfer. Read over the levels held for
 at least half a step, with the line fitted to those, the same records give
 0.20, 0.16 and 0.22 code calibrated, and the design weights keep their
 0.44, 0.40 and 0.48 code.
+
+64 Start-up run at S = 16 judged at the pin's step
+==================================================
+
+Once the phase converted at S = 32 whatever shift_sel asks (note 61), the
+whole-circuit start-up run at S = 16 read a dither shift error of 16 codes
+and two dout mismatches, because ``scripts/adc_post.py`` judged every sample
+at the step of the shift pin. A sample whose dith_en is high at its hold edge
+belongs to the phase, and the post script now judges it at S = 32, with a
+test that takes the same samples with dith_en low at the pin's S = 16.
 

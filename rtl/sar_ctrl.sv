@@ -345,29 +345,29 @@ module sar_ctrl (
   // Placed patterns
   // ----------------------------------------------------------------------------
 
-  // The target weight moves on to the next weight still short of updates, one
-  // count read a cycle after the updates, once its window has been reached;
-  // a target clamped by the jump bound is kept for up to 16 samples, so that
-  // the held value walks toward a far window, and one outside the span is
-  // dropped at once. A sample in W0's window also
-  // updates most lower weights, so a rule that always targets the weight
-  // with the fewest updates stays on W0; taking the windows in turn gives
-  // each weight its own samples. The threshold comes from a conversion in
-  // design weights, one step a cycle, of a random point within the reach of
-  // the next sample, and the target takes the held value to the middle of
-  // that threshold's window, where the two conversions decide the step
-  // apart. The window nearest the held value would do as well for the
-  // counts, but the held value then cycles through seven fixed places and
-  // the few bit patterns seen there leave the scale of the weights open.
+  // The target weight moves on to the next weight still short of updates,
+  // one count read a cycle after the updates, once its window has been
+  // reached. A target clamped by the jump bound is kept for up to 16 samples,
+  // so that the held value walks toward a far window, and one outside the
+  // span is dropped at once. A sample in W0's window also updates most lower
+  // weights, so a rule that always targets the weight with the fewest updates
+  // stays on W0; taking the windows in turn gives each weight its own samples.
+  //
+  // The threshold comes from a conversion in design weights, one step a
+  // cycle, of a random point within the reach of the next sample, and the
+  // target takes the held value to the middle of that threshold's window,
+  // where the two conversions decide the step apart. The window nearest the
+  // held value would do as well for the counts, but the held value then
+  // cycles through seven fixed places and the few bit patterns seen there
+  // leave the scale of the weights open.
   //
   // The next sample's input is taken as that of the sample before this one,
   // which is the same for a held input and right for one that alternates
   // between two levels. The target is clamped into the span and the jump
   // bound with a margin for the estimate and the placing error, so that a
-  // pattern is seldom refused.
-  // The dithered bits then approach it one bit a cycle in design weights
-  // while conversion 2 runs. The sub-code dither is left out of the
-  // estimate; it moves the held value by at most about a code.
+  // pattern is seldom refused. The dithered bits then approach it one bit a
+  // cycle in design weights while conversion 2 runs. The sub-code dither is
+  // left out of the estimate; it moves the held value by at most about a code.
   localparam int          PLACE_MARGIN  = 16;                  // D units
   localparam int          PATTERN_BASE  = 944;                 // 2 sum(w s) of the sampling pattern
   localparam int          PATTERN_TOTAL = 946;                 // sum of the dithered weights
@@ -431,9 +431,9 @@ module sar_ctrl (
   assign probe_value    = trial_value(probe);
   assign probe_decision = point - 14'sd32 > probe_value;
 
-  // Window middle: S = 32 holds the conversions 32 D units either side of
-  // the held value, S = 16 holds them at -32 and 0.
-  assign window         = threshold + (current_shift ? 14'sd0 : 14'sd16);
+  // The phase converts at S = 32, which holds the two conversions 32 D units
+  // either side of the held value, so the window's middle is the threshold
+  assign window         = threshold;
   assign input_estimate = present - dither_value(pattern) - flip_value(flips);
   assign reach_low      = present + input_held - 14'(JUMP_LIMIT - PLACE_MARGIN);
   assign reach_high     = present + input_held + 14'(JUMP_LIMIT - PLACE_MARGIN);
