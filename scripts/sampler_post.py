@@ -13,6 +13,10 @@ from waves import LSB_V as LSB
 from waves import InputError, read_named
 
 MIN_LEVELS = 17
+
+# A sample just off mid-scale after a full-scale sample of the other sign
+NEAR_MIDSCALE_V = 0.1
+FULL_SCALE_V = 0.8
 SWITCH_CELL = "sar_bootstrap"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 WAVE_FILE = "sampler_wave.txt"
@@ -83,8 +87,8 @@ def window_mean(time, values, start, stop):
     return float(np.mean(np.interp(grid, time, values)))
 
 
-def held_linearity(wave, windows):
-    """Largest deviation of the held difference from its fitted line, in LSB at the input."""
+def held_deviation(wave, windows):
+    """Input of each read window and its held difference's deviation from the fitted line, in LSB at the input."""
     for name in ("time", "in_p", "in_n", "top_p", "top_n"):
         if name not in wave:
             raise InputError(f"{WAVE_FILE}: no column {name}")
@@ -110,8 +114,26 @@ def held_linearity(wave, windows):
     slope, offset = np.polyfit(inputs, outputs, 1)
     if abs(slope) < 1e-3:
         raise InputError("held difference does not follow the input")
-    deviation = (outputs - (slope * inputs + offset)) / slope
-    return float(np.max(np.abs(deviation)) / LSB), float(slope)
+    deviation = (outputs - (slope * inputs + offset)) / slope / LSB
+    return inputs, deviation, float(slope)
+
+
+def sign_change(inputs, deviation):
+    """Largest |deviation| of a sample just off mid-scale read after a full-scale sample of the other sign.
+
+    Both signs must be present, so that each side's input gate is seen
+    approaching mid-scale from either reference.
+    """
+    worst = {}
+    for k in range(1, len(inputs)):
+        before, now = inputs[k - 1], inputs[k]
+        if abs(now) <= NEAR_MIDSCALE_V and abs(before) >= FULL_SCALE_V and before * now < 0:
+            sign = 1 if now > 0 else -1
+            worst[sign] = max(worst.get(sign, 0.0), abs(deviation[k]))
+    if set(worst) != {1, -1}:
+        raise InputError("no sample just off mid-scale after a full-scale sample of the other sign"
+                         " on " + ("either side" if not worst else "both sides"))
+    return max(worst.values())
 
 
 def switch_prefixes(wave):
@@ -163,7 +185,9 @@ def main():
         wave = read_named(os.path.join(directory, WAVE_FILE))
         windows = read_named(os.path.join(directory, WINDOW_FILE))
         devices = read_devices(os.path.join(directory, CELL_FILE), SWITCH_CELL)
-        inl, slope = held_linearity(wave, windows)
+        inputs, deviation, slope = held_deviation(wave, windows)
+        inl = float(np.max(np.abs(deviation)))
+        after_sign_change = sign_change(inputs, deviation)
         oxide, channel = device_stress(wave, devices)
         lowest, highest = plate_range(wave)
     except InputError as error:
@@ -173,6 +197,7 @@ def main():
     print(f"held gain {slope:.5f}, largest oxide voltage on {oxide[1]}, "
           f"largest channel voltage on {channel[1]}")
     print(f"inl_lsb = {inl:.4f}")
+    print(f"sign_change_lsb = {after_sign_change:.4f}")
     print(f"oxide_max_v = {oxide[0]:.4f}")
     print(f"channel_max_v = {channel[0]:.4f}")
     print(f"plate_min_v = {lowest:.4f}")

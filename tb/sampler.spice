@@ -26,59 +26,12 @@ Rrefh    refh_src  vrefh  2
 Rrefl    refl_src  vrefl  2
 
 * ------------------------------------------------------------------------------
-* Inputs
+* Inputs and driven bits
 * ------------------------------------------------------------------------------
 
-* One level a period, stepped after the held value is read. The first three
-* levels give full-scale steps both ways on each side. Periods 20 to 26 hold
-* 0, +0.9 and -0.9 V under the start-up patterns.
-Vsrc_p   src_p  0  pwl(0n       'vcm-0.45'
-+ 270n       'vcm-0.45'   270.1n    'vcm+0.45'
-+ 582.5n     'vcm+0.45'   582.6n    'vcm-0.45'
-+ 895n       'vcm-0.45'   895.1n    'vcm-0.40'
-+ 1207.5n    'vcm-0.40'   1207.6n   'vcm-0.35'
-+ 1520n      'vcm-0.35'   1520.1n   'vcm-0.30'
-+ 1832.5n    'vcm-0.30'   1832.6n   'vcm-0.25'
-+ 2145n      'vcm-0.25'   2145.1n   'vcm-0.20'
-+ 2457.5n    'vcm-0.20'   2457.6n   'vcm-0.15'
-+ 2770n      'vcm-0.15'   2770.1n   'vcm-0.10'
-+ 3082.5n    'vcm-0.10'   3082.6n   'vcm-0.05'
-+ 3395n      'vcm-0.05'   3395.1n   'vcm+0.00'
-+ 3707.5n    'vcm+0.00'   3707.6n   'vcm+0.05'
-+ 4020n      'vcm+0.05'   4020.1n   'vcm+0.10'
-+ 4332.5n    'vcm+0.10'   4332.6n   'vcm+0.15'
-+ 4645n      'vcm+0.15'   4645.1n   'vcm+0.20'
-+ 4957.5n    'vcm+0.20'   4957.6n   'vcm+0.25'
-+ 5270n      'vcm+0.25'   5270.1n   'vcm+0.30'
-+ 5582.5n    'vcm+0.30'   5582.6n   'vcm+0.35'
-+ 5895n      'vcm+0.35'   5895.1n   'vcm+0.40'
-+ 6207.5n    'vcm+0.40'   6207.6n   'vcm'
-+ 6832.5n    'vcm'        6832.6n   'vcm+0.45'
-+ 7457.5n    'vcm+0.45'   7457.6n   'vcm-0.45')
-
-Vsrc_n   src_n  0  pwl(0n       'vcm+0.45'
-+ 270n       'vcm+0.45'   270.1n    'vcm-0.45'
-+ 582.5n     'vcm-0.45'   582.6n    'vcm+0.45'
-+ 895n       'vcm+0.45'   895.1n    'vcm+0.40'
-+ 1207.5n    'vcm+0.40'   1207.6n   'vcm+0.35'
-+ 1520n      'vcm+0.35'   1520.1n   'vcm+0.30'
-+ 1832.5n    'vcm+0.30'   1832.6n   'vcm+0.25'
-+ 2145n      'vcm+0.25'   2145.1n   'vcm+0.20'
-+ 2457.5n    'vcm+0.20'   2457.6n   'vcm+0.15'
-+ 2770n      'vcm+0.15'   2770.1n   'vcm+0.10'
-+ 3082.5n    'vcm+0.10'   3082.6n   'vcm+0.05'
-+ 3395n      'vcm+0.05'   3395.1n   'vcm+0.00'
-+ 3707.5n    'vcm+0.00'   3707.6n   'vcm-0.05'
-+ 4020n      'vcm-0.05'   4020.1n   'vcm-0.10'
-+ 4332.5n    'vcm-0.10'   4332.6n   'vcm-0.15'
-+ 4645n      'vcm-0.15'   4645.1n   'vcm-0.20'
-+ 4957.5n    'vcm-0.20'   4957.6n   'vcm-0.25'
-+ 5270n      'vcm-0.25'   5270.1n   'vcm-0.30'
-+ 5582.5n    'vcm-0.30'   5582.6n   'vcm-0.35'
-+ 5895n      'vcm-0.35'   5895.1n   'vcm-0.40'
-+ 6207.5n    'vcm-0.40'   6207.6n   'vcm'
-+ 6832.5n    'vcm'        6832.6n   'vcm-0.45'
-+ 7457.5n    'vcm-0.45'   7457.6n   'vcm+0.45')
+* One level a period, stepped after the held value is read, and bits 11 to 4
+* with bit 11 on each sample's MSB decision; see scripts/sampler_patterns.py
+.include $ROOT/tb/sampler_patterns.spice
 
 Rsrc_p   src_p  inp  50
 Rsrc_n   src_n  inn  50
@@ -100,12 +53,9 @@ Rtrial    trial_src   trial_in    100
 Xbuf_sample  sample    sample_in   vdd 0 sg13g2_buf_4
 Xbuf_atten   atten     pattern_in  vdd 0 sg13g2_buf_4
 
-* bit 1 moves between the sampling pattern and the first trial; bits 11 to
-* 4 also take the start-up patterns
+* bit 1 moves between the sampling pattern and the first trial
 Xbuf_p1      dac_p1    pattern_in  vdd 0 sg13g2_buf_4
 Xbuf_n1      dac_n1    trial_in    vdd 0 sg13g2_buf_4
-
-.include $ROOT/tb/sampler_patterns.spice
 
 * one driver for each static level: the other bits, comp_clk held low, the
 * injection at the sampling pattern and the dither off
@@ -127,10 +77,6 @@ Xadc     inp inn sample atten tie_low
 
 Xcomp_ff q q_n 0 comp vdd vdd 0 sg13g2_dfrbp_1
 
-* The held top plates float, which leaves the operating point singular; it
-* starts them at the first level, as if that level had been sampled before.
-.ic v(xadc.top_p)='vcm-0.45' v(xadc.top_n)='vcm+0.45'
-
 * ------------------------------------------------------------------------------
 * Run and records
 * ------------------------------------------------------------------------------
@@ -143,7 +89,7 @@ foreach node $nodes
 end
 save v(inp) v(inn) v(sample) v(vdd) v(xadc.top_p) v(xadc.top_n)
 
-let t_stop = t0 + 26 * per + 8 * tc
+let t_stop = t0 + (periods - 1) * per + 8 * tc
 tran 5n $&t_stop
 
 * switch nodes, named after the sar_bootstrap nodes
@@ -173,9 +119,9 @@ set wr_singlescale
 wrdata sampler_wave.txt in_p in_n top_p top_n sw_p_vin sw_p_vout sw_n_vin sw_n_vout
 + sw_p_sample sw_n_sample sw_p_vdd sw_n_vdd sw_p_vss sw_n_vss $columns
 
-* Read windows of periods 1 to 19: the input late in tracking, the held
+* Read windows of the level periods: the input late in tracking, the held
 * difference a cycle after the first trial is applied. Period 0 only warms up.
-let count = 19
+let count = read_periods
 let period     = vector(count)
 let in_start   = vector(count)
 let in_stop    = vector(count)

@@ -20,8 +20,9 @@ spec.loader.exec_module(sampler_post)
 
 LSB = 1.8 / 1024
 PERIOD = 100e-9
-LEVELS = np.round(np.linspace(-0.9, 0.9, 19), 4)
-SHAPE = LEVELS**2 - np.mean(LEVELS**2)
+# full-scale steps, a sample just off mid-scale after a full-scale sample of
+# the other sign on each side, then the span; symmetric about mid-scale
+LEVELS = np.concatenate([[-0.9, 0.9, -0.9, 0.05, 0.9, -0.05], np.round(np.linspace(-0.8, 0.8, 17), 4)])
 
 
 # ------------------------------------------------------------------------------
@@ -112,9 +113,10 @@ def test_larger_end_wins_in_either_order(tmp_path, monkeypatch, capsys, sign):
     # even bow plus an odd cubic orthogonal to the line: the ends differ, 1.0 and 0.6
     even = LEVELS**2 - np.mean(LEVELS**2)
     odd = LEVELS**3 - np.sum(LEVELS**4) / np.sum(LEVELS**2) * LEVELS
-    odd = odd / abs(odd[-1]) * 0.2 * abs(even[-1])
+    top, bottom = np.argmax(LEVELS), np.argmin(LEVELS)
+    odd = odd / abs(odd[top]) * 0.2 * abs(even[top])
     shape = even + sign * odd
-    ends = sorted(abs(shape[[0, -1]]))
+    ends = sorted(abs(shape[[bottom, top]]))
     assert ends[0] / ends[1] == pytest.approx(0.8 / 1.2)
     make_run(tmp_path, bow_lsb=0.45, shape=shape)
     code, figures = run(tmp_path, monkeypatch, capsys)
@@ -136,6 +138,43 @@ def test_windows_are_not_swapped(tmp_path, monkeypatch, capsys):
     assert figures["inl_lsb"] < 0.8 / 2
 
 
+def test_sign_change_reads_the_planted_step(tmp_path, monkeypatch, capsys):
+    # held values of +0.05 and -0.05 V pulled toward the previous full-scale sample
+    held_error = np.zeros_like(LEVELS)
+    held_error[3], held_error[5] = -0.7 * LSB, +0.35 * LSB
+    make_run(tmp_path, shape=held_error, bow_lsb=0.7)
+    code, figures = run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["sign_change_lsb"] == pytest.approx(0.7, abs=0.05)
+    assert figures["inl_lsb"] == pytest.approx(figures["sign_change_lsb"])
+
+
+@pytest.mark.parametrize("first, second", [(0.62, 0.31), (0.31, 0.62)])
+def test_sign_change_takes_the_worse_side_in_either_order(first, second):
+    inputs = np.array([0.9, -0.9, 0.05, 0.9, -0.05, 0.2])
+    deviation = np.array([0.0, 0.0, -first, 0.0, second, 0.0])
+    assert sampler_post.sign_change(inputs, deviation) == pytest.approx(0.62)
+
+
+def test_sign_change_ignores_a_sample_after_its_own_sign():
+    inputs = np.array([0.9, 0.05, -0.9, 0.05, 0.9, -0.05, -0.9, -0.05])
+    deviation = np.array([0.0, 0.9, 0.0, 0.2, 0.0, 0.3, 0.0, 0.8])
+    assert sampler_post.sign_change(inputs, deviation) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("inputs", [[0.9, -0.05, 0.8, 0.05], [0.3, 0.05, -0.3, -0.05], [0.9, -0.2, -0.9, 0.2]])
+def test_sign_change_missing_on_a_side_fails(inputs):
+    with pytest.raises(sampler_post.InputError):
+        sampler_post.sign_change(np.array(inputs), np.zeros(len(inputs)))
+
+
+def test_run_without_sign_change_fails(tmp_path, monkeypatch, capsys):
+    make_run(tmp_path, levels=np.round(np.linspace(-0.9, 0.9, 19), 4))
+    code, figures = run(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert figures == {}
+
+
 def test_too_few_levels_fail(tmp_path, monkeypatch, capsys):
     make_run(tmp_path, levels=np.round(np.linspace(-0.9, 0.9, 16), 4))
     code, figures = run(tmp_path, monkeypatch, capsys)
@@ -149,7 +188,7 @@ def test_too_few_levels_fail(tmp_path, monkeypatch, capsys):
 
 def stress_case(first, second):
     """Gate-drain of Xswitch on sw_p (vout falls) and gate-source of Xcharge on sw_n (vdd falls)."""
-    time = np.arange(19 * 100 + 1) * (PERIOD / 100)
+    time = np.arange(len(LEVELS) * 100 + 1) * (PERIOD / 100)
     quiet = np.full_like(time, 0.5)
     return quiet_switch(time, {("sw_p", "vout"): quiet - pulse(time, 3e-7, first),
                                ("sw_n", "vdd"): quiet - pulse(time, 9e-7, second)})
@@ -165,7 +204,7 @@ def test_stress_picks_the_largest_in_either_order(tmp_path, monkeypatch, capsys,
 
 
 def test_channel_reads_drain_to_source_with_sign(tmp_path, monkeypatch, capsys):
-    time = np.arange(19 * 100 + 1) * (PERIOD / 100)
+    time = np.arange(len(LEVELS) * 100 + 1) * (PERIOD / 100)
     quiet = np.full_like(time, 0.5)
     switch = quiet_switch(time, {("sw_p", "vout"): quiet - pulse(time, 5e-7, 1.45),
                                    ("sw_n", "vin"): quiet + pulse(time, 7e-7, 0.7)})
@@ -211,7 +250,7 @@ def test_garbled_wave_fails(tmp_path, monkeypatch, capsys, damage):
 
 
 def test_missing_switch_node_fails(tmp_path, monkeypatch, capsys):
-    time = np.arange(19 * 100 + 1) * (PERIOD / 100)
+    time = np.arange(len(LEVELS) * 100 + 1) * (PERIOD / 100)
     switch = quiet_switch(time)
     del switch["sw_n"]["boost"]
     make_run(tmp_path, switch=switch)
