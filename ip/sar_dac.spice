@@ -97,8 +97,11 @@ Xd11b_p      bot11b    ctl11     d11b_pm   vdd      sg13_lv_pmos  w=2.0u  l=0.13
 Xd11b_n      bot11b    ctl11     d11b_nm   vss      sg13_lv_nmos  w=0.7u  l=0.13u ng=1
 Xd11b_ne     d11b_nm   drv_en    vrefl     vss      sg13_lv_nmos  w=0.7u  l=0.13u ng=1
 
-* input gate
-Xtg_n        bot11b    tg        vin       vss      sg13_lv_nmos  w=1.0u  l=0.13u ng=1
-Xtg_p        bot11b    tg_b      vin       vdd      sg13_lv_pmos  w=2.0u  l=0.13u ng=2
+* Input gate. Near mid-scale at ss, -40 C both devices sit near threshold,
+* the NMOS deepest because of its body; at 2 um and 6 um the plate still
+* reaches its input within tracking after a full-scale sample of the other
+* sign (row sampler_sign_change).
+Xtg_n        bot11b    tg        vin       vss      sg13_lv_nmos  w=2.0u  l=0.13u ng=2
+Xtg_p        bot11b    tg_b      vin       vdd      sg13_lv_pmos  w=6.0u  l=0.13u ng=6
 
 .ends sar_dac

@@ -335,8 +335,8 @@ def drain_up(device, y):
 
 # Each column is (name, nmos, pmos, taps); a device is (w, l, source, gate,
 # drain). With taps, both gates are linked straight through the gate channel
-# and tap the tracks listed; otherwise each gate has its own stub. The ng=2
-# PMOS are drawn as two single fingers.
+# and tap the tracks listed; otherwise each gate has its own stub. A device
+# of several fingers is drawn as single fingers, one a column.
 LOGIC = [
     ("dly1", (0.15, 0.5, "vss", "atten", "atten_1"), (0.3, 0.5, "vdd", "atten", "atten_1"), [("gm", "atten")]),
     ("dly2", (0.15, 0.5, "vss", "atten_1", "atten_2"), (0.3, 0.5, "vdd", "atten_1", "atten_2"), [("gm", "atten_1")]),
@@ -353,7 +353,11 @@ LOGIC = [
     ("d11b_1", (0.7, 0.13, "d11b_nm", "ctl11", "bot11b"), (1.0, 0.13, "d11b_pm", "ctl11", "bot11b"), [("gp", "ctl11")]),
     ("d11b_2", None, (1.0, 0.13, "d11b_pm", "ctl11", "bot11b"), None),
     ("tg_1", (1.0, 0.13, "vin", "tg", "bot11b"), (1.0, 0.13, "vin", "tg_b", "bot11b"), None),
-    ("tg_2", None, (1.0, 0.13, "vin", "tg_b", "bot11b"), None),
+    ("tg_2", (1.0, 0.13, "vin", "tg", "bot11b"), (1.0, 0.13, "vin", "tg_b", "bot11b"), None),
+    ("tg_3", None, (1.0, 0.13, "vin", "tg_b", "bot11b"), None),
+    ("tg_4", None, (1.0, 0.13, "vin", "tg_b", "bot11b"), None),
+    ("tg_5", None, (1.0, 0.13, "vin", "tg_b", "bot11b"), None),
+    ("tg_6", None, (1.0, 0.13, "vin", "tg_b", "bot11b"), None),
 ]
 GATE_CHANNEL = {"nmos": "gn", "pmos": "gp"}
 
