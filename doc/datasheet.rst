@@ -1619,7 +1619,12 @@ each spine and the end column. The twelve drivers, sized as in the schematic,
 and the split part's delay chain, gates and transmission gate form a row
 under the array. Its row is the settling of the MSB and 7-unit steps within
 the 15.6 ns low phase (dac_settling_time), on a top plate loaded with the
-injection capacitors and the 45-unit budget of the rest.
+injection capacitors and the 45-unit budget of the rest. The transmission
+gate, which joins the 149-unit part to the input while tracking, has 2 um of
+NMOS and 6 um of PMOS in single fingers. Near mid-scale at ss, -40 C both its
+devices sit near threshold, and after a full-scale sample of the other sign
+its bottom plate starts from the far reference, so it is sized to reach the
+input within tracking in that case (row sampler_sign_change).
 
 .. image:: sar_dac_layout.png
    :alt: layout of one capacitor array

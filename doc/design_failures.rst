@@ -745,3 +745,25 @@ at the step of the shift pin. A sample whose dith_en is high at its hold edge
 belongs to the phase, and the post script now judges it at S = 32, with a
 test that takes the same samples with dith_en low at the pin's S = 16.
 
+
+65 Split MSB gate short of its input near mid-scale
+===================================================
+
+At ss a sample just off mid-scale after a full-scale sample of the other
+sign was held 0.65 LSB off the sampler's best-fit line, against 0.5 LSB
+(bench ``sampler`` of commit dc31e89 at ss, extracted blocks: -0.654 LSB at
++0.05 V after -0.9 V and +0.631 LSB at -0.05 V after +0.9 V). Bit 11 leaves
+the bottom plate of the 149-unit part at vrefl on the side whose input lies
+just below 0.6 V. Through a gate of 1 um NMOS and 2 um PMOS the plate reached
+0.45 V when the switch closed, the falling top plate pulled it back to
+0.41 V, and it was still 7 mV short of its 0.575 V input at the hold edge. At
+ss, -40 C that gate has up to 125 kohm near 0.54 V, where both devices sit
+near threshold. The bench had reached mid-scale only in 0.1 V steps, and on
+the schematic the same case read 0.062 LSB: the drawn plate carries another
+110 fF to bot11a, 40 fF to the top plate and 26 fF to vss.
+
+The gate is now 2 um NMOS and 6 um PMOS, drawn as single fingers. On the
+schematic, 4, 6 and 8 um of PMOS each brought the case under 0.001 LSB. On
+the extracted blocks of commit f36977c the bench reads at most 0.0022 LSB
+at every corner, and 0.019 LSB over 8 mismatch samples at ss. The MSB step
+of the array settles in 14.3 ns at ss, against 14.1 ns before.

@@ -40,6 +40,11 @@ belongs to a part not built yet names that part, and the part stands in
        code at ff, the positive one at tt; they are listed misses of the
        bench (``r1_offset_range`` in ``signoff/pending``, three attempts in
        note 47 of ``doc/design_failures.rst``).
+   * - R1 (gate)
+     - At ss, -0.05 V after +0.9 V was held 0.65 LSB off the sampler's line.
+     - serious
+     - The split part's input gate is 2 um NMOS and 6 um PMOS (note 65).
+     - Row ``sampler_sign_change`` at every corner.
    * - R2
      - A 1.14 um unit is 1.2996 um2, under the 1.30 um2 of rule MIM.f.
      - serious
