@@ -44,6 +44,10 @@ The table below gives the main operating conditions.
      - -40 to 85 C
    * - Weights
      - 503, 274, 149, 81, 44, 24, 13, 7, 4, 2, 1, 1 units of 2.17 fF
+   * - Input source
+     - 50 ohm per side in every bench. The figures hold only for a source
+       that settles a full-scale step on each top plate within the 187.5 ns
+       of tracking.
 
 2 Block diagram and pins
 ========================
@@ -1398,11 +1402,11 @@ a further round can take up.
 
 The weights are calibrated in the background on the signal itself. From
 reset with cal_en high the start-up calibration runs first. With the -1 dBFS
-tone near 49 kHz and S = 32 it ends after about 55000 samples, by which time
-every weight of W0 to W6 is within 0.25 code of the array's true weight,
-scaled to the injected step, and the background loop then holds them within
-0.1 code after 200000 samples (0.094 code at worst, at tt, over four
-mismatch seeds). The plot below shows the errors of W0 to W6 for the seed
+tone near 49 kHz and S = 32 the phase takes much longer than on a held input,
+because a placed pattern aims from the sample before, and it ends within the
+200000 samples that precede the record of section 4. The background loop then
+holds the weights within 0.1 code after 200000 samples (0.094 code at worst,
+at tt, over four mismatch seeds). The plot below shows the errors of W0 to W6 for the seed
 with the lowest SNDR of the run of section 4. W7 to W10 follow W0 to W6 at
 their design ratio and W11 is held.
 
